@@ -1,0 +1,40 @@
+# ============================================================================
+# Makefile                 Gadmora set-up, main run, tests and sign-off
+# ============================================================================
+PYTHON  ?= python3
+CONFIG  := signoff/gadmora.toml
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: all setup run test blocks signoff clean
+
+all: test
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# typical transfer at C1 = C2 = 10 pF: T1, T2 and the recovered ratio
+run: setup
+	signoff sim $(CONFIG) transfer --corner tt --at c1=10e-12
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# block benches at every corner
+blocks: setup
+	for corner in $(CORNERS); do \
+	  for bench in refnet int_ac compa_delay compb_delay compb_noise bias_startup; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  done; \
+	  signoff sim $(CONFIG) drvbuf_step --corner $$corner --at c1=15e-12,25e-12 || exit 1; \
+	  signoff sim $(CONFIG) drvbuf_ac --corner $$corner --at c1=2e-12,30e-12 || exit 1; \
+	  signoff sim $(CONFIG) stability --corner $$corner --at c1=5e-12,15e-12 || exit 1; \
+	done
+
+signoff: setup
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

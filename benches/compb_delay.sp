@@ -1,0 +1,123 @@
+comparator B delay bench
+* ============================================================================
+* compb_delay.sp           Comparator B delay, overdrive recovery, edges
+* ============================================================================
+* INP ramps at 43 mV/us through 1 kOhm past INN = VCM + 40 mV (200 Ohm):
+* up through zero, a 5 us hold at +0.3 V, down through zero, a 5 us hold at
+* -0.3 V, up through zero again. Three copies run on {vdd}, 1.62 V and
+* 1.98 V supplies; a fourth holds INP at VDD/2 -0.45 V, then +0.45 V, 10 us each.
+.include $ROOT/spice/gadmora_compb.sp
+.csparam vddval={vdd}
+.param slope=43e3 span=0.03 tedge=20n tramp={2*span/slope}
+.param ta=1u tb={ta+tramp} tc={tb+tedge+5u} td={tc+tedge} te={td+tramp}
+.param tf={te+tedge+5u} tg={tf+tedge} th={tg+tramp}
+
+.subckt rig vs=1.8
+Vsup   vdd   0    {vs}
+Ibias  vdd   ib   1u
+Vinn   inns  0    {vs/2+0.04}
+Rinn   inns  inn  200
+Vinp   inps  0    pwl(0 {-span} {ta} {-span} {tb} {span} {tb+tedge} 0.3 {tc} 0.3 {td} {span} {te} {-span}
++                     {te+tedge} -0.3 {tf} -0.3 {tg} {-span} {th} {span})
+Einp   inpe  0    vol='v(inps)+v(inns)'
+Rinp   inpe  inp  1k
+Xdut   vdd 0 ib inp inn out outb gadmora_compb
+* next stage: 500 kOhm to VDD/2 and wiring
+Vhout  hout  0  {vs/2}
+Vhoutb houtb 0  {vs/2}
+XRout  out  hout  0 sky130_fd_pr__res_high_po w=0.35 l=546
+XRoutb outb houtb 0 sky130_fd_pr__res_high_po w=0.35 l=546
+Cout   out  0  20f
+Coutb  outb 0  20f
+.ends rig
+
+.subckt railrig vs=1.8
+Vsup   vdd   0    {vs}
+Ibias  vdd   ib   1u
+Vinn   inn   0    {vs/2}
+Vinp   inps  0    pwl(0 {vs/2-0.45} 10.5u {vs/2-0.45} 10.52u {vs/2+0.45})
+Rinp   inps  inp  1k
+Xdut   vdd 0 ib inp inn out outb gadmora_compb
+Vhout  hout  0  {vs/2}
+Vhoutb houtb 0  {vs/2}
+XRout  out  hout  0 sky130_fd_pr__res_high_po w=0.35 l=546
+XRoutb outb houtb 0 sky130_fd_pr__res_high_po w=0.35 l=546
+Cout   out  0  20f
+Coutb  outb 0  20f
+.ends railrig
+
+Xc  rig vs={vdd}
+Xlo rig vs=1.62
+Xhi rig vs=1.98
+Xr  railrig vs={vdd}
+
+.control
+set num_threads=1
+tran 0.1n 21u 0 0.5n
+let half = vddval/2
+* delays at the three crossings of each copy
+meas tran tc1  when v(xc.inp)=v(xc.inn)   rise=1
+meas tran tc2  when v(xc.inp)=v(xc.inn)   fall=1
+meas tran tc3  when v(xc.inp)=v(xc.inn)   rise=2
+meas tran to1  when v(xc.out)=$&half      rise=1
+meas tran to2  when v(xc.out)=$&half      fall=1
+meas tran to3  when v(xc.out)=$&half      rise=2
+meas tran tl1  when v(xlo.inp)=v(xlo.inn) rise=1
+meas tran tl2  when v(xlo.inp)=v(xlo.inn) fall=1
+meas tran tl3  when v(xlo.inp)=v(xlo.inn) rise=2
+meas tran ol1  when v(xlo.out)=0.81       rise=1
+meas tran ol2  when v(xlo.out)=0.81       fall=1
+meas tran ol3  when v(xlo.out)=0.81       rise=2
+meas tran th1  when v(xhi.inp)=v(xhi.inn) rise=1
+meas tran th2  when v(xhi.inp)=v(xhi.inn) fall=1
+meas tran th3  when v(xhi.inp)=v(xhi.inn) rise=2
+meas tran oh1  when v(xhi.out)=0.99       rise=1
+meas tran oh2  when v(xhi.out)=0.99       fall=1
+meas tran oh3  when v(xhi.out)=0.99       rise=2
+let dr = (to1-tc1)*1e9
+let df = (to2-tc2)*1e9
+let dr2 = (to3-tc3)*1e9
+let delay_ns = max(max(dr,df),dr2)
+let delay_lo_ns = max(max(ol1-tl1,ol2-tl2),ol3-tl3)*1e9
+let delay_hi_ns = max(max(oh1-th1,oh2-th2),oh3-th3)*1e9
+let delay_shift_ns = abs(delay_hi_ns-delay_lo_ns)
+* edges of OUT over the whole run
+let hc = v(xc.out) gt half
+let hl = v(xlo.out) gt 0.81
+let hh = v(xhi.out) gt 0.99
+let hr = v(xr.out) gt half
+let n = length(hc)
+let ec = abs(hc[1,n-1]-hc[0,n-2])
+let el = abs(hl[1,n-1]-hl[0,n-2])
+let eh = abs(hh[1,n-1]-hh[0,n-2])
+let er = abs(hr[1,n-1]-hr[0,n-2])
+let edges = mean(ec)*length(ec)
+let edges_lo = mean(el)*length(el)
+let edges_hi = mean(eh)*length(eh)
+let edges_rail = mean(er)*length(er)
+let crossings = 3
+* rails with INP at VDD/2 -0.45 V, then +0.45 V
+meas tran vrl find v(xr.out) at=10.4u
+meas tran vrh find v(xr.out) at=20.9u
+let rail_ok = (vrl lt 0.1*vddval)*(vrh gt 0.9*vddval)*(abs(edges_rail-1) lt 0.5)
+* static current without IB and without the load currents
+let ic = -i(v.xc.vsup) - 1u - (i(v.xc.vhout) gt 0)*i(v.xc.vhout) - (i(v.xc.vhoutb) gt 0)*i(v.xc.vhoutb)
+meas tran idd_high avg ic from=4u  to=6u
+meas tran idd_low  avg ic from=11u to=13u
+let idd_ua = max(idd_low,idd_high)*1e6
+echo "delay_rise_ns = $&dr"
+echo "delay_fall_ns = $&df"
+echo "delay_rise_after_hold_ns = $&dr2"
+echo "delay_ns = $&delay_ns"
+echo "delay_lo_ns = $&delay_lo_ns"
+echo "delay_hi_ns = $&delay_hi_ns"
+echo "delay_shift_ns = $&delay_shift_ns"
+echo "idd_ua = $&idd_ua"
+echo "crossings = $&crossings"
+echo "edges = $&edges"
+echo "edges_lo = $&edges_lo"
+echo "edges_hi = $&edges_hi"
+echo "edges_rail = $&edges_rail"
+echo "rail_ok = $&rail_ok"
+.endc
+.end

@@ -1,0 +1,32 @@
+Gadmora parasitics: T1 and T2 with and without 10 pF on each sensor node
+* ============================================================================
+* parasitics.sp            T1 and T2 shift with 10 pF per sensor node
+* ============================================================================
+.param c1 = 10p
+.param tramp = 2u
+.param cpar = 1e-18
+.include $ROOT/benches/harness.sp
+.csparam tstop = {4.5*4*62.5k*80p + 10u}
+.options reltol=1e-4
+
+.control
+save v(vmix) v(xdut.va)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* plain sensor
+tran 2n $&tstop 0 20n
+let vmix = v(vmix)
+let va = v(xdut.va)
+wrdata loop_plain.txt vmix va
+
+* 10 pF on SNS_DRV, SNS_COM and SNS_OUT
+alterparam cpar = 10p
+reset
+tran 2n $&tstop 0 20n
+let vmix = v(vmix)
+let va = v(xdut.va)
+wrdata loop_loaded.txt vmix va
+.endc
+.end

@@ -1,0 +1,148 @@
+# ============================================================================
+# bench.py                 Figures of the loop benches from their waveforms
+# ============================================================================
+"""Prints the figures of the loop benches as `name = value` lines.
+
+Run after a deck (signoff's post step) as `python3 -m gadmora.bench NAME`.
+The deck writes its waveforms with wrdata into $SIGNOFF_DIR; the sensor value
+comes from $SIGNOFF_C1 and the supply from $SIGNOFF_VDD.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .inversion import TimingError, ratio, ratio_error_pct
+from .waveform import WaveformError, crossings, loop_timing, read_wrdata, window_mean
+
+C_TOTAL = 20e-12
+
+
+class BenchError(RuntimeError):
+    """A bench whose figures cannot be computed."""
+
+
+def environment(name, default=None):
+    value = os.environ.get(name, default)
+    if value is None or value == "":
+        raise BenchError(f"${name} is not set")
+    return value
+
+
+def number(name, default=None):
+    text = environment(name, default)
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"${name} = {text!r} is not a number") from None
+
+
+def run_folder():
+    return Path(environment("SIGNOFF_DIR"))
+
+
+def measure(path, vdd):
+    wave = read_wrdata(path)
+    for column in ("vmix", "va"):
+        if column not in wave:
+            raise BenchError(f"{path}: no column {column}")
+    timing = loop_timing(wave["time"], wave["vmix"], wave["va"], vdd / 2)
+    return wave, timing
+
+
+def supply_current_ua(wave, timing):
+    if "isup" not in wave:
+        raise BenchError("the waveform file has no column isup")
+    return -1e6 * window_mean(wave["time"], wave["isup"], timing.start, timing.end)
+
+
+def emit(**figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def loop_figures(timing):
+    return dict(t1_us=timing.t1 * 1e6, t2_us=timing.t2 * 1e6, loop_khz=timing.loop_hz * 1e-3,
+                a_edges_per_loop=timing.a_edges_max)
+
+
+def transfer():
+    """Ratio error over the sensor range; the figure is its magnitude."""
+    c1 = number("SIGNOFF_C1")
+    vdd = number("SIGNOFF_VDD")
+    _, timing = measure(run_folder() / "loop.txt", vdd)
+    error = ratio_error_pct(timing.t1, timing.t2, c1, C_TOTAL - c1)
+    emit(**loop_figures(timing), ratio=ratio(timing.t1, timing.t2),
+         ratio_error_signed_pct=error, ratio_error_pct=abs(error))
+
+
+def zero():
+    """Zero error at C1 = C2; the figure keeps its sign."""
+    vdd = number("SIGNOFF_VDD")
+    _, timing = measure(run_folder() / "loop.txt", vdd)
+    emit(**loop_figures(timing), ratio_error_pct=ratio_error_pct(timing.t1, timing.t2, 10e-12, 10e-12))
+
+
+def baseline():
+    vdd = number("SIGNOFF_VDD")
+    wave, timing = measure(run_folder() / "loop.txt", vdd)
+    emit(**loop_figures(timing), idd_ua=supply_current_ua(wave, timing))
+
+
+def parasitics():
+    """Largest shift of T1 or T2 with 10 pF on each sensor node."""
+    vdd = number("SIGNOFF_VDD")
+    _, plain = measure(run_folder() / "loop_plain.txt", vdd)
+    _, loaded = measure(run_folder() / "loop_loaded.txt", vdd)
+    shift_t1 = 100 * abs(loaded.t1 / plain.t1 - 1)
+    shift_t2 = 100 * abs(loaded.t2 / plain.t2 - 1)
+    emit(t1_us=plain.t1 * 1e6, t2_us=plain.t2 * 1e6, t1_loaded_us=loaded.t1 * 1e6, t2_loaded_us=loaded.t2 * 1e6,
+         shift_t1_pct=shift_t1, shift_t2_pct=shift_t2, shift_pct=max(shift_t1, shift_t2))
+
+
+def supply():
+    """Magnitude of the change of T2/T1 from 1.62 V to 1.98 V."""
+    _, low = measure(run_folder() / "loop_low.txt", 1.62)
+    _, high = measure(run_folder() / "loop_high.txt", 1.98)
+    ratio_low = low.t2 / low.t1
+    ratio_high = high.t2 / high.t1
+    emit(t2t1_low=ratio_low, t2t1_high=ratio_high, ratio_shift_pct=100 * abs(ratio_high / ratio_low - 1))
+
+
+def startup():
+    """Time from the start of the supply ramp to the end of the first settled VMIX period."""
+    vdd = number("SIGNOFF_VDD")
+    wave = read_wrdata(run_folder() / "startup.txt")
+    rises = crossings(wave["time"], wave["vmix"], vdd / 2, rising=True)
+    if len(rises) < 4:
+        raise BenchError(f"VMIX rose {len(rises)} times; the loop did not start")
+    periods = np.diff(rises)
+    final = np.mean(periods[-2:])
+    settled = np.abs(periods / final - 1) < 0.01
+    unsettled = np.nonzero(~settled)[0]
+    first = 0 if len(unsettled) == 0 else unsettled[-1] + 1
+    if first >= len(periods) - 1:
+        raise BenchError("VMIX did not settle within the record")
+    emit(time_us=rises[first + 1] * 1e6, t1_us=final * 1e6)
+
+
+BENCHES = {function.__name__: function for function in (transfer, zero, baseline, parasitics, supply, startup)}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m gadmora.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except (BenchError, WaveformError, TimingError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

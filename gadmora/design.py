@@ -1,0 +1,59 @@
+# ============================================================================
+# design.py                Resistor values of the ratio network
+# ============================================================================
+"""Design values of the reference network (spice/gadmora_refnet.sp).
+
+The reference's divider ratios are a = R1/(R1+R2), b = R4/(R3+R4) and c, the
+sensor drive level as a share of VDD/2. Here c comes from R5 against the
+parallel pair RT, RB that holds the drive node at VDD/2. The ramp current
+comes from a separate chain X (RX1-RX2-RX2-RX1 between A's outputs) through
+R7_DRAWN. Its level only scales T1 and T2: the R7 of the closed forms is the
+resistance that would carry the same current from the drive level Vd.
+"""
+
+# ratio resistors (ohm)
+R1 = 400e3
+R2 = 1.2e6
+R3 = 475e3
+R4 = 25e3
+R5 = 2.15e6
+RT = 200e3
+RB = 200e3
+RX1 = 180e3
+RX2 = 20e3
+R7_DRAWN = 41.6e3
+
+# lead network of comparator A (farad)
+CL1 = 4e-12
+CL2 = 1e-12
+
+
+def parallel(*resistors):
+    return 1.0 / sum(1.0 / r for r in resistors)
+
+
+def divider_ratios(r1=R1, r2=R2, r3=R3, r4=R4, r5=R5, rt=RT, rb=RB):
+    a = r1 / (r1 + r2)
+    b = r4 / (r3 + r4)
+    held = parallel(rt, rb)
+    c = held / (held + r5)
+    return a, b, c
+
+
+def k1_of(a, b, c):
+    """K1 = VthA/Vd = (a + b)/((1 - a)·c), the reference's section 2."""
+    return (a + b) / ((1 - a) * c)
+
+
+A, B, C = divider_ratios()
+K1 = k1_of(A, B, C)
+X_OPEN = RX2 / (RX1 + RX2)
+X_THEVENIN = parallel(RX1, RX1 + 2 * RX2)
+R7 = (X_THEVENIN + R7_DRAWN) * C / X_OPEN
+
+# switching level of comparator A and drive level, as shares of VDD
+VTHA_PER_VDD = (A + B) / (1 - A) / 2
+VD_PER_VDD = C / 2
+
+# lead of comparator A: a·(R1·CL1 − R2·CL2)
+LEAD_S = A * (R1 * CL1 - R2 * CL2)

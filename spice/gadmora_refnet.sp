@@ -1,0 +1,50 @@
+* ============================================================================
+* gadmora_refnet.sp        Ratio resistors, lead network and VCMI
+* ============================================================================
+* K1 = (a+b)/((1-a)*c) is set by three two-resistor ratios. The ramp drive X
+* only scales T1 and T2, so its chain is built for speed and low current.
+* res_high_po: R = 325*(l+0.247)/w + 346/(w+0.156) ohm (body plus heads).
+* cap_mim_m3_1: C = 2 fF/um^2 * (w+0.15)*(l+0.15).
+
+.subckt gadmora_refnet VDD VSS VA VAB VB VBB OUTP COM DREF AP AN VCMI
+
+* ramp drive: X = VDD/2 +- 90 mV open circuit, Thevenin 99k
+XRXA   VA     X      VSS  sky130_fd_pr__res_high_po  w=0.5  l=275.9  $ 180k, 4.5 uA chain
+XRXB   X      MIDX   VSS  sky130_fd_pr__res_high_po  w=0.5  l=29.7   $ 20k
+XRXC   MIDX   XB     VSS  sky130_fd_pr__res_high_po  w=0.5  l=29.7   $ 20k, complement cancels the switched current
+XRXD   XB     VAB    VSS  sky130_fd_pr__res_high_po  w=0.5  l=275.9  $ 180k
+XR7    X      COM    VSS  sky130_fd_pr__res_high_po  w=0.5  l=62.9   $ 41.6k: with 99k, a 0.64 uA ramp and 2.8 us recovery
+
+* sensor drive level: c = Rp/(Rp+R5) = 2/45, Vd = 40 mV at 1.8 V
+XR5    VA     DREF   VSS  sky130_fd_pr__res_high_po  w=1    l=6614.2 $ 2.15M, 0.025% match
+XRT    VDD    DREF   VSS  sky130_fd_pr__res_high_po  w=1    l=614.2  $ 200k, rails hold the midpoint
+XRB    DREF   VSS    VSS  sky130_fd_pr__res_high_po  w=1    l=614.2  $ 200k, Rp = 100k, 4.5 uA
+
+* comparator A positive input: a = R1/(R1+R2) = 0.25
+XR1    OUTP   AP     VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k, light load on OUTP
+XR2    AP     VA     VSS  sky130_fd_pr__res_high_po  w=1    l=3691.1 $ 1.2M, positive feedback
+XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57  $ 4 pF, lead a*(R1*CL1-R2*CL2) = 100 ns
+XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF, keeps A's feedback immediate
+XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=19.5  l=19.5   $ 0.77 pF: cancels the VA edge that CL2 and CL1 pass to OUTP
+
+* comparator A reference: b = R4/(R3+R4) = 0.05
+XR3A   VB     AN     VSS  sky130_fd_pr__res_high_po  w=1    l=1460.4 $ 475k, gate load only
+XR4A   AN     VCMR   VSS  sky130_fd_pr__res_high_po  w=2    l=152.6  $ 25k
+XR4B   VCMR   ANB    VSS  sky130_fd_pr__res_high_po  w=2    l=152.6  $ 25k, complement cancels the switched current
+XR3B   ANB    VBB    VSS  sky130_fd_pr__res_high_po  w=1    l=1460.4 $ 475k
+
+* common-mode references
+XRV1   VDD    VCMR   VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k, 2.25 uA divider
+XRV2   VCMR   VSS    VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k
+XCV1   VCMR   VSS         sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57  $ 4 pF, pole 0.4 MHz
+XRV3   VCMR   VCMI   VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k, second filter section
+XCV2   VCMI   VSS         sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57  $ 4 pF, VCMI carries no DC current
+
+* estimated wire loads
+Cw_x     X     VSS  10f   $ estimated wire load
+Cw_dref  DREF  VSS  10f   $ estimated wire load
+Cw_ap    AP    VSS  10f   $ estimated wire load
+Cw_an    AN    VSS  10f   $ estimated wire load
+Cw_vcmr  VCMR  VSS  10f   $ estimated wire load
+
+.ends gadmora_refnet
