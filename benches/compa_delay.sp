@@ -1,9 +1,8 @@
 comparator A delay bench
 * ============================================================================
-* compa_delay.sp           Comparator B delay, overdrive recovery, edges
+* compa_delay.sp           Comparator A delay, overdrive recovery, edges
 * ============================================================================
-* INP ramps at 32 mV/us through 300 kOhm and 4 pF past INN = VCM + 50 mV
-* (25 kOhm):
+* INP ramps at 32 mV/us through 300 kOhm and 4 pF past INN = VCM + 50 mV (25 kOhm):
 * up through zero, a 5 us hold at +0.3 V, down through zero, a 5 us hold at
 * -0.3 V, up through zero again. Three copies run on {vdd}, 1.62 V and
 * 1.98 V supplies; a fourth holds INP at VDD/2 -0.45 V, then +0.45 V, 10 us each.

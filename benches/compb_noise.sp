@@ -40,8 +40,8 @@ XRoutx outx  hout  0 sky130_fd_pr__res_high_po w=0.35 l=546
 XRoutbx outbx houtb 0 sky130_fd_pr__res_high_po w=0.35 l=546
 Coutx  outx  0  20f
 Coutbx outbx 0  20f
-Vlate  late  0    pwl(0 {vref-span} {tstart} {vref-span} {tstart+tramp} {vref+span} {tstart+0.5*tramp+20u} {vref+span}
-+                     {tstart+1.5*tramp+20u} {vref-span})
+Vlate  late  0    pwl(0 {vref-span} {tstart} {vref-span} {tstart+tramp} {vref+span} {tstart+20u} {vref+span}
++                     {tstart+tramp+20u} {vref-span})
 Rlate  late  inpy 1k
 Xduty  vdd 0 ib inpy inn outy outby gadmora_compb
 XRouty outy  hout  0 sky130_fd_pr__res_high_po w=0.35 l=546

@@ -1,8 +1,8 @@
-compbrator A offset bench
+comparator B offset bench
 * ============================================================================
 * compb_offset.sp          Comparator B switching point on a slow ramp
 * ============================================================================
-* INP ramps at 5 mV/us from -25 mV to +25 mV about INN = VCM through 300 kOhm
+* INP ramps at 5 mV/us from -25 mV to +25 mV about INN = VCM through
 * 1 kOhm; INN through 200 Ohm. offset_mv is INP - INN where OUT rises
 * through VDD/2, less the ramp over the delay (below 0.1 mV).
 .include $ROOT/spice/gadmora_compb.sp

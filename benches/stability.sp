@@ -31,21 +31,21 @@ Izd      0      outp   dc 0 ac 0
 C2       inn    outp   {20p-c1}
 C1       inn    drv    {c1}
 Rdrv     drv    vmid   50
-* R7 and the 99k Thevenin of the ramp drive X
-XR7      inn    x      0      sky130_fd_pr__res_high_po   w=0.5 l=62.9
-XRx      x      vmid   0      sky130_fd_pr__res_high_po   w=0.5 l=151.2
+* R7 and the 91k Thevenin of the ramp drive X
+XR7      inn    x      0      sky130_fd_pr__res_high_po   w=0.5 l=508.0
+XRx      x      vmid   0      sky130_fd_pr__res_high_po   w=0.5 l=138.8
 * DC operating point only: OUTP follows INN below 1 Hz
 Ldc      outp   inn    1e9
 
 * comparator A input network and comparator gate on OUTP
-XRa1     outp   ap     0      sky130_fd_pr__res_high_po   w=1 l=1257.9
-XCa1     outp   ap            sky130_fd_pr__cap_mim_m3_1  w=44.5 l=44.5
-XRa2     ap     vmid   0      sky130_fd_pr__res_high_po   w=1 l=3776
-XCa2     ap     vmid          sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
+XRa1     outp   ap     0      sky130_fd_pr__res_high_po   w=0.5 l=614.3
+XCa1     outp   ap            sky130_fd_pr__cap_mim_m3_1  w=48.33 l=48.33
+XRa2     ap     vmid   0      sky130_fd_pr__res_high_po   w=0.5 l=1845.1
+XCa2     ap     vmid          sky130_fd_pr__cap_mim_m3_1  w=22.21 l=22.21
 Cgap     ap     0      15f
 Cgout    outp   0      25f
 * edge-cancelling capacitor to VAB, an AC ground here
-XCk      outp   vmid          sky130_fd_pr__cap_mim_m3_1  w=19.5 l=19.5
+XCk      outp   vmid          sky130_fd_pr__cap_mim_m3_1  w=19.72 l=19.72
 * optional parasitics
 Cxout    outp   0      {cextout}
 Cxinn    inn    0      {cextinn}

@@ -19,13 +19,14 @@ R4 = 25e3
 R5 = 2.15e6
 RT = 200e3
 RB = 200e3
-RX1 = 180e3
-RX2 = 20e3
-R7_DRAWN = 41.6e3
+RX1 = 140e3
+RX2 = 60e3
+R7_DRAWN = 330.875e3
 
 # lead network of comparator A (farad)
-CL1 = 4e-12
+CL1 = 4.7e-12
 CL2 = 1e-12
+CP_AP = 0.25e-12
 
 
 def parallel(*resistors):
@@ -55,5 +56,5 @@ R7 = (X_THEVENIN + R7_DRAWN) * C / X_OPEN
 VTHA_PER_VDD = (A + B) / (1 - A) / 2
 VD_PER_VDD = C / 2
 
-# lead of comparator A: a·(R1·CL1 − R2·CL2)
-LEAD_S = A * (R1 * CL1 - R2 * CL2)
+# lead of comparator A on a ramp: R1·(a·CL1 − (1 − a)·(CL2 + Cp))
+LEAD_S = R1 * (A * CL1 - (1 - A) * (CL2 + CP_AP))

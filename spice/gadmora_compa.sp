@@ -1,97 +1,42 @@
 * ============================================================================
-* gadmora_compa.sp         Two-stage comparator with preamplifier chain
+* gadmora_compa.sp         Two-stage comparator for the Schmitt trigger A
 * ============================================================================
 .subckt gadmora_compa VDD VSS IB INP INN OUT OUTB
 
 * bias
-XMB0  IB         IB         VSS       VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 1 uA diode, L 2 for mirror accuracy
-XMT1  tail1      IB         VSS       VSS  sky130_fd_pr__nfet_01v8     w=5.0   l=2     ad=1.45  as=1.45  pd=10.58  ps=10.58  $ 2.5x IB: 2.5 uA tail of the input stage
-XMT2  tail2      IB         VSS       VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 1 uA tail
-XMT3  tail3      IB         VSS       VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 1 uA tail
-XMT4  tail4      IB         VSS       VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 1 uA tail
-XMT5  tail5      IB         VSS       VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 1 uA tail
-XMT6  tail6      IB         VSS       VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 1 uA tail
-XMT7  tail7      IB         VSS       VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 1 uA tail
+XMB0  IB     IB     VSS    VSS  sky130_fd_pr__nfet_01v8  w=2    l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 1 uA diode, L 2 for mirror accuracy
+XMT   TAIL   IB     VSS    VSS  sky130_fd_pr__nfet_01v8  w=16   l=2     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 8x: 8 uA tail
+XMS   S2     IB     VSS    VSS  sky130_fd_pr__nfet_01v8  w=6    l=2     ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 3x: 3 uA sink of stage 2
 
-* input stage
-XM1   first_n    INP        tail1     VSS  sky130_fd_pr__nfet_01v8     w=12    l=2     ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 1.25 uA, gm/ID 25: gm 31 uS; WL 24 um2 for 1 mV offset
-XM2   first_p    INN        tail1     VSS  sky130_fd_pr__nfet_01v8     w=12    l=2     ad=3.48  as=3.48  pd=24.58  ps=24.58  $ matched to XM1
-XM3   first_n    first_n    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=5     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ diode, gm/ID 5.5: gain 4.5, WL 5 um2 for matching
-XM4   first_p    first_p    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=5     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ matched to XM3
+* input pair
+XM1   N1     INP    TAIL   VSS  sky130_fd_pr__nfet_01v8  w=10   l=0.8   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ 4 uA, gm/ID 18: gm 72 uS; 8 um2, 1.7 mV sigma cancels over a loop period
+XM2   N2     INN    TAIL   VSS  sky130_fd_pr__nfet_01v8  w=10   l=0.8   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ matched to XM1
 
-* second stage
-XM5   second_n   first_p    tail2     VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=0.5   ad=0.43  as=0.43  pd=3.58   ps=3.58   $ 0.5 uA, gm/ID 23: gm 12 uS; WL 0.75 um2, offset divided by 4.5
-XM6   second_p   first_n    tail2     VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=0.5   ad=0.43  as=0.43  pd=3.58   ps=3.58   $ matched to XM5
-XM7   second_n   second_n   VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.6   ad=0.12  as=0.12  pd=1.42   ps=1.42   $ diode, gm/ID 9: gain 2.5, Vsg low enough for the next tail
-XM8   second_p   second_p   VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.6   ad=0.12  as=0.12  pd=1.42   ps=1.42   $ matched to XM7
-
-* third stage
-XM9   third_n    second_p   tail3     VSS  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 0.5 uA, gm/ID 22: gm 11 uS; smallest gate for speed
-XM10  third_p    second_n   tail3     VSS  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ matched to XM9
-XM11  third_n    third_n    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.6   ad=0.12  as=0.12  pd=1.42   ps=1.42   $ diode, gm/ID 9: gain 2.5, Vsg low enough for the next tail
-XM12  third_p    third_p    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.6   ad=0.12  as=0.12  pd=1.42   ps=1.42   $ matched to XM11
-
-* fourth stage
-XM13  fourth_n   third_p    tail4     VSS  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 0.5 uA, gm/ID 22: gm 11 uS; smallest gate for speed
-XM14  fourth_p   third_n    tail4     VSS  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ matched to XM13
-XM15  fourth_n   fourth_n   VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.6   ad=0.12  as=0.12  pd=1.42   ps=1.42   $ diode, gm/ID 9: gain 2.5, Vsg low enough for the next tail
-XM16  fourth_p   fourth_p   VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.6   ad=0.12  as=0.12  pd=1.42   ps=1.42   $ matched to XM15
-
-* fifth stage
-XM17  fifth_n    fourth_p   tail5     VSS  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 0.5 uA, gm/ID 22: gm 11 uS; smallest gate for speed
-XM18  fifth_p    fourth_n   tail5     VSS  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ matched to XM17
-XM19  fifth_n    fifth_n    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.6   ad=0.12  as=0.12  pd=1.42   ps=1.42   $ diode, gm/ID 9: gain 2.5, Vsg low enough for the next tail
-XM20  fifth_p    fifth_p    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.6   ad=0.12  as=0.12  pd=1.42   ps=1.42   $ matched to XM19
-
-* sixth stage
-XM21  sixth_n    fifth_p    tail6     VSS  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 0.5 uA, gm/ID 22: gm 11 uS; smallest gate for speed
-XM22  sixth_p    fifth_n    tail6     VSS  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ matched to XM21
-XM23  sixth_n    sixth_n    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.6   ad=0.12  as=0.12  pd=1.42   ps=1.42   $ diode, gm/ID 9: gain 2.5, Vsg low enough for the next tail
-XM24  sixth_p    sixth_p    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.6   ad=0.12  as=0.12  pd=1.42   ps=1.42   $ matched to XM23
-
-* seventh stage
-XM25  seventh_n  sixth_p    tail7     VSS  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 0.5 uA, gm/ID 22: gm 11 uS; smallest gate for speed
-XM26  seventh_p  sixth_n    tail7     VSS  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ matched to XM25
-XM27  seventh_n  seventh_n  VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.6   ad=0.12  as=0.12  pd=1.42   ps=1.42   $ diode, gm/ID 9: gain 2.5, Vsg low enough for the next tail
-XM28  seventh_p  seventh_p  VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.6   ad=0.12  as=0.12  pd=1.42   ps=1.42   $ matched to XM27
+* mirror load
+XM3   N1     N1     VDD    VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 4 uA diode, gm/ID 10; short for a light N2
+XM4   N2     N1     VDD    VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ matched to XM3: gain 30 into N2
 
 * stage 2
-XM29  drive      seventh_p  VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=1.05  l=0.6   ad=0.3   as=0.3   pd=2.68   ps=2.68   $ 2.5x the diode: pull-up
-XM30  copy       seventh_n  VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=1.05  l=0.6   ad=0.3   as=0.3   pd=2.68   ps=2.68   $ 2.5x the diode: copy of the other side
-XM31  copy       copy       VSS       VSS  sky130_fd_pr__nfet_01v8     w=0.6   l=0.5   ad=0.17  as=0.17  pd=1.78   ps=1.78   $ diode, 1.25 uA, gm/ID 14
-XM32  drive      copy       VSS       VSS  sky130_fd_pr__nfet_01v8     w=0.6   l=0.5   ad=0.17  as=0.17  pd=1.78   ps=1.78   $ pull-down, matched to the diode
+XM5   S2     N2     VDD    VDD  sky130_fd_pr__pfet_01v8  w=3    l=0.5   ad=0.87  as=0.87  pd=6.58   ps=6.58   $ 3/4 of XM4 at the same VSG: 3 uA balances XMS, no systematic offset
 
-* output inverters
-XM33  shaped     drive      VSS       VSS  sky130_fd_pr__nfet_01v8     w=0.6   l=0.15  ad=0.17  as=0.17  pd=1.78   ps=1.78   $ small on the slewing node
-XM34  shaped     drive      VDD       VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   $ threshold near VDD/2
-XM35  buffered   shaped     VSS       VSS  sky130_fd_pr__nfet_01v8     w=1.2   l=0.15  ad=0.35  as=0.35  pd=2.98   ps=2.98   $ taper x3
-XM36  buffered   shaped     VDD       VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ taper x3
-XM37  OUT        buffered   VSS       VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ on-resistance 213 Ohm at ss, 1.62 V, -20 C
-XM38  OUT        buffered   VDD       VDD  sky130_fd_pr__pfet_01v8     w=20    l=0.15  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ on-resistance 213 Ohm at ss, 1.62 V, -20 C
-XM39  complement buffered   VSS       VSS  sky130_fd_pr__nfet_01v8     w=1.2   l=0.15  ad=0.35  as=0.35  pd=2.98   ps=2.98   $ taper x3
-XM40  complement buffered   VDD       VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ taper x3
-XM41  OUTB       complement VSS       VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ on-resistance 213 Ohm at ss, 1.62 V, -20 C
-XM42  OUTB       complement VDD       VDD  sky130_fd_pr__pfet_01v8     w=20    l=0.15  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ on-resistance 213 Ohm at ss, 1.62 V, -20 C
+* output inverters, OUTB path padded by a transmission gate so both outputs switch together
+XMI1N A1     S2     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ small load on S2
+XMI1P A1     S2     VDD    VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   $ small load on S2
+XMI2N A2     A1     VSS    VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ taper x2.5
+XMI2P A2     A1     VDD    VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ taper x2.5
+XMTN  A3     VDD    A1     VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ always-on gate: one inverter delay
+XMTP  A3     VSS    A1     VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ always-on gate: one inverter delay
+XMON  OUT    A2     VSS    VSS  sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87  as=0.87  pd=6.58   ps=6.58   $ 150 ohm at ss, 1.62 V: 0.01% of R5
+XMOP  OUT    A2     VDD    VDD  sky130_fd_pr__pfet_01v8  w=8    l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 150 ohm at ss, 1.62 V
+XMBN  OUTB   A3     VSS    VSS  sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87  as=0.87  pd=6.58   ps=6.58   $ matched to XMON
+XMBP  OUTB   A3     VDD    VDD  sky130_fd_pr__pfet_01v8  w=8    l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ matched to XMOP
 
-* wire loads
-Cw_tail1        tail1        VSS  5f   $ estimated wire load
-Cw_first_n      first_n      VSS  5f   $ estimated wire load
-Cw_first_p      first_p      VSS  5f   $ estimated wire load
-Cw_second_n     second_n     VSS  2f   $ estimated wire load
-Cw_second_p     second_p     VSS  2f   $ estimated wire load
-Cw_third_n      third_n      VSS  2f   $ estimated wire load
-Cw_third_p      third_p      VSS  2f   $ estimated wire load
-Cw_fourth_n     fourth_n     VSS  2f   $ estimated wire load
-Cw_fourth_p     fourth_p     VSS  2f   $ estimated wire load
-Cw_fifth_n      fifth_n      VSS  2f   $ estimated wire load
-Cw_fifth_p      fifth_p      VSS  2f   $ estimated wire load
-Cw_sixth_n      sixth_n      VSS  2f   $ estimated wire load
-Cw_sixth_p      sixth_p      VSS  2f   $ estimated wire load
-Cw_seventh_n    seventh_n    VSS  2f   $ estimated wire load
-Cw_seventh_p    seventh_p    VSS  2f   $ estimated wire load
-Cw_copy         copy         VSS  2f   $ estimated wire load
-Cw_drive        drive        VSS  3f   $ estimated wire load
-Cw_shaped       shaped       VSS  3f   $ estimated wire load
-Cw_buffered     buffered     VSS  5f   $ estimated wire load
-Cw_complement   complement   VSS  3f   $ estimated wire load
+* estimated wire loads
+Cw_tail  TAIL  VSS  5f   $ estimated wire load
+Cw_n1    N1    VSS  3f   $ estimated wire load
+Cw_n2    N2    VSS  3f   $ estimated wire load
+Cw_s2    S2    VSS  3f   $ estimated wire load
+Cw_a1    A1    VSS  3f   $ estimated wire load
+Cw_a2    A2    VSS  3f   $ estimated wire load
+Cw_a3    A3    VSS  3f   $ estimated wire load
 .ends gadmora_compa

@@ -14,7 +14,7 @@ XMT6  tail6      IB         VSS       VSS  sky130_fd_pr__nfet_01v8     w=3.5   l
 XMT7  hysttail   IB         VSS       VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=2     ad=0.14  as=0.14  pd=1.58   ps=1.58   $ 0.25 uA hysteresis tail
 
 * input stage
-XM1   first_n    INP        tail1     VSS  sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 1.25 uA, gm/ID 20: gm 25 uS; WL 4 um2 for 2 mV offset
+XM1   first_n    INP        tail1     VSS  sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 1.25 uA, gm/ID 20: gm 25 uS; WL 4 um2 for matching
 XM2   first_p    INN        tail1     VSS  sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58   $ matched to XM1
 XM3   first_n    first_n    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=1.26  l=1.5   ad=0.37  as=0.37  pd=3.1    ps=3.1    $ diode, gm/ID 7: gain 3, Vsg 0.9 V at ss, WL 1.9 um2
 XM4   first_p    first_p    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=1.26  l=1.5   ad=0.37  as=0.37  pd=3.1    ps=3.1    $ matched to XM3
@@ -68,7 +68,7 @@ XM37  OUTB       complement VSS       VSS  sky130_fd_pr__nfet_01v8     w=4     l
 XM38  OUTB       complement VDD       VDD  sky130_fd_pr__pfet_01v8     w=20    l=0.15  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ on-resistance 213 Ohm at ss, 1.62 V, -20 C
 
 * dynamic hysteresis
-XH1   first_n    hystp      hysttail  VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.12  as=0.12  pd=1.42   ps=1.42   $ 0.25 uA switched: 8 mV input-referred
+XH1   first_n    hystp      hysttail  VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.12  as=0.12  pd=1.42   ps=1.42   $ 0.25 uA switched over 25 uS: 10 mV input-referred
 XH2   first_p    hystn      hysttail  VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.12  as=0.12  pd=1.42   ps=1.42   $ matched to XH1
 XCP   hystp      OUT                       sky130_fd_pr__cap_mim_m3_1  w=7     l=7                                             $ 100 fF coupling: 0.6 V step with XCSP
 XCN   hystn      OUTB                      sky130_fd_pr__cap_mim_m3_1  w=7     l=7                                             $ matched to XCP

@@ -8,12 +8,12 @@
 
 .subckt gadmora_refnet VDD VSS VA VAB VB VBB OUTP COM DREF AP AN VCMI
 
-* ramp drive: X = VDD/2 +- 90 mV open circuit, Thevenin 99k
-XRXA   VA     X      VSS  sky130_fd_pr__res_high_po  w=0.5  l=275.9  $ 180k, 4.5 uA chain
-XRXB   X      MIDX   VSS  sky130_fd_pr__res_high_po  w=0.5  l=29.7   $ 20k
-XRXC   MIDX   XB     VSS  sky130_fd_pr__res_high_po  w=0.5  l=29.7   $ 20k, complement cancels the switched current
-XRXD   XB     VAB    VSS  sky130_fd_pr__res_high_po  w=0.5  l=275.9  $ 180k
-XR7    X      COM    VSS  sky130_fd_pr__res_high_po  w=0.5  l=62.9   $ 41.6k: with 99k, a 0.64 uA ramp and 2.8 us recovery
+* ramp drive: X = VDD/2 +- 270 mV open circuit, Thevenin 91k
+XRXA   VA     X      VSS  sky130_fd_pr__res_high_po  w=0.5  l=214.3  $ 140k, 4.5 uA chain
+XRXB   X      MIDX   VSS  sky130_fd_pr__res_high_po  w=0.5  l=91.2   $ 60k
+XRXC   MIDX   XB     VSS  sky130_fd_pr__res_high_po  w=0.5  l=91.2   $ 60k, complement cancels the switched current
+XRXD   XB     VAB    VSS  sky130_fd_pr__res_high_po  w=0.5  l=214.3  $ 140k
+XR7    X      COM    VSS  sky130_fd_pr__res_high_po  w=0.5  l=508.0  $ 331k: 0.64 uA ramp from 210 mV, so integrator offsets stay small against it
 
 * sensor drive level: c = Rp/(Rp+R5) = 2/45, Vd = 40 mV at 1.8 V
 XR5    VA     DREF   VSS  sky130_fd_pr__res_high_po  w=1    l=6614.2 $ 2.15M, 0.025% match
@@ -21,11 +21,11 @@ XRT    VDD    DREF   VSS  sky130_fd_pr__res_high_po  w=1    l=614.2  $ 200k, rai
 XRB    DREF   VSS    VSS  sky130_fd_pr__res_high_po  w=1    l=614.2  $ 200k, Rp = 100k, 4.5 uA
 
 * comparator A positive input: a = R1/(R1+R2) = 0.25
-XR1    OUTP   AP     VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k, light load on OUTP
-XR2    AP     VA     VSS  sky130_fd_pr__res_high_po  w=1    l=3691.1 $ 1.2M, positive feedback
-XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57  $ 4 pF, lead a*(R1*CL1-R2*CL2) = 100 ns
-XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF, keeps A's feedback immediate
-XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=19.5  l=19.5   $ 0.77 pF: cancels the VA edge that CL2 and CL1 pass to OUTP
+XR1    OUTP   AP     VSS  sky130_fd_pr__res_high_po  w=0.5  l=614.3  $ 400k, light load on OUTP
+XR2    AP     VA     VSS  sky130_fd_pr__res_high_po  w=0.5  l=1845.1 $ 1.2M, positive feedback
+XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=48.33  l=48.33   $ lead: R1*(a*CL1-(1-a)*(CL2+Cp)), Cp 0.25 pF at AP
+XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF: VA reaches AP at once, 4x the jump's share
+XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=19.72   l=19.72    $ cancels the VA edge that CL2 and CL1 pass to OUTP
 
 * comparator A reference: b = R4/(R3+R4) = 0.05
 XR3A   VB     AN     VSS  sky130_fd_pr__res_high_po  w=1    l=1460.4 $ 475k, gate load only
