@@ -3,9 +3,10 @@
 # ============================================================================
 """Design values of the reference network (spice/gadmora_refnet.sp).
 
-The reference's divider ratios are a = R1/(R1+R2), b = R4/(R3+R4) and c, the
-sensor drive level as a share of VDD/2. Here c comes from R5 against the
-parallel pair RT, RB that holds the drive node at VDD/2. The ramp current
+The reference's divider ratios are a = R1/(R1+R2), b, the share of VB's swing
+at comparator A's reference, and c, the sensor drive level as a share of VDD/2.
+Here b and c each come from one resistor (R3, R5) against a parallel pair
+(RNT, RNB and RT, RB) that holds the tap at VDD/2. The ramp current
 comes from a separate chain X (RX1-RX2-RX2-RX1 between A's outputs) through
 R7_DRAWN. Its level only scales T1 and T2: the R7 of the closed forms is the
 resistance that would carry the same current from the drive level Vd.
@@ -13,9 +14,10 @@ resistance that would carry the same current from the drive level Vd.
 
 # ratio resistors (ohm)
 R1 = 400e3
-R2 = 1.2e6
-R3 = 475e3
-R4 = 25e3
+R2 = 600e3
+R3 = 1.05e6
+RNT = 400e3
+RNB = 400e3
 R5 = 2.15e6
 RT = 200e3
 RB = 200e3
@@ -24,18 +26,19 @@ RX2 = 60e3
 R7_DRAWN = 330.875e3
 
 # lead network of comparator A (farad)
-CL1 = 4.7e-12
-CL2 = 1e-12
-CP_AP = 0.25e-12
+CL1 = 1.8e-12
+CL2 = 0.36e-12
+CP_AP = 0.2e-12
 
 
 def parallel(*resistors):
     return 1.0 / sum(1.0 / r for r in resistors)
 
 
-def divider_ratios(r1=R1, r2=R2, r3=R3, r4=R4, r5=R5, rt=RT, rb=RB):
+def divider_ratios(r1=R1, r2=R2, r3=R3, rnt=RNT, rnb=RNB, r5=R5, rt=RT, rb=RB):
     a = r1 / (r1 + r2)
-    b = r4 / (r3 + r4)
+    # R3 comes from VBB, so b is negative
+    b = -parallel(rnt, rnb) / (parallel(rnt, rnb) + r3)
     held = parallel(rt, rb)
     c = held / (held + r5)
     return a, b, c

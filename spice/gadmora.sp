@@ -15,7 +15,7 @@ Xcompa   VDD VSS IB_CA AP AN VA VAB                 gadmora_compa
 Xcompb   VDD VSS IB_CB SNS_OUT SNS_DRV VB VBB       gadmora_compb
 
 * ratio network and sensor drive
-Xref     VDD VSS VA VAB VB VBB SNS_OUT SNS_COM DREF AP AN VCMI  gadmora_refnet
+Xref     VDD VSS VA VAB VBB SNS_OUT SNS_COM DREF AP AN VCMI  gadmora_refnet
 Xdrv     VDD VSS IB_DRV DREF SNS_DRV                gadmora_drvbuf
 
 * mixer

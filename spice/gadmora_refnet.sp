@@ -6,7 +6,7 @@
 * res_high_po: R = 325*(l+0.247)/w + 346/(w+0.156) ohm (body plus heads).
 * cap_mim_m3_1: C = 2 fF/um^2 * (w+0.15)*(l+0.15).
 
-.subckt gadmora_refnet VDD VSS VA VAB VB VBB OUTP COM DREF AP AN VCMI
+.subckt gadmora_refnet VDD VSS VA VAB VBB OUTP COM DREF AP AN VCMI
 
 * ramp drive: X = VDD/2 +- 270 mV open circuit, Thevenin 91k
 XRXA   VA     X      VSS  sky130_fd_pr__res_high_po  w=0.5  l=214.3  $ 140k, 4.5 uA chain
@@ -20,18 +20,17 @@ XR5    VA     DREF   VSS  sky130_fd_pr__res_high_po  w=1    l=6614.2 $ 2.15M, 0.
 XRT    VDD    DREF   VSS  sky130_fd_pr__res_high_po  w=1    l=614.2  $ 200k, rails hold the midpoint
 XRB    DREF   VSS    VSS  sky130_fd_pr__res_high_po  w=1    l=614.2  $ 200k, Rp = 100k, 4.5 uA
 
-* comparator A positive input: a = R1/(R1+R2) = 0.25
-XR1    OUTP   AP     VSS  sky130_fd_pr__res_high_po  w=0.5  l=614.3  $ 400k, light load on OUTP
-XR2    AP     VA     VSS  sky130_fd_pr__res_high_po  w=0.5  l=1845.1 $ 1.2M, positive feedback
-XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=48.33  l=48.33   $ lead: R1*(a*CL1-(1-a)*(CL2+Cp)), Cp 0.25 pF at AP
-XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF: VA reaches AP at once, 4x the jump's share
-XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=19.72   l=19.72    $ cancels the VA edge that CL2 and CL1 pass to OUTP
+* comparator A positive input: a = R1/(R1+R2) = 0.4
+XR1    OUTP   AP     VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k, 0.06% match
+XR2    AP     VA     VSS  sky130_fd_pr__res_high_po  w=1    l=1845.0 $ 600k, positive feedback
+XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=29.85  l=29.85   $ 1.8 pF, lead R1*(a*CL1-(1-a)*(CL2+Cp)) = 150 ns with 0.2 pF at AP: set from the typical transfer bench
+XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=13.27  l=13.27   $ 0.36 pF = CL1/5: A's edge reaches AP at once, above the charge jump
+XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=11.57   l=11.57    $ 0.27 pF = CL1*CL2/(CL1+CL2+Cp): cancels the VA edge passed to OUTP
 
-* comparator A reference: b = R4/(R3+R4) = 0.05
-XR3A   VB     AN     VSS  sky130_fd_pr__res_high_po  w=1    l=1460.4 $ 475k, gate load only
-XR4A   AN     VCMR   VSS  sky130_fd_pr__res_high_po  w=2    l=152.6  $ 25k
-XR4B   VCMR   ANB    VSS  sky130_fd_pr__res_high_po  w=2    l=152.6  $ 25k, complement cancels the switched current
-XR3B   ANB    VBB    VSS  sky130_fd_pr__res_high_po  w=1    l=1460.4 $ 475k
+* comparator A reference: b = -Rp/(Rp+R3) = -0.16, from VBB, rails hold the midpoint
+XR3    VBB    AN     VSS  sky130_fd_pr__res_high_po  w=0.5  l=1614.3 $ 1.05M, gate load only
+XRNT   VDD    AN     VSS  sky130_fd_pr__res_high_po  w=0.5  l=614.3  $ 400k
+XRNB   AN     VSS    VSS  sky130_fd_pr__res_high_po  w=0.5  l=614.3  $ 400k, Rp = 200k, 2.25 uA
 
 * common-mode references
 XRV1   VDD    VCMR   VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k, 2.25 uA divider
