@@ -7,7 +7,7 @@ Gadmora baseline: loop frequency and supply current at C1 = C2 = 10 pF
 .param cpar = 1e-18
 .include $ROOT/benches/harness.sp
 .csparam tstop = {4.5*4*62.5k*80p + 10u}
-.options reltol=1e-4
+.options reltol=1e-5
 
 .control
 save v(vmix) v(xdut.va) i(vsup)

@@ -26,6 +26,7 @@ tran 0.2n 6u 0 1n
 meas tran fin_hi AVG v(out) FROM=3.9u TO=3.99u
 meas tran fin_lo AVG v(out) FROM=5.9u TO=5.99u
 meas tran in_lo  AVG v(in)  FROM=5.9u TO=5.99u
+meas tran in_hi  AVG v(in)  FROM=3.9u TO=3.99u
 let e_hi = abs(v(out) - fin_hi)
 let e_lo = abs(v(out) - fin_lo)
 meas tran t_hi WHEN e_hi=80e-6 CROSS=LAST FROM=2u TO=3.99u
@@ -41,5 +42,7 @@ echo "fall_ns = $&fall_ns"
 echo "settle_ns = $&settle_ns"
 echo "offset_mv = $&offset_mv"
 echo "idd_ua = $&idd_ua"
+let gain_error_pct = 100*(1 - (fin_hi - fin_lo)/(in_hi - in_lo))
+echo "gain_error_pct = $&gain_error_pct"
 .endc
 .end

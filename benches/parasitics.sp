@@ -7,7 +7,7 @@ Gadmora parasitics: T1 and T2 with and without 10 pF on each sensor node
 .param cpar = 1e-18
 .include $ROOT/benches/harness.sp
 .csparam tstop = {4.5*4*62.5k*80p + 10u}
-.options reltol=1e-4
+.options reltol=1e-5
 
 .control
 save v(vmix) v(xdut.va)

@@ -39,13 +39,13 @@ Ldc      outp   inn    1e9
 
 * comparator A input network and comparator gate on OUTP
 XRa1     outp   ap     0      sky130_fd_pr__res_high_po   w=1 l=1229.6
-XCa1     outp   ap            sky130_fd_pr__cap_mim_m3_1  w=29.85 l=29.85
+XCa1     outp   ap            sky130_fd_pr__cap_mim_m3_1  w=28.13 l=28.13
 XRa2     ap     vmid   0      sky130_fd_pr__res_high_po   w=1 l=1845.0
-XCa2     ap     vmid          sky130_fd_pr__cap_mim_m3_1  w=13.27 l=13.27
+XCa2     ap     vmid          sky130_fd_pr__cap_mim_m3_1  w=12.50 l=12.50
 Cgap     ap     0      15f
 Cgout    outp   0      25f
 * edge-cancelling capacitor to VAB, an AC ground here
-XCk      outp   vmid          sky130_fd_pr__cap_mim_m3_1  w=11.57 l=11.57
+XCk      outp   vmid          sky130_fd_pr__cap_mim_m3_1  w=10.84 l=10.84
 * optional parasitics
 Cxout    outp   0      {cextout}
 Cxinn    inn    0      {cextinn}

@@ -6,7 +6,7 @@ Gadmora startup: from a 10 us supply ramp to the first settled output period
 .param tramp = 10u
 .param cpar = 1e-18
 .include $ROOT/benches/harness.sp
-.options reltol=1e-4
+.options reltol=1e-5
 
 .control
 save v(vmix)

@@ -7,7 +7,7 @@ Gadmora supply: T2/T1 at 0.9 and 1.1 times 1.8 V
 .param cpar = 1e-18
 .include $ROOT/benches/harness.sp
 .csparam tstop = {4.5*4*62.5k*80p + 10u}
-.options reltol=1e-4
+.options reltol=1e-5
 
 .control
 save v(vmix) v(xdut.va)

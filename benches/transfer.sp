@@ -7,7 +7,7 @@ Gadmora transfer: T1, T2 and the recovered ratio at one sensor value
 .include $ROOT/benches/harness.sp
 .param tloop = {4*62.5k*(9*(20p - c1) - c1)}
 .csparam tstop = {4.5*tloop + 10u}
-.options reltol=1e-4
+.options reltol=1e-5
 
 .control
 save v(vmix) v(xdut.va)

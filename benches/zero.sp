@@ -8,7 +8,7 @@ Gadmora zero: ratio error at C1 = C2 = 10 pF
 .include $ROOT/benches/harness.sp
 .param tloop = {4*62.5k*(9*(20p - c1) - c1)}
 .csparam tstop = {4.5*tloop + 10u}
-.options reltol=1e-4
+.options reltol=1e-5
 
 .control
 save v(vmix) v(xdut.va)

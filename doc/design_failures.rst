@@ -70,5 +70,68 @@ while its input difference was +0.3 V, so the loop switched twice (transfer
 bench, tt, 4 A edges per loop). Its delays also moved 5 to 14 ns between 1.62
 and 1.98 V because its stage thresholds followed VDD.
 
-Fix: both comparators were redesigned as open-loop two-stage comparators biased
-from mirrors, whose delay follows the bias current, not VDD.
+Fix: comparator A was rewritten as a two-stage comparator (NMOS pair, mirror
+load, PMOS gain stage, inverters) whose output stays monotonic when the input
+jumps after a decision, and its OUT and OUTB paths were matched by a
+transmission gate. A later version adds preamplifier stages, a 9 fF hold
+capacitor on the inverter input and 200 fF on the pair's tail; with it the
+transfer bench gives 2 A edges per loop period at every corner.
+
+6. Parasitic capacitance at AP turns the lead into a lag
+--------------------------------------------------------
+
+On a ramp the network at AP advances comparator A by
+R1·(a·CL1 − (1 − a)·(CL2 + Cp)), where Cp is the capacitance from AP to ground:
+poly bodies of R1 and R2 and the input pair of A. The first values ignored Cp.
+With R1 = 1.6 MOhm and Cp near 0.23 pF the network lagged by about 170 ns
+instead of leading by 100 ns, and the transfer bench at tt gave −7.0 %FS at
+C1 = 5 pF.
+
+Fix: the lead is designed with Cp included and set from the typical transfer
+bench.
+
+7. Lead memory bends the transfer at C1 = 15 pF
+-----------------------------------------------
+
+With a = 0.25 the capacitor across R2, needed to keep A's positive feedback
+ahead of the charge jump, leaves the network little lead per unit of settling
+time: a lead of 150 ns needed about 2 us of settling. At C1 = 15 pF a half
+period is 3.75 us, so each jump was still settling when A next switched. The
+transfer bench at tt ran from −3.4 %FS at C1 = 5 pF to +2.8 %FS at 15 pF with
+CL1 = 5 pF.
+
+Fix: a = 0.4, with b = −0.16 taken from VBB so that K1 and VthA are unchanged.
+The positive feedback is stronger, so CL2 = CL1/5 suffices and the settling
+falls to about 0.55 us. The same bench then spans −0.68 to +0.79 %FS at tt.
+
+8. Lead taken from OUTN follows the common-mode loop
+----------------------------------------------------
+
+A lead capacitor from OUTN into the low-impedance reference AN was tried to
+avoid memory at AP. OUTP + OUTN drifted by 110 mV over about 1.5 us after each
+jump while the CMFB settled, so the lead carried a C1-dependent error: −3.5 to
+−14 %FS across C1 at tt.
+
+Fix: abandoned; the lead stays on AP.
+
+9. Complementary AN divider fed mismatch current into VCMR
+----------------------------------------------------------
+
+A's reference AN first came from a chain VB-R3-AN-R4-VCMR-R4-R3-VBB. With
+mismatch the two halves no longer cancel, and up to 1 mV of square-wave ripple
+appeared on VCMR, moving b and, through the filter, VCMI in step with VB. The
+zero bench gave sigma = 0.48 %FS (30 samples, tt).
+
+Fix: AN is held at VDD/2 by its own rail divider; VCMR carries no switched
+current and its ripple is below 1 nV in the refnet bench. The zero bench then
+gave sigma = 0.20 %FS with the same comparators.
+
+10. Transfer bench time step too coarse
+---------------------------------------
+
+With reltol = 1e-4 and a 20 ns maximum step the transfer figure at tt,
+C1 = 10 pF read +0.50 %FS; a 5 ns step or reltol = 1e-5 both gave +0.01 %FS.
+The error moved from run to run by up to 0.4 %FS and had misled the first
+setting of the lead.
+
+Fix: every loop bench runs with reltol = 1e-5, which costs about 20% more time.

@@ -26,8 +26,8 @@ RX2 = 60e3
 R7_DRAWN = 330.875e3
 
 # lead network of comparator A (farad)
-CL1 = 1.8e-12
-CL2 = 0.36e-12
+CL1 = 1.6e-12
+CL2 = 0.32e-12
 CP_AP = 0.2e-12
 
 

@@ -1,21 +1,35 @@
 * ============================================================================
-* gadmora_drvbuf.sp        Class-AB complementary follower for the sensor plate
+* gadmora_drvbuf.sp        Cascoded class-AB complementary follower for the sensor plate
 * ============================================================================
 .subckt gadmora_drvbuf VDD VSS IB IN OUT
 * bias reference
-XMb   IB   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 1 uA at 0.5 uA/sq: gm/ID 19, VDSsat 0.1 V
+XMb   IB         IB         VSS   VSS  sky130_fd_pr__nfet_01v8     w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 1 uA at 0.5 uA/sq: gm/ID 19, VDSsat 0.1 V
 * tail sink
-XMt   NT   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=68  l=2   ad=19.72 as=19.72 pd=136.58 ps=136.58  $ 17x XMb: 18.8 uA (wide bin runs 10% high), VDS 0.25 V at ss_cold
+XMt   NT         IB         VSS   VSS  sky130_fd_pr__nfet_01v8     w=68  l=2   ad=19.72 as=19.72 pd=136.58 ps=136.58  $ 17x XMb: 18.8 uA (wide bin runs 10% high), VDS 0.19 V at ss_cold
 * NMOS input pair
-XM1   X    IN   NT   VSS  sky130_fd_pr__nfet_01v8     w=144 l=1.5 ad=41.76 as=41.76 pd=288.58 ps=288.58  $ 9.4 uA at 0.1 uA/sq: gm/ID 23, gm 0.22 mS; L 1.5 for gain
-XM2   OUT  OUT  NT   VSS  sky130_fd_pr__nfet_01v8     w=144 l=1.5 ad=41.76 as=41.76 pd=288.58 ps=288.58  $ matches XM1
+XM1   x_n        IN         NT    VSS  sky130_fd_pr__nfet_01v8     w=144 l=1.5 ad=41.76 as=41.76 pd=288.58 ps=288.58  $ 8.9 uA at 0.1 uA/sq: gm/ID 23, gm 0.21 mS; L 1.5 for gain
+XM2   out_n      OUT        NT    VSS  sky130_fd_pr__nfet_01v8     w=144 l=1.5 ad=41.76 as=41.76 pd=288.58 ps=288.58  $ matches XM1
 * PMOS input pair
-XM3   X    IN   PT   PT   sky130_fd_pr__pfet_01v8_lvt w=144 l=1.5 ad=41.76 as=41.76 pd=288.58 ps=288.58  $ 9.4 uA at 0.1 uA/sq: gm/ID 16, VSG 0.64 V at ss_cold; own well
-XM4   OUT  OUT  PT   PT   sky130_fd_pr__pfet_01v8_lvt w=144 l=1.5 ad=41.76 as=41.76 pd=288.58 ps=288.58  $ matches XM3
+XM3   x_p        IN         PT    VDD  sky130_fd_pr__pfet_01v8_lvt w=144 l=1.5 ad=41.76 as=41.76 pd=288.58 ps=288.58  $ 8.9 uA at 0.1 uA/sq: gm/ID 16; well at VDD lifts VSG to 0.41 V at ff_hot for the cascode
+XM4   out_p      OUT        PT    VDD  sky130_fd_pr__pfet_01v8_lvt w=144 l=1.5 ad=41.76 as=41.76 pd=288.58 ps=288.58  $ matches XM3
+* input pair cascodes
+XM1c  X          cascode_n  x_n   VSS  sky130_fd_pr__nfet_01v8     w=12  l=0.5 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 0.37 uA/sq: leaves XM2 0.25 to 0.34 V VDS; short L keeps the drain node fast
+XM2c  OUT        cascode_n  out_n VSS  sky130_fd_pr__nfet_01v8     w=12  l=0.5 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ matches XM1c; gm ro 70 raises the NMOS side output resistance
+XM3c  X          cascode_p  x_p   PT   sky130_fd_pr__pfet_01v8_lvt w=48  l=0.5 ad=13.92 as=13.92 pd=96.58  ps=96.58   $ 0.09 uA/sq like XM4: gate NT + 0.45 V puts XM4 VSD 0.16 to 0.25 V
+XM4c  OUT        cascode_p  out_p PT   sky130_fd_pr__pfet_01v8_lvt w=48  l=0.5 ad=13.92 as=13.92 pd=96.58  ps=96.58   $ matches XM3c
 * self-biased tail source
-XMpt  PT   X    VDD  VDD  sky130_fd_pr__pfet_01v8     w=144 l=1.5 ad=41.76 as=41.76 pd=288.58 ps=288.58  $ 18.8 uA at 0.2 uA/sq: VSG near VDD/2 puts X near OUT
+XMpt  PT         X          VDD   VDD  sky130_fd_pr__pfet_01v8     w=144 l=1.5 ad=41.76 as=41.76 pd=288.58 ps=288.58  $ 18.8 uA at 0.2 uA/sq: VSG near VDD/2 puts X near OUT
+* cascode bias mirror
+XMm   mirror     IB         VSS   VSS  sky130_fd_pr__nfet_01v8     w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 1 uA copy of XMb
+XMmd  mirror     mirror     VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 1 uA at 0.25 uA/sq: VSD headroom 0.3 V at ss_cold
+XMms  cascode_n  mirror     VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ matches XMmd: 1 uA into the diode stack, returned through NT
+* cascode bias diodes
+XMdg  cascode_n  cascode_n  cascode_p VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ 0.1 uA/sq like XM2: drop 0.5 to 0.6 V sets the NMOS cascode gate
+XMdn  cascode_p  cascode_p  NT    VSS  sky130_fd_pr__nfet_01v8_lvt w=10  l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58   $ 0.1 uA/sq: VGS 0.45 to 0.52 V, lvt below XM2, tracks NT for the PMOS cascode gate
 * wire loads
-Cw_X   X    VSS  10f  $ estimated wire load
-Cw_NT  NT   VSS  10f  $ estimated wire load
-Cw_PT  PT   VSS  10f  $ estimated wire load
+Cw_X         X         VSS  10f  $ estimated wire load
+Cw_NT        NT        VSS  10f  $ estimated wire load
+Cw_PT        PT        VSS  10f  $ estimated wire load
+Cw_cascode_n cascode_n VSS  5f   $ estimated wire load
+Cw_cascode_p cascode_p VSS  5f   $ estimated wire load
 .ends gadmora_drvbuf

@@ -23,9 +23,9 @@ XRB    DREF   VSS    VSS  sky130_fd_pr__res_high_po  w=1    l=614.2  $ 200k, Rp 
 * comparator A positive input: a = R1/(R1+R2) = 0.4
 XR1    OUTP   AP     VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k, 0.06% match
 XR2    AP     VA     VSS  sky130_fd_pr__res_high_po  w=1    l=1845.0 $ 600k, positive feedback
-XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=29.85  l=29.85   $ 1.8 pF, lead R1*(a*CL1-(1-a)*(CL2+Cp)) = 150 ns with 0.2 pF at AP: set from the typical transfer bench
-XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=13.27  l=13.27   $ 0.36 pF = CL1/5: A's edge reaches AP at once, above the charge jump
-XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=11.57   l=11.57    $ 0.27 pF = CL1*CL2/(CL1+CL2+Cp): cancels the VA edge passed to OUTP
+XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=28.13  l=28.13   $ 1.6 pF, lead R1*(a*CL1-(1-a)*(CL2+Cp)) = 130 ns with 0.2 pF at AP: set from the transfer bench
+XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=12.50  l=12.50   $ 0.32 pF = CL1/5: A's edge reaches AP at once, above the charge jump
+XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=10.84   l=10.84    $ 0.24 pF = CL1*CL2/(CL1+CL2+Cp): cancels the VA edge passed to OUTP
 
 * comparator A reference: b = -Rp/(Rp+R3) = -0.16, from VBB, rails hold the midpoint
 XR3    VBB    AN     VSS  sky130_fd_pr__res_high_po  w=0.5  l=1614.3 $ 1.05M, gate load only
