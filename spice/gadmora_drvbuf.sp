@@ -13,9 +13,9 @@ XM2   out_n      OUT        NT    VSS  sky130_fd_pr__nfet_01v8     w=144 l=1.5 a
 XM3   x_p        IN         PT    VDD  sky130_fd_pr__pfet_01v8_lvt w=144 l=1.5 ad=41.76 as=41.76 pd=288.58 ps=288.58  $ 8.9 uA at 0.1 uA/sq: gm/ID 16; well at VDD lifts VSG to 0.41 V at ff_hot for the cascode
 XM4   out_p      OUT        PT    VDD  sky130_fd_pr__pfet_01v8_lvt w=144 l=1.5 ad=41.76 as=41.76 pd=288.58 ps=288.58  $ matches XM3
 * input pair cascodes
-XM1c  X          cascode_n  x_n   VSS  sky130_fd_pr__nfet_01v8     w=12  l=0.5 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 0.37 uA/sq: leaves XM2 0.25 to 0.34 V VDS; short L keeps the drain node fast
+XM1c  X          cascode_n  x_n   VSS  sky130_fd_pr__nfet_01v8     w=12  l=0.5 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 0.37 uA/sq: leaves XM2 0.13 to 0.17 V VDS, X-side room at X 0.47 V
 XM2c  OUT        cascode_n  out_n VSS  sky130_fd_pr__nfet_01v8     w=12  l=0.5 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ matches XM1c; gm ro 70 raises the NMOS side output resistance
-XM3c  X          cascode_p  x_p   PT   sky130_fd_pr__pfet_01v8_lvt w=48  l=0.5 ad=13.92 as=13.92 pd=96.58  ps=96.58   $ 0.09 uA/sq like XM4: gate NT + 0.45 V puts XM4 VSD 0.16 to 0.25 V
+XM3c  X          cascode_p  x_p   PT   sky130_fd_pr__pfet_01v8_lvt w=48  l=0.5 ad=13.92 as=13.92 pd=96.58  ps=96.58   $ 0.09 uA/sq like XM4: gate NT + 0.51 to 0.57 V puts XM4 VSD 0.12 to 0.2 V
 XM4c  OUT        cascode_p  out_p PT   sky130_fd_pr__pfet_01v8_lvt w=48  l=0.5 ad=13.92 as=13.92 pd=96.58  ps=96.58   $ matches XM3c
 * self-biased tail source
 XMpt  PT         X          VDD   VDD  sky130_fd_pr__pfet_01v8     w=144 l=1.5 ad=41.76 as=41.76 pd=288.58 ps=288.58  $ 18.8 uA at 0.2 uA/sq: VSG near VDD/2 puts X near OUT
@@ -23,9 +23,9 @@ XMpt  PT         X          VDD   VDD  sky130_fd_pr__pfet_01v8     w=144 l=1.5 a
 XMm   mirror     IB         VSS   VSS  sky130_fd_pr__nfet_01v8     w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 1 uA copy of XMb
 XMmd  mirror     mirror     VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 1 uA at 0.25 uA/sq: VSD headroom 0.3 V at ss_cold
 XMms  cascode_n  mirror     VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ matches XMmd: 1 uA into the diode stack, returned through NT
-* cascode bias diodes
-XMdg  cascode_n  cascode_n  cascode_p VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ 0.1 uA/sq like XM2: drop 0.5 to 0.6 V sets the NMOS cascode gate
-XMdn  cascode_p  cascode_p  NT    VSS  sky130_fd_pr__nfet_01v8_lvt w=10  l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58   $ 0.1 uA/sq: VGS 0.45 to 0.52 V, lvt below XM2, tracks NT for the PMOS cascode gate
+* cascode bias stack
+XRdg  cascode_n  cascode_p  VSS        sky130_fd_pr__res_high_po   w=0.35 l=300                                   $ 320 kOhm at 1 uA: drop 0.31 to 0.33 V, flat over corners, sets the NMOS cascode gate
+XMdn  cascode_p  cascode_p  NT    VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 0.5 uA/sq: VGS 0.51 to 0.57 V, tracks NT for the PMOS cascode gate
 * wire loads
 Cw_X         X         VSS  10f  $ estimated wire load
 Cw_NT        NT        VSS  10f  $ estimated wire load
