@@ -135,3 +135,27 @@ The error moved from run to run by up to 0.4 %FS and had misled the first
 setting of the lead.
 
 Fix: every loop bench runs with reltol = 1e-5, which costs about 20% more time.
+
+11. Gain error of the sensor-drive buffer tilts the transfer
+------------------------------------------------------------
+
+The first buffer had about 40 dB of loop gain, so SNS_DRV moved 0.991 times as
+far as DREF. K1 is VthA over the drive level, so K1 read 0.9% high, which tilts
+the ratio by about 0.8 %FS across C1 = 5 to 15 pF. With comparator B's delay
+the transfer bench spanned 1.9 %FS at ss_cold and ff_hot, and no lead setting
+kept both ends within 1 %FS (−1.12 %FS at ss_cold, C1 = 5 pF).
+
+Fix: cascoded input pairs bring the gain error to 0.11% at tt. The transfer
+bench then spans 0.07 to 0.68 %FS at tt with CL1 = 1.6 pF.
+
+12. Cascoded buffer runs out of headroom at 1.62 V
+--------------------------------------------------
+
+The first cascode bias left the X-side NMOS cascode in triode at 1.62 V, so the
+buffer's gain error rose from 0.07% at 1.8 V to about 0.4% at 1.62 V and
+-20 C. The supply bench read 0.224% at tt, -20 C, over the 0.2% limit (0.113%
+with the uncascoded buffer).
+
+Fix: the NMOS cascode gate is set by a 320 kOhm res_high_po drop from the tail
+node instead of an lvt diode, which leaves the cascode saturated at 1.62 V. The
+supply bench then reads 0.114% at -20 C and 0.063% at 85 C.

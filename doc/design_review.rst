@@ -30,19 +30,19 @@ sign-off run named in section 4.
      - No capacitor on OUTN or SNS_COM; lead network at comparator A, set
        once from the typical transfer bench
      - transfer bench, three corners
-     - FIG_R1
+     - 0.68 %FS worst of 15 runs (tt, 15 pF); ss_cold 0.50, ff_hot 0.67
    * - R2
      - ωu seen from SNS_COM to OUTP is half the differential figure
      - serious
      - ωu defined from SNS_COM to OUTP, at least 2·10^8 rad/s
      - int_ac bench
-     - FIG_R2
+     - 2.10 / 2.04 / 2.11 ·10^8 rad/s (tt, ss_cold, ff_hot)
    * - R3
      - Parasitic row fails at C1 = 15 pF (3.2% against 0.5%)
      - blocking at the range end
      - Row held at the 10 pF baseline, as the specification states it
      - parasitics bench, −20 and 85 C
-     - FIG_R3
+     - 0.26 % (−20 C), 0.24 % (85 C)
    * - R4
      - Comparator B compared OUTP with the loaded X node, −3.6 %FS
      - blocking
@@ -50,7 +50,7 @@ sign-off run named in section 4.
        enters K1 is DREF, buffered onto SNS_DRV, while X only sets the ramp
        current and so only scales T1 and T2
      - refnet bench (K1, Vd)
-     - FIG_R4
+     - K1 = 8.999, Vd = 39.99 mV at tt; K1 8.998 at both other corners
    * - R5
      - Switched divider current reversing into a VCM tap moves K1 from 9 to 1.2
      - blocking
@@ -58,26 +58,26 @@ sign-off run named in section 4.
        are held by rail dividers, the X chain runs from VA to VAB with a
        floating midpoint, VCMI feeds only the integrator and CMFB
      - refnet bench (ripple of VCMI and VCMR)
-     - FIG_R5
+     - VCMI and VCMR ripple below 0.03 uV at every corner
    * - R6
      - CN to an undecoupled VCMI put a pole in the loop, 17 to 25 degrees
      - serious
      - CN removed, VCMI decoupled by two RC sections of MIM
      - stability bench with the same VCMI network
-     - FIG_R6
+     - 64.5° differential, 69.3° common mode, worst of six runs
    * - R7
      - 70 dB of DC gain leaves +1.1 %FS of gain error at C1 = 5 pF
      - serious
      - At least 90 dB from SNS_COM to OUTP at VCM ± 0.4 V
      - int_ac bench
-     - FIG_R7
+     - 90.5 / 92.5 / 82.0 dB at VCM − 0.4 V; missed at ff_hot, ratio error still 0.67 %FS there
    * - R8
      - Lead capacitor across R1 delays A's positive feedback, A chatters at
        ff_hot, C1 = 15 pF
      - serious
      - Capacitor across R2 (CL2) keeps the feedback immediate
      - transfer bench, A edges per loop period
-     - FIG_R8
+     - 2 A edges in every loop period of all 15 transfer runs
    * - R9
      - 1 ns on each comparator costs 0.27% of T2/T1 at C1 = 15 pF; drivers
        move K1 across the supply
@@ -85,13 +85,13 @@ sign-off run named in section 4.
      - Supply row at the baseline; dividers driven by rail outputs whose
        on-resistance is below 0.05% of the resistance they drive
      - supply bench; comparator delay benches
-     - FIG_R9
+     - 0.114 % (−20 C), 0.063 % (85 C); delay changes 4 to 13 ns, over the 2 ns budget
    * - R10
      - Output stage and current budget did not fit
      - serious
      - CN removed, class-AB OUTP stage, integrator allowed 110 uA
      - current bench; stability bench
-     - FIG_R10
+     - 171.9 uA in all, integrator 107 uA
 
 2. Cases of the second review
 -----------------------------
@@ -118,14 +118,14 @@ short simulation or test.
        so the next crossing is not shifted
      - compb_noise bench with seeded noise at 43 mV/us, row
        compb_single_edge
-     - FIG_S1
+     - 1 edge per crossing at every corner over 6 crossings; the first-cut comparator without the network gave 3 at tt
    * - S2
      - A signed ratio error passes the max-only rows however negative it is
      - serious
      - The transfer, supply and parasitics benches print magnitudes, the zero
        bench prints the signed error; tests feed a known negative error
      - tests/test_waveform.py
-     - FIG_S2
+     - 38 tests pass, a 0.5% long T2 reads −1.22 %FS signed and 1.22 %FS as magnitude
 
 3. Findings of this design
 --------------------------
@@ -149,14 +149,14 @@ is described, with its run, in the design failures document.
      - blocking
      - Class-AB unity-gain buffer drives SNS_DRV from the unloaded tap DREF
      - drvbuf_step bench
-     - FIG_D1
+     - settling 423 ns at 15 pF, 529 ns at 25 pF (tt), gain error 0.11 %
    * - D2
      - A floating-midpoint chain amplifies R5 mismatch six times,
        sigma(Vd) = 0.46%
      - serious
      - Drive level from a rail-referenced divider
      - refnet bench with 30 samples
-     - FIG_D2
+     - sigma(K1) = 0.15 % over 30 samples
    * - D3
      - CL2 and CL1 pass 1.4 pC from each VA edge into OUTP, A switches three
        times
@@ -164,23 +164,37 @@ is described, with its run, in the design failures document.
      - XCK from VAB to OUTP, and OUT and OUTB of A aligned by a transmission
        gate
      - transfer bench, A edges per loop period
-     - FIG_D3
+     - 2 A edges per loop period in all 15 transfer runs
    * - D4
      - Complementary AN chain returned its mismatch current into VCMR, up to
        1 mV of ripple that moved b and VCMI with VB, zero error sigma 0.48 %FS
      - serious
      - AN held by a rail divider, VCMR carries no switched current
      - zero bench; refnet bench ripple
-     - FIG_D4
+     - zero error σ 0.26 %FS, \|mean\| + 3σ = 1.19 %FS
    * - D5
-     - Lead network memory: its settling of 1 to 2 us bends the transfer at
+     - The DRV buffer's 40 dB loop gain scaled Vd by 0.991, raising K1 by
+       0.9% and tilting the transfer by 0.8 %FS; its first cascoded version
+       lost gain at 1.62 V and moved T2/T1 by 0.224% across the supply
+     - serious
+     - Cascoded input pairs with the NMOS cascode gate set by a resistor drop
+       from the tail node
+     - drvbuf_step bench (gain error); supply bench
+     - gain error 0.11 / 0.19 / 0.15 %; supply shift 0.114 %
+   * - D6
+     - Lead network memory: its settling of about 2 us bent the transfer at
        C1 = 15 pF, where a half period is 3.75 us
      - serious
-     - Not fixed; the lead is limited to the value that balances both ends
+     - a = 0.4 with b = −0.16 taken from VBB, so CL2 = CL1/5 keeps the
+       feedback immediate and the lead settles in about 0.55 us
      - transfer bench
-     - FIG_D5
+     - 0.07 to 0.68 %FS at tt over C1 = 5 to 15 pF
 
 4. Runs
 -------
 
-RUNS_TEXT
+The figures come from the sign-off run ``signoff run signoff/gadmora.toml`` of
+2026-12-24 on the design of commit 8ab7d4e, from the block benches of ``make
+blocks`` on the same design, and from ``make test``. All are from the schematic.
+The comparison without the hysteresis network (S1) was run once on the first
+comparator B, from a scratch copy outside the project.

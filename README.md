@@ -18,12 +18,12 @@ netlist on the kit's devices.
 ```
              +-------------------- gadmora_refnet (res_high_po, MIM) ---------------------+
    VA, VAB ->| X chain -> R7 -> SNS_COM     DREF = VDD/2 +- Vd       AP = R1/R2 + lead    |
-   VB ------>| AN = VDD/2 + b*VB            VCMI (two RC sections)   CK edge cancelling   |
+   VBB ----->| AN = VDD/2 + b*VBB           VCMI (two RC sections)   CK edge cancelling   |
              +------+-------------------------+-----------------+--------------+----------+
                     | SNS_COM (virtual ground) | DREF            | VCMI         | AP, AN
       C1 (SNS_DRV to SNS_COM)   C2 (SNS_COM to SNS_OUT)           |              |
                     v                          v                  v              v
-             gadmora_int (FD, CMFB) --SNS_OUT--+--> gadmora_compb (vs SNS_DRV) --> VB
+             gadmora_int (FD, CMFB) --SNS_OUT--+--> gadmora_compb (vs SNS_DRV) --> VB, VBB
                                                +--> R1 -> AP -> gadmora_compa ---> VA, VAB
              gadmora_drvbuf: DREF -> SNS_DRV                     XNOR2 (kit cell) -> VMIX
              gadmora_bias: constant-gm, start-up, EN -> every block
@@ -31,7 +31,32 @@ netlist on the kit's devices.
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the schematic with estimated wire loads, simulated
+by the sign-off run `signoff run signoff/gadmora.toml` of 2026-12-24 on the design of commit 8ab7d4e. None comes from an extracted layout or from the model, neither of
+which exists yet. The worst case over the conditions of each row is given.
+
+| Row | Conditions | Limit | Result | Status |
+|---|---|---|---|---|
+| Ratio error | C1 = 5 to 15 pF, C1 + C2 = 20 pF, tt, ss_cold, ff_hot | ≤ 1 %FS | 0.68 %FS (tt, 15 pF) | met |
+| Zero error, mismatch | C1 = C2, 30 samples, tt, \|mean\| + 3σ | ≤ 1.5 %FS | 1.19 %FS (mean 0.41, σ 0.26) | met |
+| Parasitic shift of T1, T2 | 10 pF on each sensor node, tt, −20 and 85 C | ≤ 0.5 % | 0.26 % (−20 C) | met |
+| Supply shift of T2/T1 | 1.62 to 1.98 V, tt, −20 and 85 C | ≤ 0.2 % | 0.114 % (−20 C) | met |
+| Differential loop phase margin | C1 = 5 and 15 pF, three corners | ≥ 55° | 64.5° (ff_hot, 5 pF) | met |
+| CMFB loop phase margin | C1 = 5 and 15 pF, three corners | ≥ 55° | 69.3° (ff_hot, 15 pF) | met |
+| Supply current | C1 = C2, tt | ≤ 200 µA | 171.9 µA | met |
+| Loop frequency, typical | C1 = C2, tt | 45 to 55 kHz | 49.66 kHz | met |
+| Loop frequency, corners | C1 = C2, three corners | 40 to 60 kHz | 45.62 to 54.99 kHz | met |
+| Start-up | 10 µs supply ramp, no initial condition | ≤ 100 µs | 43.9 µs (ss_cold) | met |
+| Model agreement | model against transistors, tt | ≤ 0.5 % | model not built | open |
+| Logic bench, slack, violations | mixer logic and flow | 0 failures, ≥ 0 ns, 0 | logic not built | open |
+| Zero drift (stretch) | −20 to 85 C | ≤ 0.5 %FS | bench not built | open |
+
+The last line of that run is SIGNOFF OPEN: every failing item is a part not
+built yet and stands in signoff/pending. The whole of `.ci/run` took CI_TIME on
+8 cores.
+
+![Transfer](doc/transfer.png)
+
 
 ## Use
 
