@@ -33,23 +33,26 @@ netlist on the kit's devices.
 
 The figures below are from the schematic with estimated wire loads, simulated
 by the sign-off run `signoff run signoff/gadmora.toml` of 2026-12-24 on the design of commit 8ab7d4e. None comes from an extracted layout or from the model, neither of
-which exists yet. The worst case over the conditions of each row is given.
+which exists yet. Each figure is the worst over the row's other conditions (C1,
+temperature) at that corner.
 
-| Row | Conditions | Limit | Result | Status |
-|---|---|---|---|---|
-| Ratio error | C1 = 5 to 15 pF, C1 + C2 = 20 pF, tt, ss_cold, ff_hot | ≤ 1 %FS | 0.68 %FS (tt, 15 pF) | met |
-| Zero error, mismatch | C1 = C2, 30 samples, tt, \|mean\| + 3σ | ≤ 1.5 %FS | 1.19 %FS (mean 0.41, σ 0.26) | met |
-| Parasitic shift of T1, T2 | 10 pF on each sensor node, tt, −20 and 85 C | ≤ 0.5 % | 0.26 % (−20 C) | met |
-| Supply shift of T2/T1 | 1.62 to 1.98 V, tt, −20 and 85 C | ≤ 0.2 % | 0.114 % (−20 C) | met |
-| Differential loop phase margin | C1 = 5 and 15 pF, three corners | ≥ 55° | 64.5° (ff_hot, 5 pF) | met |
-| CMFB loop phase margin | C1 = 5 and 15 pF, three corners | ≥ 55° | 69.3° (ff_hot, 15 pF) | met |
-| Supply current | C1 = C2, tt | ≤ 200 µA | 171.9 µA | met |
-| Loop frequency, typical | C1 = C2, tt | 45 to 55 kHz | 49.66 kHz | met |
-| Loop frequency, corners | C1 = C2, three corners | 40 to 60 kHz | 45.62 to 54.99 kHz | met |
-| Start-up | 10 µs supply ramp, no initial condition | ≤ 100 µs | 43.9 µs (ss_cold) | met |
-| Model agreement | model against transistors, tt | ≤ 0.5 % | model not built | open |
-| Logic bench, slack, violations | mixer logic and flow | 0 failures, ≥ 0 ns, 0 | logic not built | open |
-| Zero drift (stretch) | −20 to 85 C | ≤ 0.5 %FS | bench not built | open |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.68 | 0.50 | 0.67 | met |
+| Zero error, \|mean\| + 3σ of 30 samples (%FS) | ≤ 1.5 | 1.19 | – | – | met |
+| Parasitic shift of T1, T2 at −20 / 85 C (%) | ≤ 0.5 | 0.26 / 0.24 | – | – | met |
+| Supply shift of T2/T1 at −20 / 85 C (%) | ≤ 0.2 | 0.114 / 0.063 | – | – | met |
+| Differential phase margin, C1 = 5 / 15 pF (°) | ≥ 55 | 73.6 / 88.0 | 79.5 / 89.0 | 64.5 / 86.1 | met |
+| CMFB phase margin, C1 = 5 / 15 pF (°) | ≥ 55 | 74.3 / 72.6 | 75.6 / 74.3 | 71.6 / 69.3 | met |
+| Supply current (µA) | ≤ 200 | 171.9 | – | – | met |
+| Loop frequency, typical (kHz) | 45 to 55 | 49.66 | – | – | met |
+| Loop frequency, corners (kHz) | 40 to 60 | 49.66 | 45.62 | 54.99 | met |
+| Start-up from a 10 µs ramp (µs) | ≤ 100 | 39.8 | 43.9 | 34.2 | met |
+| Model against transistors (%) | ≤ 0.5 | model not built | – | – | open |
+| Logic bench, slack, violations | 0, ≥ 0 ns, 0 | logic not built | – | – | open |
+| Zero drift, stretch (%FS) | ≤ 0.5 | bench not built | – | – | open |
+
+A dash marks a corner that the specification does not name for that row.
 
 The last line of that run is SIGNOFF OPEN: every failing item is a part not
 built yet and stands in signoff/pending. The whole of `.ci/run` took CI_TIME on
