@@ -2,6 +2,8 @@
 # test_inversion.py        Known answers of the closed forms and inversion
 # ============================================================================
 import math
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -9,9 +11,10 @@ from gadmora import design
 from gadmora.inversion import TimingError, capacitances, ratio, ratio_error_pct, timings
 
 # Electronics 2019, 8(1), 80, section 3.1: resistor set and published sensitivities
-PAPER = dict(r1=1e3, r2=3e3, r3=20e3, r4=1e3, r5=15e3, r6=1e3, r7=10e6)
-PAPER_ST1_MS_PER_PF = 0.145
-PAPER_ST2_MS_PER_PF = 0.071
+FIXTURE = tomllib.loads((Path(__file__).parent / "fixtures" / "paper_section_3_1.toml").read_text())
+PAPER = FIXTURE["resistors"]
+PAPER_ST1_MS_PER_PF = FIXTURE["sensitivity"]["st1"]
+PAPER_ST2_MS_PER_PF = FIXTURE["sensitivity"]["st2"]
 
 
 def paper_k1():

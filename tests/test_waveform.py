@@ -90,26 +90,23 @@ def test_window_mean_of_a_ramp():
         window_mean(time, time, 0.5, 1.5)
 
 
-def write(path, text):
-    path.write_text(text)
-    return path
+CASES = ROOT / "tests" / "cases" / "wrdata"
 
 
-def test_read_wrdata(tmp_path):
-    good = write(tmp_path / "good.txt", " time vmix va\n 0 0 1.8\n 1e-9 0.9 1.8\n")
-    assert read_wrdata(good)["vmix"][1] == pytest.approx(0.9)
-    for name, text, message in [
-        ("empty.txt", "", "empty"),
-        ("noheader.txt", "0 0 1.8\n1e-9 0.9 1.8\n", "name the columns"),
-        ("short.txt", " time vmix va\n 0 0\n 1 0 0\n", "fields"),
-        ("garbled.txt", " time vmix va\n 0 0 1.8\n 1e-9 x 1.8\n", "not a number"),
-        ("nan.txt", " time vmix va\n 0 0 1.8\n 1e-9 nan 1.8\n", "not finite"),
-        ("backwards.txt", " time vmix va\n 1 0 1.8\n 0 0 1.8\n", "backwards"),
+def test_read_wrdata():
+    assert read_wrdata(CASES / "good.txt")["vmix"][1] == pytest.approx(0.9)
+    for name, message in [
+        ("empty.txt", "empty"),
+        ("noheader.txt", "name the columns"),
+        ("short.txt", "fields"),
+        ("garbled.txt", "not a number"),
+        ("nan.txt", "not finite"),
+        ("backwards.txt", "backwards"),
     ]:
         with pytest.raises(WaveformError, match=message):
-            read_wrdata(write(tmp_path / name, text))
+            read_wrdata(CASES / name)
     with pytest.raises(WaveformError, match="no such"):
-        read_wrdata(tmp_path / "missing.txt")
+        read_wrdata(CASES / "missing.txt")
 
 
 def run_bench(name, folder, c1="1e-11", vdd="1.8"):

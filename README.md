@@ -97,5 +97,5 @@ packages from requirements.txt). `.ci/run` runs the tests and then
 | benches/ | ngspice decks, one a specification row or block measurement |
 | gadmora/ | Python: design values, the inversion of T1 and T2, bench figures |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | unit tests, tests/faults/ planted faults |
+| tests/ | unit tests; tests/cases/ inputs written for them, tests/fixtures/ figures from the reference, tests/faults/ planted faults |
 | doc/ | datasheet, design review and design failures |
