@@ -54,10 +54,10 @@ temperature) at that corner.
 
 A dash marks a corner that the specification does not name for that row.
 
-The CI run `.ci/run` of 2026-12-24 on a clean clone of commit 5b6d4a6, with an
+The CI run `.ci/run` of 2026-12-24 on a clean clone of commit 58f529a, with an
 empty HOME, ended `signoff run signoff/gadmora.toml` with SIGNOFF OPEN: its four
 failing items are parts not built yet (the model and the mixer logic and flow),
-and each stands in signoff/pending. That whole CI run took 2 min 9 s on 8 cores.
+and each stands in signoff/pending. That whole CI run took 2 min 2 s on 8 cores.
 
 ![Transfer](doc/transfer.png)
 
