@@ -9,18 +9,12 @@ stability: differential and common-mode loop gain of gadmora_int in the sensor l
 .csparam vddval={vdd}
 .csparam c1val={c1}
 .include $ROOT/spice/gadmora_int.sp
+.include $ROOT/spice/gadmora_refnet.sp
 
 * supply, bias current, mid-supply reference
 Vsup     vdd    0      {vddp}
 Iib      vdd    ib     2u
 Vmid     vmid   0      {vddp/2}
-
-* VCMI divider and its two filter sections, as in gadmora_refnet
-XRcm1    vdd    vcmr   0      sky130_fd_pr__res_high_po   w=1 l=1229.6
-XRcm2    vcmr   0      0      sky130_fd_pr__res_high_po   w=1 l=1229.6
-XCcm1    vcmr   0             sky130_fd_pr__cap_mim_m3_1  w=44.57 l=44.57
-XRcm3    vcmr   vcmi   0      sky130_fd_pr__res_high_po   w=1 l=1229.6
-XCcm2    vcmi   0             sky130_fd_pr__cap_mim_m3_1  w=44.57 l=44.57
 
 * device under test, DM loop broken at OUTP (outpa is the amplifier side)
 Xdut     vdd    0      ib     vcmi   inn    outpa  outn   gadmora_int
@@ -31,21 +25,17 @@ Izd      0      outp   dc 0 ac 0
 C2       inn    outp   {20p-c1}
 C1       inn    drv    {c1}
 Rdrv     drv    vmid   50
-* R7 and the 91k Thevenin of the ramp drive X
-XR7      inn    x      0      sky130_fd_pr__res_high_po   w=0.5 l=508.0
-XRx      x      vmid   0      sky130_fd_pr__res_high_po   w=0.5 l=138.8
 * DC operating point only: OUTP follows INN below 1 Hz
 Ldc      outp   inn    1e9
 
-* comparator A input network and comparator gate on OUTP
-XRa1     outp   ap     0      sky130_fd_pr__res_high_po   w=1 l=1229.6
-XCa1     outp   ap            sky130_fd_pr__cap_mim_m3_1  w=28.13 l=28.13
-XRa2     ap     vmid   0      sky130_fd_pr__res_high_po   w=1 l=1845.0
-XCa2     ap     vmid          sky130_fd_pr__cap_mim_m3_1  w=12.50 l=12.50
+* the design's reference network, with comparator A's outputs VA, VAB and
+* comparator B's VBB held at VDD/2, an AC ground like the rail each sits at:
+* R7 and the X chain, comparator A's input network, the edge-cancelling
+* capacitor to VAB, and the VCMI divider with its two filter sections
+XREF     vdd    0      vmid   vmid   vmid   outp   inn    dref   ap     an     vcmi   gadmora_refnet
+* comparator gates on AP and OUTP
 Cgap     ap     0      15f
 Cgout    outp   0      25f
-* edge-cancelling capacitor to VAB, an AC ground here
-XCk      outp   vmid          sky130_fd_pr__cap_mim_m3_1  w=10.84 l=10.84
 * optional parasitics
 Cxout    outp   0      {cextout}
 Cxinn    inn    0      {cextinn}
