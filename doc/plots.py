@@ -16,10 +16,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 from gadmora.inversion import timings  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "signoff" / "gadmora" / "spec" / "transfer"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
