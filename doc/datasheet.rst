@@ -294,7 +294,11 @@ node; the bias bench then never settles, and sign-off counts that as caught.
 The figures of this datasheet come from the sign-off run ``signoff run
 signoff/gadmora.toml`` of 2026-12-24 on the design of commit 8ab7d4e (2 min 40 s
 on 8 cores), whose spec table is reproduced in section 4, and from the block
-benches of ``make blocks`` on the same design.
+benches of ``make blocks`` on the same design. After that run the stability
+bench was changed to take the reference network as its subcircuit instead of a
+copy of its values (commit a0f8ab0); ``signoff sim signoff/gadmora.toml
+stability`` at the three corners, old deck against new, moves the phase margins
+by 0.04 degrees at most (ss_cold, C1 = 5 pF: 79.46 to 79.44 degrees).
 
 8. Open items
 -------------

@@ -54,6 +54,12 @@ temperature) at that corner.
 
 A dash marks a corner that the specification does not name for that row.
 
+After that run, the stability bench was changed to take the reference network
+as the design's subcircuit instead of a copy of its values (commit a0f8ab0).
+`signoff sim signoff/gadmora.toml stability` at the three corners, old deck
+against new, moves the phase margins by 0.04° at most; at ss_cold, C1 = 5 pF,
+the differential margin becomes 79.4° (79.44 against 79.46).
+
 The CI run `.ci/run` of 2026-12-24 on a clean clone of commit 58f529a, with an
 empty HOME, ended `signoff run signoff/gadmora.toml` with SIGNOFF OPEN: its four
 failing items are parts not built yet (the model and the mixer logic and flow),
