@@ -60,10 +60,10 @@ as the design's subcircuit instead of a copy of its values (commit a0f8ab0).
 against new, moves the phase margins by 0.04° at most; at ss_cold, C1 = 5 pF,
 the differential margin becomes 79.4° (79.44 against 79.46).
 
-The CI run `.ci/run` of 2026-12-24 on a clean clone of commit 58f529a, with an
+The CI run `.ci/run` of 2026-12-24 on a clean clone of commit 653355c, with an
 empty HOME, ended `signoff run signoff/gadmora.toml` with SIGNOFF OPEN: its four
 failing items are parts not built yet (the model and the mixer logic and flow),
-and each stands in signoff/pending. That whole CI run took 2 min 2 s on 8 cores.
+and each stands in signoff/pending. That whole CI run took 1 min 53 s on 8 cores.
 
 ![Transfer](doc/transfer.png)
 
