@@ -39,10 +39,12 @@ meas tran fa AVG i(Vma) FROM=55u TO=60u
 meas tran fb AVG i(Vmb) FROM=55u TO=60u
 meas tran fc AVG i(Vmc) FROM=55u TO=60u
 meas tran fd AVG i(Vmd) FROM=55u TO=60u
-let ea = abs(i(Vma)/fa - 1)
-let eb = abs(i(Vmb)/fb - 1)
-let ec = abs(i(Vmc)/fc - 1)
-let ed = abs(i(Vmd)/fd - 1)
+* settling error against the design values (2, 1, 1, 1 uA), so a bias that
+* never starts has nothing to settle to and its measure fails
+let ea = abs(i(Vma) - fa)/2u
+let eb = abs(i(Vmb) - fb)/1u
+let ec = abs(i(Vmc) - fc)/1u
+let ed = abs(i(Vmd) - fd)/1u
 meas tran ta WHEN ea=0.02 CROSS=LAST
 meas tran tb WHEN eb=0.02 CROSS=LAST
 meas tran tc WHEN ec=0.02 CROSS=LAST

@@ -16,9 +16,12 @@ XDUT     vdd 0 en sns_drv sns_com sns_out vmix  gadmora
 * sensor and its parasitics
 CS1      sns_drv  sns_com  {c1}
 CS2      sns_com  sns_out  {20p - c1}
-CP_DRV   sns_drv  0        {cpar}
-CP_COM   sns_com  0        {cpar}
-CP_OUT   sns_out  0        {cpar}
+.param cpar_drv = {cpar}
+.param cpar_com = {cpar}
+.param cpar_out = {cpar}
+CP_DRV   sns_drv  0        {cpar_drv}
+CP_COM   sns_com  0        {cpar_com}
+CP_OUT   sns_out  0        {cpar_out}
 
 * load on VMIX, a kit buffer input on a supply of its own
 VLOAD    vload 0     pwl(0 0 {tramp} {vdd})

@@ -21,12 +21,39 @@ let vmix = v(vmix)
 let va = v(xdut.va)
 wrdata loop_plain.txt vmix va
 
-* 10 pF on SNS_DRV, SNS_COM and SNS_OUT
-alterparam cpar = 10p
+* 10 pF on SNS_DRV, SNS_COM and SNS_OUT together
+alterparam cpar_drv = 10p
+alterparam cpar_com = 10p
+alterparam cpar_out = 10p
 reset
 tran 2n $&tstop 0 20n
 let vmix = v(vmix)
 let va = v(xdut.va)
 wrdata loop_loaded.txt vmix va
+
+* 10 pF on one node at a time
+alterparam cpar_com = 1e-18
+alterparam cpar_out = 1e-18
+reset
+tran 2n $&tstop 0 20n
+let vmix = v(vmix)
+let va = v(xdut.va)
+wrdata loop_drv.txt vmix va
+
+alterparam cpar_drv = 1e-18
+alterparam cpar_com = 10p
+reset
+tran 2n $&tstop 0 20n
+let vmix = v(vmix)
+let va = v(xdut.va)
+wrdata loop_com.txt vmix va
+
+alterparam cpar_com = 1e-18
+alterparam cpar_out = 10p
+reset
+tran 2n $&tstop 0 20n
+let vmix = v(vmix)
+let va = v(xdut.va)
+wrdata loop_out.txt vmix va
 .endc
 .end

@@ -92,14 +92,19 @@ def baseline():
 
 
 def parasitics():
-    """Largest shift of T1 or T2 with 10 pF on each sensor node."""
+    """Largest shift of T1 or T2 with 10 pF on all three sensor nodes, and on each alone."""
     vdd = number("SIGNOFF_VDD")
     _, plain = measure(run_folder() / "loop_plain.txt", vdd)
-    _, loaded = measure(run_folder() / "loop_loaded.txt", vdd)
-    shift_t1 = 100 * abs(loaded.t1 / plain.t1 - 1)
-    shift_t2 = 100 * abs(loaded.t2 / plain.t2 - 1)
-    emit(t1_us=plain.t1 * 1e6, t2_us=plain.t2 * 1e6, t1_loaded_us=loaded.t1 * 1e6, t2_loaded_us=loaded.t2 * 1e6,
-         shift_t1_pct=shift_t1, shift_t2_pct=shift_t2, shift_pct=max(shift_t1, shift_t2))
+    figures = dict(t1_us=plain.t1 * 1e6, t2_us=plain.t2 * 1e6)
+    worst = 0.0
+    for case in ("loaded", "drv", "com", "out"):
+        _, loaded = measure(run_folder() / f"loop_{case}.txt", vdd)
+        shift_t1 = 100 * abs(loaded.t1 / plain.t1 - 1)
+        shift_t2 = 100 * abs(loaded.t2 / plain.t2 - 1)
+        figures[f"shift_t1_{case}_pct"] = shift_t1
+        figures[f"shift_t2_{case}_pct"] = shift_t2
+        worst = max(worst, shift_t1, shift_t2)
+    emit(**figures, shift_pct=worst)
 
 
 def supply():
@@ -109,6 +114,16 @@ def supply():
     ratio_low = low.t2 / low.t1
     ratio_high = high.t2 / high.t1
     emit(t2t1_low=ratio_low, t2t1_high=ratio_high, ratio_shift_pct=100 * abs(ratio_high / ratio_low - 1))
+
+
+def drift():
+    """Magnitude of the change of the zero error at C1 = C2 from -20 C to 85 C."""
+    vdd = number("SIGNOFF_VDD")
+    _, cold = measure(run_folder() / "loop_cold.txt", vdd)
+    _, hot = measure(run_folder() / "loop_hot.txt", vdd)
+    error_cold = ratio_error_pct(cold.t1, cold.t2, 10e-12, 10e-12)
+    error_hot = ratio_error_pct(hot.t1, hot.t2, 10e-12, 10e-12)
+    emit(zero_cold_pct=error_cold, zero_hot_pct=error_hot, zero_drift_pct=abs(error_hot - error_cold))
 
 
 def startup():
@@ -128,7 +143,7 @@ def startup():
     emit(time_us=rises[first + 1] * 1e6, t1_us=final * 1e6)
 
 
-BENCHES = {function.__name__: function for function in (transfer, zero, baseline, parasitics, supply, startup)}
+BENCHES = {function.__name__: function for function in (transfer, zero, baseline, parasitics, supply, drift, startup)}
 
 
 def main(argv=None):

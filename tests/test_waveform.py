@@ -157,13 +157,53 @@ def test_supply_shift_is_a_magnitude_in_both_orders(tmp_path):
         assert figures(result.stdout)["ratio_shift_pct"] == pytest.approx(0.4, rel=0.01)
 
 
+def write_parasitic_cases(folder, t1, t2, shifts):
+    write_loop(folder / "loop_plain.txt", t1, t2)
+    for case, (scale_t1, scale_t2) in shifts.items():
+        write_loop(folder / f"loop_{case}.txt", t1 * scale_t1, t2 * scale_t2)
+
+
 def test_parasitic_shift_takes_the_larger_of_t1_and_t2(tmp_path):
     t1, t2 = timings(10e-12, 10e-12)
-    write_loop(tmp_path / "loop_plain.txt", t1, t2)
-    write_loop(tmp_path / "loop_loaded.txt", t1 * 1.001, t2 * 0.997)
+    plain = (1.0, 1.0)
+    write_parasitic_cases(tmp_path, t1, t2, {"loaded": (1.001, 0.997), "drv": plain, "com": plain, "out": plain})
     result = run_bench("parasitics", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["shift_pct"] == pytest.approx(0.3, rel=0.02)
+
+
+@pytest.mark.parametrize("case", ["drv", "com", "out"])
+def test_parasitic_shift_of_one_node_is_not_hidden_by_the_others(tmp_path, case):
+    t1, t2 = timings(10e-12, 10e-12)
+    shifts = {"loaded": (1.0, 1.0005), "drv": (1.0, 1.0), "com": (1.0, 1.0), "out": (1.0, 1.0)}
+    shifts[case] = (1.0, 0.996)
+    write_parasitic_cases(tmp_path, t1, t2, shifts)
+    result = run_bench("parasitics", tmp_path)
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    assert got["shift_pct"] == pytest.approx(0.4, rel=0.02)
+    assert got[f"shift_t2_{case}_pct"] == pytest.approx(0.4, rel=0.02)
+
+
+def test_parasitic_bench_fails_without_a_single_node_case(tmp_path):
+    t1, t2 = timings(10e-12, 10e-12)
+    plain = (1.0, 1.0)
+    write_parasitic_cases(tmp_path, t1, t2, {"loaded": plain, "drv": plain, "out": plain})
+    result = run_bench("parasitics", tmp_path)
+    assert result.returncode != 0
+    assert "loop_com.txt" in result.stderr
+
+
+def test_drift_is_a_magnitude_in_both_orders(tmp_path):
+    t1, t2 = timings(10e-12, 10e-12)
+    for cold, hot in [(1.0, 1.005), (1.005, 1.0)]:
+        write_loop(tmp_path / "loop_cold.txt", t1, t2 * cold)
+        write_loop(tmp_path / "loop_hot.txt", t1, t2 * hot)
+        result = run_bench("drift", tmp_path)
+        assert result.returncode == 0, result.stderr
+        got = figures(result.stdout)
+        assert got["zero_drift_pct"] == pytest.approx(1.22, rel=0.03)
+        assert min(got["zero_cold_pct"], got["zero_hot_pct"]) == pytest.approx(-1.22, rel=0.03)
 
 
 def test_bench_fails_without_its_input(tmp_path):
