@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gadmora.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup run test blocks signoff clean
+.PHONY: all setup run test blocks crossings signoff clean
 
 all: test
 
@@ -29,6 +29,10 @@ blocks: setup
 	  signoff sim $(CONFIG) drvbuf_ac --corner $$corner --at c1=2e-12,30e-12 || exit 1; \
 	  signoff sim $(CONFIG) stability --corner $$corner --at c1=5e-12,15e-12 || exit 1; \
 	done
+
+# block benches and transfer at the crossings, outside CI: writes doc/crossings.rst
+crossings: setup
+	$(PYTHON) doc/crossings.py
 
 signoff: setup
 	for config in signoff/*.toml; do \
