@@ -6,31 +6,54 @@
 * res_high_po: R = 325*(l+0.247)/w + 346/(w+0.156) ohm (body plus heads).
 * cap_mim_m3_1: C = 2 fF/um^2 * (w+0.15)*(l+0.15).
 
+* ----------------------------------------------------------------------------
+* Poly line of ten contacted runs
+* ----------------------------------------------------------------------------
+* The kit model puts a resistor's poly capacitance half at each end, so a long
+* run whose ends move would settle as a lumped RC. Every such resistor here is
+* drawn as ten equal runs joined in metal, each with its own heads, and its
+* run length l is chosen so that the ten together give the listed total.
+.subckt gadmora_poly_line A B SUB w=1 l=10
+XS1   A     n1    SUB  sky130_fd_pr__res_high_po  w={w}  l={l}
+XS2   n1    n2    SUB  sky130_fd_pr__res_high_po  w={w}  l={l}
+XS3   n2    n3    SUB  sky130_fd_pr__res_high_po  w={w}  l={l}
+XS4   n3    n4    SUB  sky130_fd_pr__res_high_po  w={w}  l={l}
+XS5   n4    n5    SUB  sky130_fd_pr__res_high_po  w={w}  l={l}
+XS6   n5    n6    SUB  sky130_fd_pr__res_high_po  w={w}  l={l}
+XS7   n6    n7    SUB  sky130_fd_pr__res_high_po  w={w}  l={l}
+XS8   n7    n8    SUB  sky130_fd_pr__res_high_po  w={w}  l={l}
+XS9   n8    n9    SUB  sky130_fd_pr__res_high_po  w={w}  l={l}
+XS10  n9    B     SUB  sky130_fd_pr__res_high_po  w={w}  l={l}
+.ends gadmora_poly_line
+
+* ----------------------------------------------------------------------------
+* Reference network
+* ----------------------------------------------------------------------------
 .subckt gadmora_refnet VDD VSS VA VAB VBB OUTP COM DREF AP AN VCMI
 
 * ramp drive: X = VDD/2 +- 270 mV open circuit, Thevenin 91k
-XRXA   VA     X      VSS  sky130_fd_pr__res_high_po  w=0.5  l=214.3  $ 140k, 4.5 uA chain
-XRXB   X      MIDX   VSS  sky130_fd_pr__res_high_po  w=0.5  l=91.2   $ 60k
-XRXC   MIDX   XB     VSS  sky130_fd_pr__res_high_po  w=0.5  l=91.2   $ 60k, complement cancels the switched current
-XRXD   XB     VAB    VSS  sky130_fd_pr__res_high_po  w=0.5  l=214.3  $ 140k
-XR7    X      COM    VSS  sky130_fd_pr__res_high_po  w=0.5  l=508.0  $ 331k: 0.64 uA ramp from 210 mV, so integrator offsets stay small against it
+XRXA   VA     X      VSS  gadmora_poly_line  w=0.5  l=20.48   $ 144k, 4.5 uA chain
+XRXB   X      MIDX   VSS  gadmora_poly_line  w=0.5  l=8.17    $ 62k
+XRXC   MIDX   XB     VSS  gadmora_poly_line  w=0.5  l=8.17    $ 62k, complement cancels the switched current
+XRXD   XB     VAB    VSS  gadmora_poly_line  w=0.5  l=20.48   $ 144k
+XR7    X      COM    VSS  gadmora_poly_line  w=0.5  l=49.85   $ 340k: 0.64 uA ramp from 210 mV, so integrator offsets stay small against it
 
 * sensor drive level: c = Rp/(Rp+R5) = 2/45, Vd = 40 mV at 1.8 V
-XR5    VA     DREF   VSS  sky130_fd_pr__res_high_po  w=1    l=6614.2 $ 2.15M, 0.025% match
-XRT    VDD    DREF   VSS  sky130_fd_pr__res_high_po  w=1    l=614.2  $ 200k, rails hold the midpoint
-XRB    DREF   VSS    VSS  sky130_fd_pr__res_high_po  w=1    l=614.2  $ 200k, Rp = 100k, 4.5 uA
+XR5    VA     DREF   VSS  gadmora_poly_line  w=0.5  l=159.77  $ 1.075M, 0.073% match; narrow for a short, fast line
+XRT    VDD    DREF   VSS  gadmora_poly_line  w=2    l=60.27   $ 100k, rails hold the midpoint; 1200 um2 for match
+XRB    DREF   VSS    VSS  gadmora_poly_line  w=2    l=60.27   $ 100k, Rp = 50k, 9 uA
 
 * comparator A positive input: a = R1/(R1+R2) = 0.4
-XR1    OUTP   AP     VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k, 0.06% match
-XR2    AP     VA     VSS  sky130_fd_pr__res_high_po  w=1    l=1845.0 $ 600k, positive feedback
+XR1    OUTP   AP     VSS  gadmora_poly_line  w=1    l=121.91  $ 400k, 0.06% match
+XR2    AP     VA     VSS  gadmora_poly_line  w=1    l=183.45  $ 600k, positive feedback
 XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=28.13  l=28.13   $ 1.6 pF, lead R1*(a*CL1-(1-a)*(CL2+Cp)) = 130 ns with 0.2 pF at AP: set from the transfer bench
 XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=12.50  l=12.50   $ 0.32 pF = CL1/5: A's edge reaches AP at once, above the charge jump
 XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=10.84   l=10.84    $ 0.24 pF = CL1*CL2/(CL1+CL2+Cp): cancels the VA edge passed to OUTP
 
 * comparator A reference: b = -Rp/(Rp+R3) = -0.16, from VBB, rails hold the midpoint
-XR3    VBB    AN     VSS  sky130_fd_pr__res_high_po  w=0.5  l=1614.3 $ 1.05M, gate load only
-XRNT   VDD    AN     VSS  sky130_fd_pr__res_high_po  w=0.5  l=614.3  $ 400k
-XRNB   AN     VSS    VSS  sky130_fd_pr__res_high_po  w=0.5  l=614.3  $ 400k, Rp = 200k, 2.25 uA
+XR3    VBB    AN     VSS  gadmora_poly_line  w=1    l=330.72  $ 1.08M, gate load only
+XRNT   VDD    AN     VSS  gadmora_poly_line  w=1    l=125.26  $ 411k
+XRNB   AN     VSS    VSS  gadmora_poly_line  w=1    l=125.26  $ 411k, Rp = 206k, 2.2 uA
 
 * common-mode references
 XRV1   VDD    VCMR   VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k, 2.25 uA divider
