@@ -40,8 +40,14 @@ XR7    X      COM    VSS  gadmora_poly_line  w=0.5  l=49.85   $ 340k: 0.64 uA ra
 
 * sensor drive level: c = Rp/(Rp+R5) = 2/45, Vd = 40 mV at 1.8 V
 XR5    VA     DREF   VSS  gadmora_poly_line  w=0.5  l=159.77  $ 1.075M, 0.073% match; narrow for a short, fast line
-XRT    VDD    DREF   VSS  gadmora_poly_line  w=2    l=60.27   $ 100k, rails hold the midpoint; 1200 um2 for match
-XRB    DREF   VSS    VSS  gadmora_poly_line  w=2    l=60.27   $ 100k, Rp = 50k, 9 uA
+XRT1   VDD    DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k, RT = 100k from four lines, rails hold the midpoint
+XRT2   VDD    DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
+XRT3   VDD    DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
+XRT4   VDD    DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
+XRB1   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k, RB = 100k, Rp = 50k, 9 uA
+XRB2   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
+XRB3   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
+XRB4   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
 
 * comparator A positive input: a = R1/(R1+R2) = 0.4
 XR1    OUTP   AP     VSS  gadmora_poly_line  w=1    l=121.91  $ 400k, 0.06% match
