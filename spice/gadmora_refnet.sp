@@ -52,9 +52,9 @@ XRB4   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
 * comparator A positive input: a = R1/(R1+R2) = 0.4
 XR1    OUTP   AP     VSS  gadmora_poly_line  w=1    l=121.91  $ 400k, 0.06% match
 XR2    AP     VA     VSS  gadmora_poly_line  w=1    l=183.45  $ 600k, positive feedback
-XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=25.73  l=25.73   $ 1.34 pF, lead R1*(a*CL1-(1-a)*(CL2+Cp)) = 130 ns with 0.2 pF at AP: set from the transfer bench
-XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=11.43  l=11.43   $ 0.27 pF = CL1/5: A's edge reaches AP at once, above the charge jump
-XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=9.82   l=9.82    $ 0.2 pF = CL1*CL2/(CL1+CL2+Cp): cancels the VA edge passed to OUTP
+XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=26.87  l=26.87   $ 1.46 pF, lead R1*(a*CL1-(1-a)*(CL2+Cp)) = 130 ns with 0.2 pF at AP: set from the transfer bench
+XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=11.93  l=11.93   $ 0.29 pF = CL1/5: A's edge reaches AP at once, above the charge jump
+XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=10.30  l=10.30   $ 0.22 pF = CL1*CL2/(CL1+CL2+Cp): cancels the VA edge passed to OUTP
 
 * comparator A reference: b = -Rp/(Rp+R3) = -0.16, from VBB, rails hold the midpoint
 XR3    VBB    AN     VSS  gadmora_poly_line  w=1    l=330.72  $ 1.08M, gate load only
