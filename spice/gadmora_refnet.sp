@@ -3,7 +3,8 @@
 * ============================================================================
 * K1 = (a+b)/((1-a)*c) is set by three two-resistor ratios. The ramp drive X
 * only scales T1 and T2, so its chain is built for speed and low current.
-* res_high_po: R = 325*(l+0.247)/w + 346/(w+0.156) ohm (body plus heads).
+* res_high_po: R = 325*(l+0.247)/w + 346/(w+0.156) ohm (body plus heads),
+* with w less 0.0672*(0.69-w) below w = 0.69.
 * cap_mim_m3_1: C = 2 fF/um^2 * (w+0.15)*(l+0.15).
 
 * ----------------------------------------------------------------------------
@@ -39,12 +40,19 @@ XRXD   XB     VAB    VSS  gadmora_poly_line  w=0.5  l=20.48   $ 144k
 XR7    X      COM    VSS  gadmora_poly_line  w=0.5  l=49.85   $ 340k: 0.64 uA ramp from 210 mV, so integrator offsets stay small against it
 
 * sensor drive level: c = Rp/(Rp+R5) = 2/45, Vd = 40 mV at 1.8 V
-XR5    VA     DREF   VSS  gadmora_poly_line  w=0.5  l=159.77  $ 1.075M, 0.073% match; narrow for a short, fast line
-XRT1   VDD    DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k, RT = 100k from four lines, rails hold the midpoint
+* DREF must settle to 0.1% before comparator B decides, 0.5 us after A's
+* edge at C1 = 15 pF. The divider is therefore held at Rp = 50k (9 uA) and R5
+* is a narrow 1.6 mm line whose own settling is about 10 ns. A MIM-compensated
+* divider was not used because its error decays with Rth*(C5+Cp), 0.4 us or
+* more, unless the capacitor ratio, poly and buffer capacitance match to 0.1%.
+* R5, RT and RB share one width, so poly edge bias leaves c unchanged at the
+* process corners (a w = 0.5 R5 against w = 2 RT moved K1 by 1.6%).
+XR5    VA     DREF   VSS  gadmora_poly_line  w=0.5  l=159.77  $ 1.075M = 21.5*Rp; 800 um2, 0.07% match
+XRT1   VDD    DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k; four in parallel give RT = 100k
 XRT2   VDD    DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
 XRT3   VDD    DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
 XRT4   VDD    DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
-XRB1   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k, RB = 100k, Rp = 50k, 9 uA
+XRB1   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k; RB = 100k, so Rp = 50k from 1200 um2 a side
 XRB2   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
 XRB3   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
 XRB4   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
@@ -52,16 +60,16 @@ XRB4   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
 * comparator A positive input: a = R1/(R1+R2) = 0.4
 XR1    OUTP   AP     VSS  gadmora_poly_line  w=1    l=121.91  $ 400k, 0.06% match
 XR2    AP     VA     VSS  gadmora_poly_line  w=1    l=183.45  $ 600k, positive feedback
-XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=26.87  l=26.87   $ 1.46 pF, lead R1*(a*CL1-(1-a)*(CL2+Cp)) = 130 ns with 0.2 pF at AP: set from the transfer bench
+XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=26.87  l=26.87   $ 1.46 pF, lead R1*(a*CL1-(1-a)*(CL2+Cp)) = 116 ns with 0.2 pF at AP: set from the transfer bench
 XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=11.93  l=11.93   $ 0.29 pF = CL1/5: A's edge reaches AP at once, above the charge jump
 XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=10.30  l=10.30   $ 0.22 pF = CL1*CL2/(CL1+CL2+Cp): cancels the VA edge passed to OUTP
 
 * comparator A reference: b = -Rp/(Rp+R3) = -0.16, from VBB, rails hold the midpoint
-XR3    VBB    AN     VSS  gadmora_poly_line  w=1    l=330.72  $ 1.08M, gate load only
-XRNT   VDD    AN     VSS  gadmora_poly_line  w=1    l=125.26  $ 411k
+XR3    VBB    AN     VSS  gadmora_poly_line  w=1    l=330.72  $ 1.08M, gate load only; w = 1 for 0.04% match
+XRNT   VDD    AN     VSS  gadmora_poly_line  w=1    l=125.26  $ 411k, 1250 um2
 XRNB   AN     VSS    VSS  gadmora_poly_line  w=1    l=125.26  $ 411k, Rp = 206k, 2.2 uA
 
-* common-mode references
+* common-mode references, lumped: VCMR and VCMI stay still
 XRV1   VDD    VCMR   VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k, 2.25 uA divider
 XRV2   VCMR   VSS    VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k
 XCV1   VCMR   VSS         sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57  $ 4 pF, pole 0.4 MHz
