@@ -18,16 +18,16 @@ R2 = 600e3
 R3 = 1.05e6
 RNT = 400e3
 RNB = 400e3
-R5 = 2.15e6
-RT = 200e3
-RB = 200e3
+R5 = 1.075e6
+RT = 100e3
+RB = 100e3
 RX1 = 140e3
 RX2 = 60e3
 R7_DRAWN = 330.875e3
 
 # lead network of comparator A (farad)
-CL1 = 1.6e-12
-CL2 = 0.32e-12
+CL1 = 1.46e-12
+CL2 = 0.292e-12
 CP_AP = 0.2e-12
 
 
