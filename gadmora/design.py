@@ -15,15 +15,15 @@ resistance that would carry the same current from the drive level Vd.
 # ratio resistors (ohm)
 R1 = 400e3
 R2 = 600e3
-R3 = 1.05e6
-RNT = 400e3
-RNB = 400e3
-R5 = 1.075e6
-RT = 100e3
-RB = 100e3
-RX1 = 140e3
-RX2 = 60e3
-R7_DRAWN = 330.875e3
+R3 = 1.0786e6
+RNT = 410.9e3
+RNB = 410.9e3
+R5 = 1.0727e6
+RT = 99.79e3
+RB = 99.79e3
+RX1 = 143.6e3
+RX2 = 61.5e3
+R7_DRAWN = 339.5e3
 
 # lead network of comparator A (farad)
 CL1 = 1.46e-12

@@ -13,8 +13,13 @@ NETLIST = Path(__file__).resolve().parents[1] / "spice" / "gadmora_refnet.sp"
 FIXED = ("VDD", "VSS", "VA", "VAB", "VBB", "OUTP", "COM")
 
 
+RUNS_PER_LINE = 10
+
+
 def res_high_po(w, l):
-    """Body plus both heads, as the header of the netlist states it."""
+    """Body plus both heads, with the narrow-width bias, as the header of the netlist states it."""
+    if w < 0.69:
+        w -= 0.0672 * (0.69 - w)
     return 325 * (l + 0.247) / w + 346 / (w + 0.156)
 
 
@@ -31,10 +36,13 @@ def resistors(text):
     found = []
     for line in lines:
         fields = line.split()
-        if "sky130_fd_pr__res_high_po" not in fields:
+        runs = {"sky130_fd_pr__res_high_po": 1, "gadmora_poly_line": RUNS_PER_LINE}
+        model = next((name for name in runs if name in fields), None)
+        if model is None:
             continue
         size = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
-        found.append((fields[1].upper(), fields[2].upper(), res_high_po(float(size["w"]), float(size["l"]))))
+        ohm = runs[model] * res_high_po(float(size["w"]), float(size["l"]))
+        found.append((fields[1].upper(), fields[2].upper(), ohm))
     return found
 
 
@@ -62,6 +70,12 @@ def gain(network, node, port):
     rest = dict.fromkeys(FIXED, 0.0)
     step = dict(rest, **{port: 1.0})
     return solve(network, step)[node] - solve(network, rest)[node]
+
+
+def test_poly_line_has_ten_runs():
+    text = NETLIST.read_text()
+    line = text.split(".subckt gadmora_poly_line", 1)[1].split(".ends", 1)[0]
+    assert line.count("sky130_fd_pr__res_high_po") == RUNS_PER_LINE
 
 
 @pytest.fixture(scope="module")
