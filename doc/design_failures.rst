@@ -159,3 +159,52 @@ with the uncascoded buffer).
 Fix: the NMOS cascode gate is set by a 320 kOhm res_high_po drop from the tail
 node instead of an lvt diode, which leaves the cascode saturated at 1.62 V. The
 supply bench then reads 0.114% at -20 C and 0.063% at 85 C.
+
+13. Drive-level resistor simulated as a lumped element
+------------------------------------------------------
+
+The kit's res_high_po model puts a resistor's poly capacitance half at each
+end, so the first-cut drive-level leg R5 (2.15 MOhm, w = 1, l = 6614, about
+0.7 pF of poly) simulated as a lumped element, where the drawn resistor is a
+distributed line whose middle sees about half a megohm. Modelled as ten equal
+segments of the same total resistance, with nothing else changed, the transfer
+bench at C1 = 15 pF gave −3.54 %FS at tt, −5.77 %FS at ss_cold and −1.80 %FS
+at ff_hot, against +0.68, +0.50 and +0.67 %FS lumped. At C1 = 15 pF
+comparator B decides about 0.6 us after each A edge while SNS_DRV still
+settles, and it sees (1 + C1/C2) = 4 times the residue. The new drvbuf_step
+bench, fed from the segmented first-cut network, settled in 1453 ns at tt.
+
+Fix: every res_high_po whose nodes move within a loop period is a line of ten
+separately contacted runs (gadmora_poly_line), and the drive-level divider was
+lowered to R5 = 1.075 MOhm at w = 0.5 against four parallel 400 kOhm lines on
+each rail (Rp = 50 kOhm, 9 uA). drvbuf_step then settles in 246 to 326 ns over
+the three corners, against the 400 ns row drv_settle.
+
+14. Resistors of unequal width drift apart over corners
+-------------------------------------------------------
+
+A drive-level divider with R5 at w = 0.5 against RT and RB at w = 2 gave
+K1 = 8.854 at ss_cold and 9.149 at ff_hot, against 8.998 at tt (refnet
+bench). The kit's width bias moves a narrow resistor further than a wide one,
+so a ratio of two widths is not a ratio of squares over corners.
+
+Fix: every resistor of the drive-level ratio is drawn at w = 0.5, with RT and
+RB as four parallel lines. K1 then reads 8.997, 8.998 and 8.999.
+
+15. Kickback of the buffer input pair into DREF
+-----------------------------------------------
+
+With the first-cut 144/1.5 input pairs at the raised current, DREF overshot by
+1.1 mV (1.4% of the step) while the pairs' tail nodes followed the lagging
+output, and drvbuf_step settled in 395 ns at tt. Pairs of 96/1 carry less gate
+charge and settle in 301 ns, and 246 ns with the final tail current.
+
+16. A settled drive level exposes comparator B's delay
+------------------------------------------------------
+
+Once SNS_DRV settled before comparator B decides, the transfer tilted the
+other way: with the first-cut lead of 1.6 pF the transfer bench read +0.05,
++0.41 and +0.88 %FS at C1 = 5, 10 and 15 pF (tt) and +0.91 %FS at ss_cold,
+15 pF. The slow drive level had been cancelling part of comparator B's
+B-type delay. The lead was set again for the new drive level (see the
+datasheet for its final value).

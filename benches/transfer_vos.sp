@@ -1,0 +1,64 @@
+Gadmora transfer with comparator B's offset held at {vos}
+* ============================================================================
+* transfer_vos.sp          Ratio error with a held comparator B offset
+* ============================================================================
+* The converter as spice/gadmora.sp connects it, with one change: a DC source
+* of {vos} in series with comparator B's negative input stands for its offset.
+.param tramp = 2u
+.param cpar = 1e-18
+.include $ROOT/spice/gadmora_bias.sp
+.include $ROOT/spice/gadmora_int.sp
+.include $ROOT/spice/gadmora_compa.sp
+.include $ROOT/spice/gadmora_compb.sp
+.include $ROOT/spice/gadmora_refnet.sp
+.include $ROOT/spice/gadmora_drvbuf.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param tloop = {4*62.5k*(9*(20p - c1) - c1)}
+.csparam tstop = {4.5*tloop + 10u}
+.options reltol=1e-5
+
+.subckt gadmora_vos VDD VSS EN SNS_DRV SNS_COM SNS_OUT VMIX
+Xbias    VDD VSS EN IB_INT IB_CA IB_CB IB_DRV       gadmora_bias
+Xint     VDD VSS IB_INT VCMI SNS_COM SNS_OUT OUTN CMS CMS  gadmora_int
+Xcompa   VDD VSS IB_CA AP AN VA VAB                 gadmora_compa
+Vos      SNS_DRV  INNB  {vos}
+Xcompb   VDD VSS IB_CB SNS_OUT INNB VB VBB          gadmora_compb
+Xref     VDD VSS VA VAB VBB SNS_OUT SNS_COM DREF AP AN VCMI  gadmora_refnet
+Xdrv     VDD VSS IB_DRV DREF SNS_DRV                gadmora_drvbuf
+Xmix     VA VB VSS VSS VDD VDD VMIX                 sky130_fd_sc_hd__xnor2_1
+Cw_va      VA       VSS  30f
+Cw_vab     VAB      VSS  20f
+Cw_vb      VB       VSS  30f
+Cw_vbb     VBB      VSS  20f
+Cw_out     SNS_OUT  VSS  50f
+Cw_com     SNS_COM  VSS  30f
+Cw_drv     SNS_DRV  VSS  50f
+Cw_outn    OUTN     VSS  20f
+Cw_vcmi    VCMI     VSS  20f
+Cw_ib_int  IB_INT   VSS  20f
+Cw_ib_ca   IB_CA    VSS  20f
+Cw_ib_cb   IB_CB    VSS  20f
+Cw_ib_drv  IB_DRV   VSS  20f
+.ends gadmora_vos
+
+* supply, sensor and load as in the harness
+VSUP     vsup  0     pwl(0 0 {tramp} {vdd})
+RSUP     vsup  vdd   0.5
+REN      vdd   en    10k
+XDUT     vdd 0 en sns_drv sns_com sns_out vmix  gadmora_vos
+CS1      sns_drv  sns_com  {c1}
+CS2      sns_com  sns_out  {20p - c1}
+VLOAD    vload 0     pwl(0 0 {tramp} {vdd})
+XLOAD    vmix 0 0 vload vload vmix_buffered  sky130_fd_sc_hd__buf_1
+
+.control
+save v(vmix) v(xdut.va)
+tran 2n $&tstop 0 20n
+let vmix = v(vmix)
+let va = v(xdut.va)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata loop.txt vmix va
+.endc
+.end
