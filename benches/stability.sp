@@ -10,28 +10,37 @@ stability: differential and common-mode loop gain of gadmora_int in the sensor l
 .csparam c1val={c1}
 .include $ROOT/spice/gadmora_int.sp
 .include $ROOT/spice/gadmora_refnet.sp
+.include $ROOT/spice/gadmora_drvbuf.sp
 
-* supply, bias current, mid-supply reference
+* supply, bias currents, mid-supply reference
 Vsup     vdd    0      {vddp}
 Iib      vdd    ib     2u
+Iibd     vdd    ibd    1u
 Vmid     vmid   0      {vddp/2}
 
 * device under test, DM loop broken at OUTP (outpa is the amplifier side)
-Xdut     vdd    0      ib     vcmi   inn    outpa  outn   gadmora_int
+* and CM loop broken between its CMS and CMG ports (cmg is the amplifier side)
+Xdut     vdd    0      ib     vcmi   inn    outpa  outn   cms    cmg    gadmora_int
 Vzd      outp   outpa  dc 0 ac 0
 Izd      0      outp   dc 0 ac 0
+Vzc      cmg    cms    dc 0 ac 0
+Izc      0      cmg    dc 0 ac 0
 
-* sensor and drive
+* sensor
 C2       inn    outp   {20p-c1}
 C1       inn    drv    {c1}
-Rdrv     drv    vmid   50
 * DC operating point only: OUTP follows INN below 1 Hz
 Ldc      outp   inn    1e9
+
+* sensor drive: the design's buffer from DREF, or 50 ohm for the second figure
+Xdrv     vdd    0      ibd    dref   drvb   gadmora_drvbuf
+Rbuf     drvb   drv    1m
+Rdrv     drv    vmid   1e12
 
 * the design's reference network, with comparator A's outputs VA, VAB and
 * comparator B's VBB held at VDD/2, an AC ground like the rail each sits at:
 * R7 and the X chain, comparator A's input network, the edge-cancelling
-* capacitor to VAB, and the VCMI divider with its two filter sections
+* capacitor to VAB, DREF and the VCMI divider with its two filter sections
 XREF     vdd    0      vmid   vmid   vmid   outp   inn    dref   ap     an     vcmi   gadmora_refnet
 * comparator gates on AP and OUTP
 Cgap     ap     0      15f
@@ -40,15 +49,11 @@ Cgout    outp   0      25f
 Cxout    outp   0      {cextout}
 Cxinn    inn    0      {cextinn}
 
-* CM loop broken at the CMFB gate stopper (vsg is the CMFB amplifier side)
-Vzc      xdut.vsg xdut.vsns dc 0 ac 0
-Izc      0      xdut.vsg dc 0 ac 0
-
 .control
 let c1_pf = c1val*1e12
 echo "c1_pf = $&c1_pf"
-alter @r.xdut.xrcmg.rbody[resistance] = 1e15
 op
+
 * DM loop, voltage then current injection
 alter @Vzd[acmag] = 1
 ac dec 40 1e3 1e10
@@ -65,11 +70,12 @@ meas ac ph_dm find tdm_ph at=ugf_dm_hz
 let pm_dm_deg = 180 + ph_dm
 echo "ugf_dm_hz = $&ugf_dm_hz"
 echo "pm_dm_deg = $&pm_dm_deg"
+
 * CM loop, voltage then current injection
 alter @Izd[acmag] = 0
 alter @Vzc[acmag] = 1
 ac dec 40 1e3 1e10
-let tvc = -v(xdut.vsns)/v(xdut.vsg)
+let tvc = -v(cms)/v(cmg)
 alter @Vzc[acmag] = 0
 alter @Izc[acmag] = 1
 ac dec 40 1e3 1e10
@@ -82,5 +88,25 @@ meas ac ph_cm find tcm_ph at=ugf_cm_hz
 let pm_cm_deg = 180 + ph_cm
 echo "ugf_cm_hz = $&ugf_cm_hz"
 echo "pm_cm_deg = $&pm_cm_deg"
+
+* DM loop again with SNS_DRV held by 50 ohm to VDD/2 in place of the buffer
+alter @Izc[acmag] = 0
+alter Rbuf = 1e12
+alter Rdrv = 50
+alter @Vzd[acmag] = 1
+ac dec 40 1e3 1e10
+let tv50 = -v(outpa)/v(outp)
+alter @Vzd[acmag] = 0
+alter @Izd[acmag] = 1
+ac dec 40 1e3 1e10
+let ti50 = i(Vzd)/(1 - i(Vzd))
+let tdm50 = (ac5.tv50*ti50 - 1)/(ac5.tv50 + ti50 + 2)
+let tdm50_mag = abs(tdm50)
+let tdm50_ph = 180/pi*cph(tdm50)
+meas ac ugf_dm_50ohm_hz when tdm50_mag=1 fall=1
+meas ac ph_dm50 find tdm50_ph at=ugf_dm_50ohm_hz
+let pm_dm_50ohm_deg = 180 + ph_dm50
+echo "ugf_dm_50ohm_hz = $&ugf_dm_50ohm_hz"
+echo "pm_dm_50ohm_deg = $&pm_dm_50ohm_deg"
 .endc
 .end

@@ -8,7 +8,7 @@
 Xbias    VDD VSS EN IB_INT IB_CA IB_CB IB_DRV       gadmora_bias
 
 * integrator, SNS_COM is its virtual ground
-Xint     VDD VSS IB_INT VCMI SNS_COM SNS_OUT OUTN   gadmora_int
+Xint     VDD VSS IB_INT VCMI SNS_COM SNS_OUT OUTN CMS CMS  gadmora_int
 
 * comparators
 Xcompa   VDD VSS IB_CA AP AN VA VAB                 gadmora_compa

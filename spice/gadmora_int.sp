@@ -1,7 +1,7 @@
 * ============================================================================
 * gadmora_int.sp           Fully differential integrator with CMFB
 * ============================================================================
-.subckt gadmora_int VDD VSS IB VCMI INN OUTP OUTN
+.subckt gadmora_int VDD VSS IB VCMI INN OUTP OUTN CMS CMG
 * bias core
 XRbn     IB     VBN    VSS         sky130_fd_pr__res_high_po   w=0.35  l=160                                                          $ 2 uA x 155 k: NMOS cascode gate 0.3 V above VBN
 XMnb     VBN    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.8   l=2    nf=2   ad=0.522   as=0.522   pd=4.18    ps=4.18    $ IB diode, gm/ID 14 at 1.1 uA/um
@@ -58,10 +58,10 @@ XRsp     OUTP   VSNS   VSS         sky130_fd_pr__res_high_po   w=0.35  l=1027   
 XRsn     OUTN   VSNS   VSS         sky130_fd_pr__res_high_po   w=0.35  l=1027                                                         $ 1000 k: light load on OUTN
 XCsp     VSNS   OUTP               sky130_fd_pr__cap_mim_m3_1  w=10    l=10                                                           $ 0.21 pF: sense capacitive at high frequency
 XCsn     VSNS   OUTN               sky130_fd_pr__cap_mim_m3_1  w=10    l=10                                                           $ 0.21 pF: sense capacitive at high frequency
-XRcmg    VSNS   VSG    VSS         sky130_fd_pr__res_high_po   w=1     l=30                                                           $ 10 k gate stopper, CM loop break in benches
+XRcmg    VSNS   CMS    VSS         sky130_fd_pr__res_high_po   w=1     l=30                                                           $ 10 k gate stopper; CMS joins CMG in the top cell
 * CMFB amplifier
 XMcmt    TCM    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=3.6   l=2    nf=4   ad=1.044   as=1.044   pd=7.78    ps=7.78    $ 4 uA CMFB tail
-XMcm1    DCM1   VSG    TCM    VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5         ad=1.16    as=1.16    pd=8.58    ps=8.58    $ gm/ID 20 at 2 uA
+XMcm1    DCM1   CMG    TCM    VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5         ad=1.16    as=1.16    pd=8.58    ps=8.58    $ gm/ID 20 at 2 uA
 XMcm2    DCM    VCMI   TCM    VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5         ad=1.16    as=1.16    pd=8.58    ps=8.58    $ gm/ID 20 at 2 uA
 XMcmd1   DCM1   DCM1   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.25  l=0.5         ad=0.3625  as=0.3625  pd=3.08    ps=3.08    $ 2 uA diode, balances the pair
 XMcmd2   DCM    DCM    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.25  l=0.5         ad=0.3625  as=0.3625  pd=3.08    ps=3.08    $ 2 uA diode, short L for a fast node
