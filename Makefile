@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gadmora.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup run test blocks signoff clean
+.PHONY: all setup run test blocks layout signoff clean
 
 all: test
 
@@ -30,7 +30,14 @@ blocks: setup
 	  signoff sim $(CONFIG) stability --corner $$corner --at c1=5e-12,15e-12 || exit 1; \
 	done
 
-signoff: setup
+# integrator core GDS from its gdstk script
+layout: build/gds/gadmora_int.gds
+
+build/gds/gadmora_int.gds: layout/gadmora_int.py
+	mkdir -p build/gds
+	$(PYTHON) layout/gadmora_int.py $@
+
+signoff: setup layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
