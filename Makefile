@@ -31,11 +31,9 @@ blocks: setup
 	done
 
 # integrator core GDS from its gdstk script
-layout: build/gds/gadmora_int.gds
-
-build/gds/gadmora_int.gds: layout/gadmora_int.py
+layout:
 	mkdir -p build/gds
-	$(PYTHON) layout/gadmora_int.py $@
+	$(PYTHON) layout/gadmora_int.py build/gds/gadmora_int.gds
 
 signoff: setup layout
 	for config in signoff/*.toml; do \

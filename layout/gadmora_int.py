@@ -200,8 +200,8 @@ RESISTORS = [
     ("XRcmg", "VSNS", "CMS", 1.0, [30.0]),
     ("XRsn", "OUTN", "VSNS", 0.35, [SENSE] * 10),
 ]
-CAPS = [("XCsp", 10, "VSNS", "OUTP"), ("XCcp", 14, "SA", "OUTP"),
-        ("XCcn", 14, "SB", "OUTN"), ("XCsn", 10, "VSNS", "OUTN")]
+CAPS = [("XCsp", 10, "VSNS", "OUTP"), ("XCcp", 13.4, "SA", "OUTP"),
+        ("XCcn", 13.4, "SB", "OUTN"), ("XCsn", 10, "VSNS", "OUTN")]
 PORTS = ["VDD", "VSS", "IB", "VCMI", "INN", "OUTP", "OUTN", "CMS", "CMG"]
 
 # track and spine order: the two signal halves at opposite ends, and each

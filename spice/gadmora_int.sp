@@ -50,11 +50,11 @@ XMctlb   SB     VCMFB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=1    nf
 * OUTP class AB stage
 XMopp    OUTP   GPP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=0.5  nf=2   ad=3.48    as=3.48    pd=24.58   ps=24.58   $ 15 x replica: Iq 45 uA, gm/ID 7, gm2 for phase margin
 XMonp    OUTP   GNP    VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=10.5  l=0.5  nf=2   ad=3.045   as=3.045   pd=21.58   ps=21.58   $ gm/ID 14 at 45 uA: gm 0.64 mS, L 0.5 for gain
-XCcp     SA     OUTP               sky130_fd_pr__cap_mim_m3_1  w=14    l=14                                                           $ Cc 0.40 pF into cascode source: wu = gm1/(2 Cc)
+XCcp     SA     OUTP               sky130_fd_pr__cap_mim_m3_1  w=13.4  l=13.4                                                         $ Cc 0.37 pF into cascode source: wu = gm1/(2 Cc), sized on the extracted core
 * OUTN class AB stage
 XMopn    OUTN   GPN    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5         ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 1/6 of OUTP stage, small load
 XMonn    OUTN   GNN    VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.75  l=0.5         ad=0.5075  as=0.5075  pd=4.08    ps=4.08    $ 1/6 of OUTP stage, small load
-XCcn     SB     OUTN               sky130_fd_pr__cap_mim_m3_1  w=14    l=14                                                           $ Cc as on OUTP side
+XCcn     SB     OUTN               sky130_fd_pr__cap_mim_m3_1  w=13.4  l=13.4                                                         $ Cc as on OUTP side
 * CMFB sense
 XRsp1    OUTP   RSP1   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ 1000 k as ten contacted runs of 95.5 k: light load on OUTP
 XRsp2    RSP1   RSP2   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
