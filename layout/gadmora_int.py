@@ -124,8 +124,8 @@ def dummy(w, l, rail):
     return ("nfet_01v8_lvt", w, l, [rail, rail], [rail])
 
 
-NMIRROR = ["PD", "VBPC", "TCM", "TAIL", "TAIL", "TAIL", "TAIL", "SA", "SB", "SB", "VBN",
-           "SA", "SA", "SB", "TAIL", "TAIL", "TAIL", "TAIL", "TCM", "VBP", "VABP"]
+NMIRROR = ["TCM", "TCM", "PD", "VBPC", "TAIL", "TAIL", "TAIL", "TAIL", "SA", "SB", "SB",
+           "VBN", "SA", "SA", "SB", "TAIL", "TAIL", "TAIL", "TAIL", "VBP", "VABP"]
 PMIRROR = ["FA", "FB", "FB", "FA", "FA", "FB", "FB", "FA", "FA", "VBP", "VBIC",
            "FB", "FB", "FA", "FA", "FB", "FB", "FA", "FA", "FB", "VABN"]
 
@@ -137,33 +137,33 @@ def mirror(rail, drains, gate, w, l, single):
 
 ROW_N_MIRROR = [("nfet_01v8",) + mirror("VSS", NMIRROR, "VBN", 0.9, 2, "VABP")]
 ROW_N_REGULAR = [
-    ("nfet_01v8", 5, 0.5, ["SA", "GNP", "SA"], ["IB", "IB"]),
-    ("nfet_01v8", 5, 0.5, ["SB", "GNN", "SB"], ["IB", "IB"]),
     ("nfet_01v8", 0.5, 1, ["VSS", "SA", "VSS", "SB", "VSS", "VCMFB", "VSS", "SB", "VSS", "SA", "VSS"],
      ["VCMFB"] * 10),
+    ("nfet_01v8", 5, 0.5, ["SA", "GNP", "SA"], ["IB", "IB"]),
+    ("nfet_01v8", 5, 0.5, ["SB", "GNN", "SB"], ["IB", "IB"]),
     ("nfet_01v8", 0.5, 0.15, ["PDB", "VSS"], ["PD"]),
     ("nfet_01v8", 0.5, 0.15, ["VSS", "GNP"], ["PD"]),
     ("nfet_01v8", 0.5, 0.15, ["VSS", "GNN"], ["PD"]),
 ]
 # common-centroid quads: upper row ABBA, lower row BAAB, dummies at the ends
 ROW_N_QUAD_UPPER = [
-    dummy(8, 1, "VSS"),
-    ("nfet_01v8_lvt", 8, 1, ["DB", "TAIL", "DA", "TAIL", "DB"], ["INN", "VCMI", "VCMI", "INN"]),
-    dummy(8, 1, "VSS"),
     dummy(1, 0.5, "VSS"),
     ("nfet_01v8_lvt", 1, 0.5, ["DCM1", "TCM", "DCM", "TCM", "DCM1"], ["CMG", "VCMI", "VCMI", "CMG"]),
     dummy(1, 0.5, "VSS"),
+    dummy(8, 1, "VSS"),
+    ("nfet_01v8_lvt", 8, 1, ["DB", "TAIL", "DA", "TAIL", "DB"], ["INN", "VCMI", "VCMI", "INN"]),
+    dummy(8, 1, "VSS"),
     ("nfet_01v8_lvt", 4, 0.5, ["DA", "FA", "DA"], ["VBIC", "VBIC"]),
     ("nfet_01v8_lvt", 4, 0.5, ["DB", "FB", "DB", "FB", "DB"], ["VBIC"] * 4),
     ("nfet_01v8_lvt", 4, 0.5, ["DA", "FA", "DA"], ["VBIC", "VBIC"]),
 ]
 ROW_N_QUAD_LOWER = [
-    dummy(8, 1, "VSS"),
-    ("nfet_01v8_lvt", 8, 1, ["DA", "TAIL", "DB", "TAIL", "DA"], ["VCMI", "INN", "INN", "VCMI"]),
-    dummy(8, 1, "VSS"),
     dummy(1, 0.5, "VSS"),
     ("nfet_01v8_lvt", 1, 0.5, ["DCM", "TCM", "DCM1", "TCM", "DCM"], ["VCMI", "CMG", "CMG", "VCMI"]),
     dummy(1, 0.5, "VSS"),
+    dummy(8, 1, "VSS"),
+    ("nfet_01v8_lvt", 8, 1, ["DA", "TAIL", "DB", "TAIL", "DA"], ["VCMI", "INN", "INN", "VCMI"]),
+    dummy(8, 1, "VSS"),
     ("nfet_01v8_lvt", 5.25, 0.5, ["VSS", "OUTP", "VSS"], ["GNP", "GNP"]),
     ("nfet_01v8_lvt", 1.75, 0.5, ["VSS", "OUTN"], ["GNN"]),
     ("nfet_01v8_lvt", 2.5, 0.5, ["GPP", "GNP"], ["VABN"]),
@@ -172,6 +172,8 @@ ROW_N_QUAD_LOWER = [
     ("nfet_01v8_lvt", 0.7, 0.5, ["SN", "VSS"], ["SN"]),
 ]
 ROW_P_LVT = [
+    ("pfet_01v8_lvt", 1.25, 0.5, ["DCM", "VDD", "VCMFB"], ["DCM", "DCM"]),
+    ("pfet_01v8_lvt", 1.25, 0.5, ["DCM1", "VDD"], ["DCM1"]),
     ("pfet_01v8_lvt", 5, 0.75, ["FA", "GPP", "FA"], ["VBPC", "VBPC"]),
     ("pfet_01v8_lvt", 5, 0.75, ["FB", "GPN", "FB", "GPN", "FB"], ["VBPC"] * 4),
     ("pfet_01v8_lvt", 5, 0.75, ["FA", "GPP", "FA"], ["VBPC", "VBPC"]),
@@ -179,8 +181,6 @@ ROW_P_LVT = [
     ("pfet_01v8_lvt", 5.5, 0.5, ["GPN", "GNN", "GPN"], ["VABP", "VABP"]),
     ("pfet_01v8_lvt", 6, 0.5, ["VDD", "OUTP", "VDD"], ["GPP", "GPP"]),
     ("pfet_01v8_lvt", 2, 0.5, ["VDD", "OUTN"], ["GPN"]),
-    ("pfet_01v8_lvt", 1.25, 0.5, ["DCM", "VDD", "VCMFB"], ["DCM", "DCM"]),
-    ("pfet_01v8_lvt", 1.25, 0.5, ["DCM1", "VDD"], ["DCM1"]),
     ("pfet_01v8_lvt", 0.8, 0.5, ["SP", "VDD"], ["SP"]),
     ("pfet_01v8_lvt", 6.6, 0.5, ["VABP", "SP"], ["VABP"]),
     ("pfet_01v8_lvt", 4, 0.75, ["VBPC", "YPC"], ["VBPC"]),
@@ -331,14 +331,21 @@ def channel_height(lower, upper):
     return 0.8 + (band_tracks(lower) + band_tracks(upper)) * TRACK + 0.8 + 0.8
 
 
-def route(bands, spine_x):
-    spans = {}
+def plan(bands):
+    """Track heights of every band, as (pins, [(net, y), ...])."""
+    planned = []
     for pins, y0 in bands:
         tracks = with_shields(sorted({p[2] for p in pins}, key=order))
+        planned.append((pins, [(net, y0 + k * TRACK) for k, net in enumerate(tracks)]))
+    return planned
+
+
+def route(planned, spine_x):
+    spans = {}
+    for pins, tracks in planned:
         xs_all = [p[0] for p in pins]
         track = {}
-        for k, net in enumerate(tracks):
-            y = y0 + k * TRACK
+        for net, y in tracks:
             xs = [p[0] for p in pins if p[2] == net and net not in track]
             if not xs:
                 xs = [min(xs_all), max(xs_all)]
@@ -360,6 +367,34 @@ def route(bands, spine_x):
                 rect(MET3, x - 0.25, lo, x + 0.25, hi)
                 rect(VIA2, x - 0.1, t - 0.1, x + 0.1, t + 0.1)
     return spans
+
+
+def place_spines(planned, nets, local_bands, right_edge):
+    """Spines over the device rows where a net stays below the capacitors,
+    at the right of the core otherwise; a short spine keeps the CMFB and
+    folding nodes light."""
+    spine_x, taken = {}, []
+    reach = {}
+    for index, (pins, tracks) in enumerate(planned):
+        for net, y in tracks:
+            lo, hi, last, xs = reach.get(net, (y, y, index, []))
+            xs = xs + [p[0] for p in pins if p[2] == net]
+            reach[net] = (min(lo, y), max(hi, y), max(last, index), xs)
+    right = [n for n in nets if n in ("VSS", "VDD") or reach[n][2] >= local_bands]
+    for net in sorted(set(nets) - set(right), key=lambda n: reach[n][1] - reach[n][0], reverse=True):
+        lo, hi, _, xs = reach[net]
+        target = round(sum(xs) / len(xs) * 2) / 2
+        for step in range(200):
+            x = target + (step + 1) // 2 * (1 if step % 2 else -1)
+            clash = any(abs(x - tx) < 1.0 and lo - 1.0 < thi and hi + 1.0 > tlo
+                        for tx, tlo, thi in taken)
+            if 1.0 < x < right_edge - 1.0 and not clash:
+                break
+        spine_x[net] = x
+        taken.append((x, lo, hi))
+    for k, net in enumerate(sorted(right, key=order)):
+        spine_x[net] = right_edge + 2.0 + k * SPINE
+    return spine_x
 
 
 # ----------------------------------------------------------------------------
@@ -418,9 +453,10 @@ def main(path):
     for pins, _ in bands:
         for net in {p[2] for p in pins}:
             count[net] = count.get(net, 0) + 1
-    spine_nets = sorted((n for n in count if count[n] > 1 or n in PORTS), key=order)
-    spine_x = {n: ring_right + 2.0 + k * SPINE for k, n in enumerate(spine_nets)}
-    spans = route(bands, spine_x)
+    spine_nets = [n for n in count if count[n] > 1 or n in PORTS]
+    planned = plan(bands)
+    spine_x = place_spines(planned, spine_nets, 13, ring_right)
+    spans = route(planned, spine_x)
     outer = (ring_left - 3.0, -3.0, max(spine_x.values()) + 3.0, y + 2.0)
     spans["VSS"].append(outer[1] + 0.25)
     for net, sx in spine_x.items():
