@@ -124,7 +124,7 @@ def dummy(w, l, rail):
     return ("nfet_01v8_lvt", w, l, [rail, rail], [rail])
 
 
-NMIRROR = ["TCM", "TCM", "PD", "VBPC", "TAIL", "TAIL", "TAIL", "TAIL", "SA", "SB", "SB",
+NMIRROR = ["PD", "VBPC", "TAIL", "TAIL", "TAIL", "TAIL", "SA", "SB", "SB",
            "VBN", "SA", "SA", "SB", "TAIL", "TAIL", "TAIL", "TAIL", "VBP", "VABP"]
 PMIRROR = ["FA", "FB", "FB", "FA", "FA", "FB", "FB", "FA", "FA", "VBP", "VBIC",
            "FB", "FB", "FA", "FA", "FB", "FB", "FA", "FA", "FB", "VABN"]
@@ -136,20 +136,32 @@ def mirror(rail, drains, gate, w, l, single):
 
 
 ROW_N_MIRROR = [("nfet_01v8",) + mirror("VSS", NMIRROR, "VBN", 0.9, 2, "VABP")]
-ROW_N_REGULAR = [
+# the CMFB devices sit in short rows beside their own PMOS row, so their
+# nodes stay light
+ROW_N_CMFB_LOWER = [
+    dummy(1, 0.5, "VSS"),
+    ("nfet_01v8_lvt", 1, 0.5, ["DCM", "TCM", "DCM1", "TCM", "DCM"], ["VCMI", "CMG", "CMG", "VCMI"]),
+    dummy(1, 0.5, "VSS"),
+    ("nfet_01v8", 0.9, 2, ["VSS", "TCM", "VSS", "TCM", "VSS"], ["VBN"] * 4),
     ("nfet_01v8", 0.5, 1, ["VSS", "SA", "VSS", "SB", "VSS", "VCMFB", "VSS", "SB", "VSS", "SA", "VSS"],
      ["VCMFB"] * 10),
-    ("nfet_01v8", 5, 0.5, ["SA", "GNP", "SA"], ["IB", "IB"]),
-    ("nfet_01v8", 5, 0.5, ["SB", "GNN", "SB"], ["IB", "IB"]),
-    ("nfet_01v8", 0.5, 0.15, ["PDB", "VSS"], ["PD"]),
-    ("nfet_01v8", 0.5, 0.15, ["VSS", "GNP"], ["PD"]),
-    ("nfet_01v8", 0.5, 0.15, ["VSS", "GNN"], ["PD"]),
 ]
 # common-centroid quads: upper row ABBA, lower row BAAB, dummies at the ends
-ROW_N_QUAD_UPPER = [
+ROW_N_CMFB_UPPER = [
     dummy(1, 0.5, "VSS"),
     ("nfet_01v8_lvt", 1, 0.5, ["DCM1", "TCM", "DCM", "TCM", "DCM1"], ["CMG", "VCMI", "VCMI", "CMG"]),
     dummy(1, 0.5, "VSS"),
+]
+ROW_P_CMFB = [
+    ("pfet_01v8_lvt", 1.25, 0.5, ["DCM", "VDD", "VCMFB"], ["DCM", "DCM"]),
+    ("pfet_01v8_lvt", 1.25, 0.5, ["DCM1", "VDD"], ["DCM1"]),
+]
+ROW_N_INPUT_LOWER = [
+    dummy(8, 1, "VSS"),
+    ("nfet_01v8_lvt", 8, 1, ["DA", "TAIL", "DB", "TAIL", "DA"], ["VCMI", "INN", "INN", "VCMI"]),
+    dummy(8, 1, "VSS"),
+]
+ROW_N_INPUT_UPPER = [
     dummy(8, 1, "VSS"),
     ("nfet_01v8_lvt", 8, 1, ["DB", "TAIL", "DA", "TAIL", "DB"], ["INN", "VCMI", "VCMI", "INN"]),
     dummy(8, 1, "VSS"),
@@ -157,37 +169,36 @@ ROW_N_QUAD_UPPER = [
     ("nfet_01v8_lvt", 4, 0.5, ["DB", "FB", "DB", "FB", "DB"], ["VBIC"] * 4),
     ("nfet_01v8_lvt", 4, 0.5, ["DA", "FA", "DA"], ["VBIC", "VBIC"]),
 ]
-ROW_N_QUAD_LOWER = [
-    dummy(1, 0.5, "VSS"),
-    ("nfet_01v8_lvt", 1, 0.5, ["DCM", "TCM", "DCM1", "TCM", "DCM"], ["VCMI", "CMG", "CMG", "VCMI"]),
-    dummy(1, 0.5, "VSS"),
-    dummy(8, 1, "VSS"),
-    ("nfet_01v8_lvt", 8, 1, ["DA", "TAIL", "DB", "TAIL", "DA"], ["VCMI", "INN", "INN", "VCMI"]),
-    dummy(8, 1, "VSS"),
+ROW_N_OUTPUT = [
+    ("nfet_01v8", 5, 0.5, ["SA", "GNP", "SA"], ["IB", "IB"]),
     ("nfet_01v8_lvt", 5.25, 0.5, ["VSS", "OUTP", "VSS"], ["GNP", "GNP"]),
-    ("nfet_01v8_lvt", 1.75, 0.5, ["VSS", "OUTN"], ["GNN"]),
     ("nfet_01v8_lvt", 2.5, 0.5, ["GPP", "GNP"], ["VABN"]),
-    ("nfet_01v8_lvt", 2.5, 0.5, ["GPN", "GNN"], ["VABN"]),
+    ("nfet_01v8", 0.5, 0.15, ["VSS", "GNP"], ["PD"]),
+    ("nfet_01v8", 0.5, 0.15, ["PDB", "VSS"], ["PD"]),
     ("nfet_01v8_lvt", 1.5, 0.5, ["VABN", "SN"], ["VABN"]),
     ("nfet_01v8_lvt", 0.7, 0.5, ["SN", "VSS"], ["SN"]),
+    ("nfet_01v8", 0.5, 0.15, ["VSS", "GNN"], ["PD"]),
+    ("nfet_01v8_lvt", 2.5, 0.5, ["GPN", "GNN"], ["VABN"]),
+    ("nfet_01v8_lvt", 1.75, 0.5, ["VSS", "OUTN"], ["GNN"]),
+    ("nfet_01v8", 5, 0.5, ["SB", "GNN", "SB"], ["IB", "IB"]),
+]
+ROW_P_SHORT = [
+    ("pfet_01v8", 0.5, 0.5, ["GPP", "VDD", "GPN"], ["PDB", "PDB"]),
+    ("pfet_01v8_lvt", 0.8, 0.5, ["SP", "VDD"], ["SP"]),
+    ("pfet_01v8_lvt", 2, 0.5, ["VDD", "OUTN"], ["GPN"]),
+    ("pfet_01v8", 0.5, 1, ["PDB", "VDD"], ["PD"]),
+    ("pfet_01v8", 0.5, 20, ["PD", "VDD"], ["VSS"]),
 ]
 ROW_P_LVT = [
-    ("pfet_01v8_lvt", 1.25, 0.5, ["DCM", "VDD", "VCMFB"], ["DCM", "DCM"]),
-    ("pfet_01v8_lvt", 1.25, 0.5, ["DCM1", "VDD"], ["DCM1"]),
     ("pfet_01v8_lvt", 5, 0.75, ["FA", "GPP", "FA"], ["VBPC", "VBPC"]),
     ("pfet_01v8_lvt", 5, 0.75, ["FB", "GPN", "FB", "GPN", "FB"], ["VBPC"] * 4),
     ("pfet_01v8_lvt", 5, 0.75, ["FA", "GPP", "FA"], ["VBPC", "VBPC"]),
     ("pfet_01v8_lvt", 5.5, 0.5, ["GPP", "GNP", "GPP"], ["VABP", "VABP"]),
     ("pfet_01v8_lvt", 5.5, 0.5, ["GPN", "GNN", "GPN"], ["VABP", "VABP"]),
     ("pfet_01v8_lvt", 6, 0.5, ["VDD", "OUTP", "VDD"], ["GPP", "GPP"]),
-    ("pfet_01v8_lvt", 2, 0.5, ["VDD", "OUTN"], ["GPN"]),
-    ("pfet_01v8_lvt", 0.8, 0.5, ["SP", "VDD"], ["SP"]),
     ("pfet_01v8_lvt", 6.6, 0.5, ["VABP", "SP"], ["VABP"]),
     ("pfet_01v8_lvt", 4, 0.75, ["VBPC", "YPC"], ["VBPC"]),
     ("pfet_01v8_lvt", 4, 1, ["VSS", "VBIC"], ["VCMI"]),
-    ("pfet_01v8", 0.5, 0.5, ["GPP", "VDD", "GPN"], ["PDB", "PDB"]),
-    ("pfet_01v8", 0.5, 1, ["PDB", "VDD"], ["PD"]),
-    ("pfet_01v8", 0.5, 20, ["PD", "VDD"], ["VSS"]),
 ]
 ROW_P_MIRROR = [("pfet_01v8",) + mirror("VDD", PMIRROR, "VBP", 4.6, 2, "VABN")]
 
@@ -402,9 +413,13 @@ def place_spines(planned, nets, local_bands, right_edge):
 # ----------------------------------------------------------------------------
 def main(path):
     rows = [("n", "mirror", lambda: mos_row(ROW_N_MIRROR)),
-            ("n", "regular", lambda: mos_row(ROW_N_REGULAR)),
-            ("n", "quad_lower", lambda: mos_row(ROW_N_QUAD_LOWER)),
-            ("n", "quad_upper", lambda: mos_row(ROW_N_QUAD_UPPER)),
+            ("n", "cmfb_lower", lambda: mos_row(ROW_N_CMFB_LOWER)),
+            ("n", "cmfb_upper", lambda: mos_row(ROW_N_CMFB_UPPER)),
+            ("p", "cmfb_pmos", lambda: mos_row(ROW_P_CMFB)),
+            ("n", "input_lower", lambda: mos_row(ROW_N_INPUT_LOWER)),
+            ("n", "input_upper", lambda: mos_row(ROW_N_INPUT_UPPER)),
+            ("n", "output", lambda: mos_row(ROW_N_OUTPUT)),
+            ("p", "short", lambda: mos_row(ROW_P_SHORT)),
             ("p", "lvt", lambda: mos_row(ROW_P_LVT)),
             ("p", "pmirror", lambda: mos_row(ROW_P_MIRROR)),
             ("c", "caps", cap_row),
@@ -414,7 +429,6 @@ def main(path):
     ring_right = max(result[3] for _, _, result in built) + 0.5
 
     bands, lower, y = [], [], 0.0
-    nwell = []
     for kind, row, (pins, low, high, _) in built:
         upper_local = [p for p in pins if p[3] == "down"]
         rail = {"n": "VSS", "p": "VDD"}.get(kind)
@@ -428,7 +442,7 @@ def main(path):
             ring_top = base + high + 1.5
             ring(ring_left, ring_bottom, ring_right, ring_top, PSDM if kind == "n" else NSDM)
             if kind == "p":
-                nwell.append((ring_bottom - 0.6, ring_top + 0.6))
+                rect(NWELL, ring_left - 0.6, ring_bottom - 0.6, ring_right + 0.6, ring_top + 0.6)
         else:
             base = top_of_channel + 1.0 - low
             ring_top = base + high + 1.0
@@ -446,7 +460,6 @@ def main(path):
         y = ring_top
     bands.append((lower, y + 0.8))
     y += channel_height(lower, [])
-    rect(NWELL, ring_left - 0.6, nwell[0][0], ring_right + 0.6, nwell[-1][1])
 
     # spines for nets that leave their channel, and for every port
     count = {}
@@ -455,7 +468,7 @@ def main(path):
             count[net] = count.get(net, 0) + 1
     spine_nets = [n for n in count if count[n] > 1 or n in PORTS]
     planned = plan(bands)
-    spine_x = place_spines(planned, spine_nets, 13, ring_right)
+    spine_x = place_spines(planned, spine_nets, 2 * [r[0] for r in rows].index("c") + 1, ring_right)
     spans = route(planned, spine_x)
     outer = (ring_left - 3.0, -3.0, max(spine_x.values()) + 3.0, y + 2.0)
     spans["VSS"].append(outer[1] + 0.25)
