@@ -1,0 +1,16 @@
+# ============================================================================
+# png.py                   Picture of the integrator core layout
+# ============================================================================
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds)
+view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                   "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 500, 1300)
