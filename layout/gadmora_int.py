@@ -124,10 +124,12 @@ def dummy(w, l, rail):
     return ("nfet_01v8_lvt", w, l, [rail, rail], [rail])
 
 
-NMIRROR = ["PD", "VBPC", "TAIL", "TAIL", "TAIL", "TAIL", "SA", "SB", "SB",
-           "VBN", "SA", "SA", "SB", "TAIL", "TAIL", "TAIL", "TAIL", "VBP", "VABP"]
-PMIRROR = ["FA", "FB", "FB", "FA", "FA", "FB", "FB", "FA", "FA", "VBP", "VBIC",
-           "FB", "FB", "FA", "FA", "FB", "FB", "FA", "FA", "FB", "VABN"]
+# mirrors in two rows each; SA, SB and TAIL share their centroid with VBN,
+# and FA and FB are interdigitated
+NMIRROR_LOWER = ["PD", "TAIL", "TAIL", "SA", "SB", "SB", "TAIL", "TAIL", "VBPC"]
+NMIRROR_UPPER = ["VBP", "TAIL", "TAIL", "SB", "SA", "VBN", "SA", "TAIL", "TAIL", "VABP"]
+PMIRROR_LOWER = ["FA", "FB", "FB", "FA", "FA", "FB", "FB", "FA", "FA", "VBP", "VBIC"]
+PMIRROR_UPPER = ["FB", "FA", "FA", "FB", "FB", "FA", "FA", "FB", "FB", "VABN"]
 
 
 def mirror(rail, drains, gate, w, l, single):
@@ -135,7 +137,8 @@ def mirror(rail, drains, gate, w, l, single):
     return (w, l, strips, [gate] * (len(strips) - 1))
 
 
-ROW_N_MIRROR = [("nfet_01v8",) + mirror("VSS", NMIRROR, "VBN", 0.9, 2, "VABP")]
+ROW_N_MIRROR_LOWER = [("nfet_01v8",) + mirror("VSS", NMIRROR_LOWER, "VBN", 0.9, 2, None)]
+ROW_N_MIRROR_UPPER = [("nfet_01v8",) + mirror("VSS", NMIRROR_UPPER, "VBN", 0.9, 2, "VABP")]
 # the CMFB devices sit in short rows beside their own PMOS row, so their
 # nodes stay light
 ROW_N_CMFB_LOWER = [
@@ -200,7 +203,8 @@ ROW_P_LVT = [
     ("pfet_01v8_lvt", 4, 0.75, ["VBPC", "YPC"], ["VBPC"]),
     ("pfet_01v8_lvt", 4, 1, ["VSS", "VBIC"], ["VCMI"]),
 ]
-ROW_P_MIRROR = [("pfet_01v8",) + mirror("VDD", PMIRROR, "VBP", 4.6, 2, "VABN")]
+ROW_P_MIRROR_LOWER = [("pfet_01v8",) + mirror("VDD", PMIRROR_LOWER, "VBP", 4.6, 2, None)]
+ROW_P_MIRROR_UPPER = [("pfet_01v8",) + mirror("VDD", PMIRROR_UPPER, "VBP", 4.6, 2, "VABN")]
 
 # sense resistors in ten runs each, mirrored about the gate stopper
 SENSE = 101.82
@@ -235,7 +239,7 @@ def order(net):
 def with_shields(nets):
     """Put a VSS track beside a shielded net wherever its neighbour is not quiet."""
     tracks = []
-    for k, net in enumerate(nets):
+    for net in nets:
         before = tracks[-1] if tracks else None
         if net in SHIELDED and before not in QUIET + [None]:
             tracks.append("VSS")
@@ -412,7 +416,8 @@ def place_spines(planned, nets, local_bands, right_edge):
 # Floor plan, bottom to top
 # ----------------------------------------------------------------------------
 def main(path):
-    rows = [("n", "mirror", lambda: mos_row(ROW_N_MIRROR)),
+    rows = [("n", "nmirror_lower", lambda: mos_row(ROW_N_MIRROR_LOWER)),
+            ("n", "nmirror_upper", lambda: mos_row(ROW_N_MIRROR_UPPER)),
             ("n", "cmfb_lower", lambda: mos_row(ROW_N_CMFB_LOWER)),
             ("n", "cmfb_upper", lambda: mos_row(ROW_N_CMFB_UPPER)),
             ("p", "cmfb_pmos", lambda: mos_row(ROW_P_CMFB)),
@@ -421,7 +426,8 @@ def main(path):
             ("n", "output", lambda: mos_row(ROW_N_OUTPUT)),
             ("p", "short", lambda: mos_row(ROW_P_SHORT)),
             ("p", "lvt", lambda: mos_row(ROW_P_LVT)),
-            ("p", "pmirror", lambda: mos_row(ROW_P_MIRROR)),
+            ("p", "pmirror_lower", lambda: mos_row(ROW_P_MIRROR_LOWER)),
+            ("p", "pmirror_upper", lambda: mos_row(ROW_P_MIRROR_UPPER)),
             ("c", "caps", cap_row),
             ("r", "resistors", res_row)]
     built = [(kind, *in_cell(name, draw)) for kind, name, draw in rows]

@@ -4,12 +4,12 @@
 .subckt gadmora_int VDD VSS IB VCMI INN OUTP OUTN CMS CMG
 * bias core
 XRbn1    IB     RBN    VSS         sky130_fd_pr__res_high_po   w=0.35  l=79.51                                                        $ 2 uA x 155 k in two runs: NMOS cascode gate 0.3 V above VBN
-XRbn2    RBN    VBN    VSS         sky130_fd_pr__res_high_po   w=0.35  l=79.51                                                        $ second run, same total with its head
+XRbn2    RBN    VBN    VSS         sky130_fd_pr__res_high_po   w=0.35  l=79.51                                                        $ second run; l keeps the total with two heads
 XMnb     VBN    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.8   l=2    nf=2   ad=0.522   as=0.522   pd=4.18    ps=4.18    $ IB diode, gm/ID 14 at 1.1 uA/um
 XMpb     VBP    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8     w=9.2   l=2    nf=2   ad=2.668   as=2.668   pd=18.98   ps=18.98   $ PMOS reference, gm/ID 14 at 0.22 uA/um
 XMnbp    VBP    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.8   l=2    nf=2   ad=0.522   as=0.522   pd=4.18    ps=4.18    $ sink for PMOS reference
 XRbp1    VDD    RBP    VSS         sky130_fd_pr__res_high_po   w=0.35  l=64.51                                                        $ 2 uA x 127 k in two runs: 0.25 V for PMOS sources
-XRbp2    RBP    YPC    VSS         sky130_fd_pr__res_high_po   w=0.35  l=64.51                                                        $ second run, same total with its head
+XRbp2    RBP    YPC    VSS         sky130_fd_pr__res_high_po   w=0.35  l=64.51                                                        $ second run; l keeps the total with two heads
 XMpcr    VBPC   VBPC   YPC    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.75        ad=1.16    as=1.16    pd=8.58    ps=8.58    $ PMOS cascode replica at 1/5 current
 XMnbc    VBPC   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.8   l=2    nf=2   ad=0.522   as=0.522   pd=4.18    ps=4.18    $ sink for cascode reference
 * class AB bias
@@ -57,25 +57,25 @@ XMonn    OUTN   GNN    VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.75  l=0.5    
 XCcn     SB     OUTN               sky130_fd_pr__cap_mim_m3_1  w=13.4  l=13.4                                                         $ Cc as on OUTP side
 * CMFB sense
 XRsp1    OUTP   RSP1   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ 1000 k as ten contacted runs of 95.5 k: light load on OUTP
-XRsp2    RSP1   RSP2   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsp3    RSP2   RSP3   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsp4    RSP3   RSP4   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsp5    RSP4   RSP5   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsp6    RSP5   RSP6   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsp7    RSP6   RSP7   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsp8    RSP7   RSP8   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsp9    RSP8   RSP9   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsp10   RSP9   VSNS   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
+XRsp2    RSP1   RSP2   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsp3    RSP2   RSP3   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsp4    RSP3   RSP4   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsp5    RSP4   RSP5   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsp6    RSP5   RSP6   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsp7    RSP6   RSP7   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsp8    RSP7   RSP8   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsp9    RSP8   RSP9   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsp10   RSP9   VSNS   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
 XRsn1    OUTN   RSN1   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ 1000 k as ten contacted runs of 95.5 k: light load on OUTN
-XRsn2    RSN1   RSN2   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsn3    RSN2   RSN3   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsn4    RSN3   RSN4   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsn5    RSN4   RSN5   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsn6    RSN5   RSN6   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsn7    RSN6   RSN7   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsn8    RSN7   RSN8   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsn9    RSN8   RSN9   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
-XRsn10   RSN9   VSNS   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ run of a ten-run line
+XRsn2    RSN1   RSN2   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsn3    RSN2   RSN3   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsn4    RSN3   RSN4   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsn5    RSN4   RSN5   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsn6    RSN5   RSN6   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsn7    RSN6   RSN7   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsn8    RSN7   RSN8   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsn9    RSN8   RSN9   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
+XRsn10   RSN9   VSNS   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line
 XCsp     VSNS   OUTP               sky130_fd_pr__cap_mim_m3_1  w=10    l=10                                                           $ 0.21 pF: sense capacitive at high frequency
 XCsn     VSNS   OUTN               sky130_fd_pr__cap_mim_m3_1  w=10    l=10                                                           $ 0.21 pF: sense capacitive at high frequency
 XRcmg    VSNS   CMS    VSS         sky130_fd_pr__res_high_po   w=1     l=30                                                           $ 10 k gate stopper; CMS joins CMG in the top cell
