@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gadmora.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup run test blocks crossings signoff clean
+.PHONY: all setup run test blocks layout crossings signoff clean
 
 all: test
 
@@ -30,11 +30,16 @@ blocks: setup
 	  signoff sim $(CONFIG) stability --corner $$corner --at c1=5e-12,15e-12 || exit 1; \
 	done
 
+# integrator core GDS from its gdstk script
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/gadmora_int.py build/gds/gadmora_int.gds
+
 # block benches and transfer at the crossings, outside CI: writes doc/crossings.rst
-crossings: setup
+crossings: setup layout
 	$(PYTHON) doc/crossings.py
 
-signoff: setup
+signoff: setup layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
