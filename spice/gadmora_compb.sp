@@ -4,71 +4,75 @@
 .subckt gadmora_compb VDD VSS IB INP INN OUT OUTB
 
 * bias
-XMB0  IB         IB         VSS       VSS  sky130_fd_pr__nfet_01v8       w=2     l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 1 uA diode, L 2 for mirror accuracy
-XMT1  tail1      IB         VSS       VSS  sky130_fd_pr__nfet_01v8       w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 2x IB: 2 uA tail of the input stage
-XMT2  tail2      IB         VSS       VSS  sky130_fd_pr__nfet_01v8       w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 2 uA tail
-XMT3  tail3      IB         VSS       VSS  sky130_fd_pr__nfet_01v8       w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 2 uA tail
-XMTH  hysttail   IB         VSS       VSS  sky130_fd_pr__nfet_01v8       w=0.5   l=2     ad=0.145 as=0.145 pd=1.58   ps=1.58   $ 0.25 uA hysteresis tail
+XMB0  IB     IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=2     l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 1 uA diode, L 2 for mirror accuracy
+XMT1  tail1  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 4 uA input tail: gm/ID 25 gives 50 uS a side
+XMT2  tail2  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 4 uA second-stage tail
+XMT3  tail3  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=6     l=2     ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 3 uA conversion tail
+XMTH  tailh  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=2     ad=0.145 as=0.145 pd=1.58   ps=1.58   $ 0.25 uA hysteresis tail
 
-* input stage
-XM1   first_n    INP        tail1     VSS  sky130_fd_pr__nfet_01v8       w=2     l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 1 uA, gm/ID 22: gm 22 uS; WL 2 um2, a few mV sigma
-XM2   first_p    INN        tail1     VSS  sky130_fd_pr__nfet_01v8       w=2     l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ matched to XM1
-XM3   first_n    first_n    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.6   ad=0.122 as=0.122 pd=1.42   ps=1.42   $ diode, gm/ID 9: gain 2.5, lag C/gm 0.5 ns
-XM4   first_p    first_p    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.6   ad=0.122 as=0.122 pd=1.42   ps=1.42   $ matched to XM3
+* input pair, two nf=2 devices a side for a common-centroid quad
+XM1A  first_n  INP  tail1  VSS  sky130_fd_pr__nfet_01v8      w=20    l=1.5   nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16  $ WL 60 um2 a side: 0.61 mV sigma for the pair
+XM1B  first_n  INP  tail1  VSS  sky130_fd_pr__nfet_01v8      w=20    l=1.5   nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16  $ W/L 27: weak inversion, tail 0.2 V at 0.48 VDD of 1.62 V
+XM2A  first_p  INN  tail1  VSS  sky130_fd_pr__nfet_01v8      w=20    l=1.5   nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16  $ matched to XM1A
+XM2B  first_p  INN  tail1  VSS  sky130_fd_pr__nfet_01v8      w=20    l=1.5   nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16  $ matched to XM1A
+XR1   VDD    first_n  VSS       sky130_fd_pr__res_high_po    w=0.35  l=130                                           $ 122k: gain 6, lag 6 ns; poly load adds 0.1 mV sigma where a PMOS load would add 0.4
+XR2   VDD    first_p  VSS       sky130_fd_pr__res_high_po    w=0.35  l=130                                           $ matched to XR1
 
 * second stage
-XM5   second_n   first_p    tail2     VSS  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 1 uA, gm/ID 19: gm 19 uS; smallest gate for speed
-XM6   second_p   first_n    tail2     VSS  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ matched to XM5
-XM7   second_n   second_n   VDD       VDD  sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.6   ad=0.122 as=0.122 pd=1.42   ps=1.42   $ diode, gm/ID 8: gain 2, lag C/gm 0.4 ns
-XM8   second_p   second_p   VDD       VDD  sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.6   ad=0.122 as=0.122 pd=1.42   ps=1.42   $ matched to XM7
+XM3   second_n first_n tail2 VSS sky130_fd_pr__nfet_01v8     w=4     l=1.5   nf=2  ad=0.58 as=1.16 pd=4.58   ps=9.16   $ 2 uA, gm/ID 20: gain 7 into XR3
+XM4   second_p first_p tail2 VSS sky130_fd_pr__nfet_01v8     w=4     l=1.5   nf=2  ad=0.58 as=1.16 pd=4.58   ps=9.16   $ matched to XM3
+XR3   VDD    second_n VSS       sky130_fd_pr__res_high_po    w=0.35  l=190                                           $ 177k: 0.35 V drop keeps XM6 saturated at the inverter threshold
+XR4   VDD    second_p VSS       sky130_fd_pr__res_high_po    w=0.35  l=190                                           $ matched to XR3
 
-* third stage
-XM9   third_n    second_p   tail3     VSS  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 1 uA, gm/ID 19: gm 19 uS; smallest gate for speed
-XM10  third_p    second_n   tail3     VSS  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ matched to XM9
-XM11  third_n    third_n    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.6   ad=0.122 as=0.122 pd=1.42   ps=1.42   $ diode, gm/ID 8: gain 2, lag C/gm 0.4 ns
-XM12  third_p    third_p    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.6   ad=0.122 as=0.122 pd=1.42   ps=1.42   $ matched to XM11
+* conversion to one node
+XM5   mirror   second_n tail3 VSS sky130_fd_pr__nfet_01v8    w=1     l=1     nf=2  ad=0.145 as=0.29 pd=1.58  ps=3.16   $ strong inversion: lower tail3, XM6 saturated
+XM6   drive    second_p tail3 VSS sky130_fd_pr__nfet_01v8    w=1     l=1     nf=2  ad=0.145 as=0.29 pd=1.58  ps=3.16   $ matched to XM5
+XM7   mirror   mirror  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ low Vt for 1.62 V at ss -20 C; L 2 for small Vds error
+XM8   drive    mirror  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ matched to XM7
 
-* conversion to one rail-to-rail node
-XM13  drive      third_p    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt   w=2.1   l=0.6   ad=0.609 as=0.609 pd=4.78   ps=4.78   $ 5x the diode: 10 uA to slew drive
-XM14  copy       third_n    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt   w=2.1   l=0.6   ad=0.609 as=0.609 pd=4.78   ps=4.78   $ matched to XM13
-XM15  copy       copy       VSS       VSS  sky130_fd_pr__nfet_01v8       w=0.42  l=1     ad=0.122 as=0.122 pd=1.42   ps=1.42   $ diode at the inverter threshold: balanced drive at the trip point
-XM16  drive      copy       VSS       VSS  sky130_fd_pr__nfet_01v8       w=0.42  l=1     ad=0.122 as=0.122 pd=1.42   ps=1.42   $ matched to XM15
+* first inverter with a clamp on drive
+XMI1N stage_a  drive   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.122 as=0.122 pd=1.42   ps=1.42   $ L 1 keeps the idle current small
+XMI1P stage_a  drive   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ threshold above XM6's saturation limit
+XMC1  stage_a  stage_a drive VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42   ps=1.42   $ drive held near the threshold while idle, so it slews a short way
+XMC2  drive    drive   stage_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42   ps=1.42   $ other direction
 
 * output inverters
-XM17  shaped     drive      VSS       VSS  sky130_fd_pr__nfet_01v8     w=0.6   l=0.15  ad=0.17  as=0.17  pd=1.78   ps=1.78   $ small on the slewing node
-XM18  shaped     drive      VDD       VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   $ threshold near VDD/2
-XM19  buffered   shaped     VSS       VSS  sky130_fd_pr__nfet_01v8     w=1.2   l=0.15  ad=0.35  as=0.35  pd=2.98   ps=2.98   $ taper x3
-XM20  buffered   shaped     VDD       VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ taper x3
-XM21  OUT        buffered   VSS       VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ on-resistance 213 Ohm at ss, 1.62 V, -20 C
-XM22  OUT        buffered   VDD       VDD  sky130_fd_pr__pfet_01v8     w=20    l=0.15  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ on-resistance 213 Ohm at ss, 1.62 V, -20 C
-XM23  complement buffered   VSS       VSS  sky130_fd_pr__nfet_01v8     w=1.2   l=0.15  ad=0.35  as=0.35  pd=2.98   ps=2.98   $ taper x3
-XM24  complement buffered   VDD       VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ taper x3
-XM25  OUTB       complement VSS       VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ on-resistance 213 Ohm at ss, 1.62 V, -20 C
-XM26  OUTB       complement VDD       VDD  sky130_fd_pr__pfet_01v8     w=20    l=0.15  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ on-resistance 213 Ohm at ss, 1.62 V, -20 C
+XMI2N A1     stage_a VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42   ps=1.42   $ small load on stage_a
+XMI2P A1     stage_a VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   $ small load on stage_a
+XMI3N A2     A1     VSS    VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ taper x2.5
+XMI3P A2     A1     VDD    VDD  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ taper x2.5
+XMTN  A3     VDD    A1     VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ always-on gate: one inverter delay
+XMTP  A3     VSS    A1     VDD  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ always-on gate: one inverter delay
+XMON  OUT    A2     VSS    VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ xnor2 gate and 0.2 pF of hysteresis coupling
+XMOP  OUT    A2     VDD    VDD  sky130_fd_pr__pfet_01v8      w=5     l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ xnor2 gate and 0.2 pF of hysteresis coupling
+XMBN  OUTB   A3     VSS    VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ matched to XMON
+XMBP  OUTB   A3     VDD    VDD  sky130_fd_pr__pfet_01v8      w=5     l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ matched to XMOP
 
 * dynamic hysteresis
-XH1   first_n    hystp      hysttail  VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.12  as=0.12  pd=1.42   ps=1.42   $ 0.25 uA switched over 22 uS: 10 mV input-referred
-XH2   first_p    hystn      hysttail  VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.12  as=0.12  pd=1.42   ps=1.42   $ matched to XH1
-XCP   hystp      OUT                       sky130_fd_pr__cap_mim_m3_1  w=7     l=7                                             $ 100 fF coupling: 0.6 V step with XCSP
-XCN   hystn      OUTB                      sky130_fd_pr__cap_mim_m3_1  w=7     l=7                                             $ matched to XCP
-XCSP  hystp      VSS                       sky130_fd_pr__cap_mim_m3_1  w=10    l=10                                            $ 200 fF shunt divides the step by 3
-XCSN  hystn      VSS                       sky130_fd_pr__cap_mim_m3_1  w=10    l=10                                            $ matched to XCSP
-XRP   hystp      IB         VSS            sky130_fd_pr__res_high_po   w=0.35  l=1000                                         $ 0.9 MOhm x 0.3 pF: 0.3 us decay
-XRN   hystn      IB         VSS            sky130_fd_pr__res_high_po   w=0.35  l=1000                                         $ matched to XRP
+XH1   first_n  hyst_p  tailh  VSS  sky130_fd_pr__nfet_01v8    w=1     l=1     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 0.25 uA switched over 50 uS: 5 mV input-referred; short L, so its gate does not couple the step into first_n
+XH2   first_p  hyst_n  tailh  VSS  sky130_fd_pr__nfet_01v8    w=1     l=1     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ matched to XH1
+XCP   hyst_p   OUT                sky130_fd_pr__cap_mim_m3_1  w=7     l=7                                             $ 100 fF coupling: 0.6 V step with XCSP
+XCN   hyst_n   OUTB               sky130_fd_pr__cap_mim_m3_1  w=7     l=7                                             $ matched to XCP
+XCSP  hyst_p   VSS                sky130_fd_pr__cap_mim_m3_1  w=10    l=10                                            $ 200 fF shunt divides the step by 3
+XCSN  hyst_n   VSS                sky130_fd_pr__cap_mim_m3_1  w=10    l=10                                            $ matched to XCSP
+XRP   hyst_p   IB     VSS         sky130_fd_pr__res_high_po   w=0.35  l=1000                                          $ 0.9 MOhm x 0.3 pF: 0.3 us decay
+XRN   hyst_n   IB     VSS         sky130_fd_pr__res_high_po   w=0.35  l=1000                                          $ matched to XRP
 
 * estimated wire loads
-Cw_tail1       tail1      VSS  5f   $ estimated wire load
-Cw_first_n     first_n    VSS  2f   $ estimated wire load
-Cw_first_p     first_p    VSS  2f   $ estimated wire load
-Cw_second_n    second_n   VSS  2f   $ estimated wire load
-Cw_second_p    second_p   VSS  2f   $ estimated wire load
-Cw_third_n     third_n    VSS  2f   $ estimated wire load
-Cw_third_p     third_p    VSS  2f   $ estimated wire load
-Cw_drive       drive      VSS  3f   $ estimated wire load
-Cw_copy        copy       VSS  2f   $ estimated wire load
-Cw_shaped      shaped     VSS  3f   $ estimated wire load
-Cw_buffered    buffered   VSS  5f   $ estimated wire load
-Cw_complement  complement VSS  3f   $ estimated wire load
-Cw_hystp       hystp      VSS  2f   $ estimated wire load
-Cw_hystn       hystn      VSS  2f   $ estimated wire load
+Cw_tail1     tail1     VSS  5f   $ estimated wire load
+Cw_tail2     tail2     VSS  2f   $ estimated wire load
+Cw_tail3     tail3     VSS  2f   $ estimated wire load
+Cw_first_n   first_n   VSS  3f   $ estimated wire load
+Cw_first_p   first_p   VSS  3f   $ estimated wire load
+Cw_second_n  second_n  VSS  2f   $ estimated wire load
+Cw_second_p  second_p  VSS  2f   $ estimated wire load
+Cw_mirror    mirror    VSS  2f   $ estimated wire load
+Cw_drive     drive     VSS  2f   $ estimated wire load
+Cw_stage_a   stage_a   VSS  2f   $ estimated wire load
+Cw_A1        A1        VSS  3f   $ estimated wire load
+Cw_A2        A2        VSS  3f   $ estimated wire load
+Cw_A3        A3        VSS  3f   $ estimated wire load
+Cw_tailh     tailh     VSS  2f   $ estimated wire load
+Cw_hyst_p    hyst_p    VSS  2f   $ estimated wire load
+Cw_hyst_n    hyst_n    VSS  2f   $ estimated wire load
 .ends gadmora_compb
