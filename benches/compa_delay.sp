@@ -2,26 +2,28 @@ comparator A delay bench
 * ============================================================================
 * compa_delay.sp           Comparator A delay, overdrive recovery, edges
 * ============================================================================
-* INP ramps at 32 mV/us through 300 kOhm and 4 pF past INN = VCM + 50 mV (25 kOhm):
-* up through zero, a 5 us hold at +0.3 V, down through zero, a 5 us hold at
-* -0.3 V, up through zero again. Three copies run on {vdd}, 1.62 V and
-* 1.98 V supplies; a fourth holds INP at VDD/2 -0.45 V, then +0.45 V, 10 us each.
+* INN sits at {cm} of the supply behind the 168 kOhm of the AN divider. INP
+* ramps at 0.6 of the 43 mV/us that OUTP makes at C1 = 5 pF, scaled with the
+* supply, through R1 || R2 and CL1 + CL2: up through INN, a 5 us hold at
+* +0.3 V, down, a 5 us hold at -0.3 V, up again. Three copies run on {vdd},
+* 1.62 V and 1.98 V; a fourth holds INP at VDD/2 -0.45 V, then +0.45 V.
 .include $ROOT/spice/gadmora_compa.sp
 .csparam vddval={vdd}
-.param slope=32e3 span=0.03 tedge=20n tramp={2*span/slope}
+.param span=0.03 tedge=20n tramp={2*span/(26e3*1.62/1.8)}
 .param ta=1u tb={ta+tramp} tc={tb+tedge+5u} td={tc+tedge} te={td+tramp}
 .param tf={te+tedge+5u} tg={tf+tedge} th={tg+tramp}
 
 .subckt rig vs=1.8
 Vsup   vdd   0    {vs}
 Ibias  vdd   ib   1u
-Vinn   inns  0    {vs/2+0.05}
-Rinn   inns  inn  25k
-Vinp   inps  0    pwl(0 {-span} {ta} {-span} {tb} {span} {tb+tedge} 0.3 {tc} 0.3 {td} {span} {te} {-span}
-+                     {te+tedge} -0.3 {tf} -0.3 {tg} {-span} {th} {span})
+Vinn   inns  0    {cm*vs}
+Rinn   inns  inn  168k
+Vinp   inps  0    pwl(0 {-span*vs/1.62} {ta} {-span*vs/1.62} {tb} {span*vs/1.62} {tb+tedge} 0.3 {tc} 0.3
++                     {td} {span*vs/1.62} {te} {-span*vs/1.62} {te+tedge} -0.3 {tf} -0.3 {tg} {-span*vs/1.62}
++                     {th} {span*vs/1.62})
 Einp   src   0    vol='v(inps)+v(inns)'
-Rinp   src   inp  300k
-Cinp   src   inp  4p
+Rinp   src   inp  240k
+Cinp   src   inp  1.92p
 Xdut   vdd 0 ib inp inn out outb gadmora_compa
 * next stage: dividers to VDD/2, lead network to the source node, wiring
 Vhout  hout  0  {vs/2}

@@ -2,23 +2,25 @@ comparator B delay bench
 * ============================================================================
 * compb_delay.sp           Comparator B delay, overdrive recovery, edges
 * ============================================================================
-* INP ramps at 43 mV/us through 1 kOhm past INN = VCM + 40 mV (200 Ohm):
-* up through zero, a 5 us hold at +0.3 V, down through zero, a 5 us hold at
-* -0.3 V, up through zero again. Three copies run on {vdd}, 1.62 V and
-* 1.98 V supplies; a fourth holds INP at VDD/2 -0.45 V, then +0.45 V, 10 us each.
+* INN sits at {cm} of the supply behind 200 Ohm. INP ramps at the 43 mV/us
+* that OUTP makes at C1 = 5 pF, scaled with the supply, through 1 kOhm: up
+* through INN, a 5 us hold at +0.3 V, down, a 5 us hold at -0.3 V, up again.
+* Three copies run on {vdd}, 1.62 V and 1.98 V; a fourth holds INP at
+* VDD/2 -0.45 V, then +0.45 V.
 .include $ROOT/spice/gadmora_compb.sp
 .csparam vddval={vdd}
-.param slope=43e3 span=0.03 tedge=20n tramp={2*span/slope}
+.param span=0.03 tedge=20n tramp={2*span/(43e3*1.62/1.8)}
 .param ta=1u tb={ta+tramp} tc={tb+tedge+5u} td={tc+tedge} te={td+tramp}
 .param tf={te+tedge+5u} tg={tf+tedge} th={tg+tramp}
 
 .subckt rig vs=1.8
 Vsup   vdd   0    {vs}
 Ibias  vdd   ib   1u
-Vinn   inns  0    {vs/2+0.04}
+Vinn   inns  0    {cm*vs}
 Rinn   inns  inn  200
-Vinp   inps  0    pwl(0 {-span} {ta} {-span} {tb} {span} {tb+tedge} 0.3 {tc} 0.3 {td} {span} {te} {-span}
-+                     {te+tedge} -0.3 {tf} -0.3 {tg} {-span} {th} {span})
+Vinp   inps  0    pwl(0 {-span*vs/1.62} {ta} {-span*vs/1.62} {tb} {span*vs/1.62} {tb+tedge} 0.3 {tc} 0.3
++                     {td} {span*vs/1.62} {te} {-span*vs/1.62} {te+tedge} -0.3 {tf} -0.3 {tg} {-span*vs/1.62}
++                     {th} {span*vs/1.62})
 Einp   inpe  0    vol='v(inps)+v(inns)'
 Rinp   inpe  inp  1k
 Xdut   vdd 0 ib inp inn out outb gadmora_compb

@@ -1,21 +1,24 @@
 comparator B offset bench
 * ============================================================================
-* compb_offset.sp          Comparator B switching point on a slow ramp
+* compb_offset.sp          Comparator B switching point at {cm} of VDD
 * ============================================================================
-* INP ramps at 5 mV/us from -25 mV to +25 mV about INN = VCM through
-* 1 kOhm; INN through 200 Ohm. offset_mv is INP - INN where OUT rises
-* through VDD/2, less the ramp over the delay (below 0.1 mV).
+* INP ramps at 16 mV/us from INN - 80 mV to INN + 80 mV and back, through the
+* 1 kOhm; INN sits at {cm} of the supply behind 200 Ohm.
+* offset_mv is the mean of the rising and falling switching points, so the
+* ramp over the delay cancels.
 .include $ROOT/spice/gadmora_compb.sp
 .csparam vddval={vdd}
-.param vcm={vdd/2}
+.param vinn={cm*vdd} span=0.08 tramp=10u
 
 Vsup   vdd   0    {vdd}
 Ibias  vdd   ib   1u
-Vinn   inns  0    {vcm}
+Vinn   inns  0    {vinn}
 Rinn   inns  inn  200
-Vinp   inps  0    pwl(0 {vcm-0.025} 0.5u {vcm-0.025} 10.5u {vcm+0.025})
+Vinp   inps  0    pwl(0 {vinn-span} 0.5u {vinn-span} {0.5u+tramp} {vinn+span} {1u+tramp} {vinn+span}
++                     {1u+2*tramp} {vinn-span})
 Rinp   inps  inp  1k
 Xdut   vdd 0 ib inp inn out outb gadmora_compb
+
 * next stage
 Vhout  hout  0  {vdd/2}
 Vhoutb houtb 0  {vdd/2}
@@ -26,11 +29,16 @@ Coutb  outb 0  20f
 
 .control
 set num_threads=1
-tran 1n 10.6u 0 5n
+tran 1n 21.2u 0 5n
 let half = vddval/2
-meas tran tsw when v(out)=$&half rise=1
-meas tran vsw find v(inps) at=tsw
-let offset_mv = (vsw - vddval/2)*1e3
+meas tran trise when v(out)=$&half rise=1
+meas tran tfall when v(out)=$&half fall=1
+meas tran vrise find v(inps) at=trise
+meas tran vfall find v(inps) at=tfall
+meas tran vref  find v(inns) at=trise
+let offset_mv = ((vrise+vfall)/2 - vref)*1e3
+let hysteresis_mv = (vrise-vfall)*1e3
 echo "offset_mv = $&offset_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
 .endc
 .end
