@@ -35,7 +35,8 @@ Coutb  outb 0  20f
 * noise-free copies
 Vtri   tri   0    pwl(0 {vref-span} {tstart} {vref-span} {tstart+tramp} {vref+span} {tstart+2*tramp} {vref-span})
 Rtri   tri   inpx 1k
-Xdutx  vdd 0 ib inpx inn outx outbx gadmora_compb
+Ibiasx vdd  ibx  1u
+Xdutx  vdd 0 ibx inpx inn outx outbx gadmora_compb
 XRoutx outx  hout  0 sky130_fd_pr__res_high_po w=0.35 l=546
 XRoutbx outbx houtb 0 sky130_fd_pr__res_high_po w=0.35 l=546
 Coutx  outx  0  20f
@@ -43,7 +44,8 @@ Coutbx outbx 0  20f
 Vlate  late  0    pwl(0 {vref-span} {tstart} {vref-span} {tstart+tramp} {vref+span} {tstart+20u} {vref+span}
 +                     {tstart+tramp+20u} {vref-span})
 Rlate  late  inpy 1k
-Xduty  vdd 0 ib inpy inn outy outby gadmora_compb
+Ibiasy vdd  iby  1u
+Xduty  vdd 0 iby inpy inn outy outby gadmora_compb
 XRouty outy  hout  0 sky130_fd_pr__res_high_po w=0.35 l=546
 XRoutby outby houtb 0 sky130_fd_pr__res_high_po w=0.35 l=546
 Couty  outy  0  20f

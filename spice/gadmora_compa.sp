@@ -10,10 +10,13 @@ XMT2  tail2  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=6     l=2     ad=
 XMT3  tail3  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 2 uA conversion tail
 
 * input pair, two nf=2 devices a side for a common-centroid quad
-XM1A  first_n  INP  tail1  VSS  sky130_fd_pr__nfet_01v8      w=20    l=1.5   nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16  $ WL 60 um2 a side: 0.61 mV sigma for the pair
-XM1B  first_n  INP  tail1  VSS  sky130_fd_pr__nfet_01v8      w=20    l=1.5   nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16  $ W/L 27: Vgs 0.58 V at ss -20 C leaves the tail 0.1 V at 0.42 VDD of 1.62 V
-XM2A  first_p  INN  tail1  VSS  sky130_fd_pr__nfet_01v8      w=20    l=1.5   nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16  $ matched to XM1A
-XM2B  first_p  INN  tail1  VSS  sky130_fd_pr__nfet_01v8      w=20    l=1.5   nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16  $ matched to XM1A
+XM1A  casc_n   INP  tail1  VSS  sky130_fd_pr__nfet_01v8      w=20    l=1.5   nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16  $ WL 60 um2 a side: 0.61 mV sigma for the pair
+XM1B  casc_n   INP  tail1  VSS  sky130_fd_pr__nfet_01v8      w=20    l=1.5   nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16  $ W/L 27: Vgs 0.58 V at ss -20 C leaves the tail 0.1 V at 0.42 VDD of 1.62 V
+XM2A  casc_p   INN  tail1  VSS  sky130_fd_pr__nfet_01v8      w=20    l=1.5   nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16  $ matched to XM1A
+XM2B  casc_p   INN  tail1  VSS  sky130_fd_pr__nfet_01v8      w=20    l=1.5   nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16  $ matched to XM1A
+XMK1  first_n  VDD  casc_n  VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ gate at VDD: keeps the pair's Cgd off first_n, so a fast input step is not fed forward
+XMK2  first_p  VDD  casc_p  VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ matched to XMK1
+XCT   tail1  VSS                sky130_fd_pr__cap_mim_m3_1  w=10    l=10                                            $ 200 fF: tail holds still when A's own edge kicks INP, so the pair steers the right way
 XR1   VDD    first_n  VSS       sky130_fd_pr__res_high_po    w=0.35  l=130                                           $ 122k: gain 6, lag 6 ns; poly load adds 0.1 mV sigma where a PMOS load would add 0.4
 XR2   VDD    first_p  VSS       sky130_fd_pr__res_high_po    w=0.35  l=130                                           $ matched to XR1
 
@@ -51,6 +54,8 @@ XMBP  OUTB   A3     VDD    VDD  sky130_fd_pr__pfet_01v8      w=8     l=0.15  ad=
 Cw_tail1     tail1     VSS  5f   $ estimated wire load
 Cw_tail2     tail2     VSS  2f   $ estimated wire load
 Cw_tail3     tail3     VSS  2f   $ estimated wire load
+Cw_casc_n    casc_n    VSS  3f   $ estimated wire load
+Cw_casc_p    casc_p    VSS  3f   $ estimated wire load
 Cw_first_n   first_n   VSS  3f   $ estimated wire load
 Cw_first_p   first_p   VSS  3f   $ estimated wire load
 Cw_second_n  second_n  VSS  2f   $ estimated wire load
