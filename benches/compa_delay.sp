@@ -7,7 +7,9 @@ comparator A delay bench
 * supply, through R1 || R2 and CL1 + CL2: up through INN, a 5 us hold at
 * +0.3 V, down, a 5 us hold at -0.3 V, up again. Three copies run on {vdd},
 * 1.62 V and 1.98 V; a fourth holds INP at VDD/2 -0.45 V, then +0.45 V.
+* IB comes from the bias cell, so it follows the corner.
 .include $ROOT/spice/gadmora_compa.sp
+.include $ROOT/spice/gadmora_bias.sp
 .csparam vddval={vdd}
 .param span=0.03 tedge=20n tramp={2*span/(26e3*1.62/1.8)}
 .param ta=1u tb={ta+tramp} tc={tb+tedge+5u} td={tc+tedge} te={td+tramp}
@@ -15,7 +17,8 @@ comparator A delay bench
 
 .subckt rig vs=1.8
 Vsup   vdd   0    {vs}
-Ibias  vdd   ib   1u
+Vdut   vdd   vddut 0
+Xbias  vdd 0 vdd 0 ib 0 0 gadmora_bias
 Vinn   inns  0    {cm*vs}
 Rinn   inns  inn  168k
 Vinp   inps  0    pwl(0 {-span*vs/1.62} {ta} {-span*vs/1.62} {tb} {span*vs/1.62} {tb+tedge} 0.3 {tc} 0.3
@@ -24,7 +27,7 @@ Vinp   inps  0    pwl(0 {-span*vs/1.62} {ta} {-span*vs/1.62} {tb} {span*vs/1.62}
 Einp   src   0    vol='v(inps)+v(inns)'
 Rinp   src   inp  240k
 Cinp   src   inp  1.92p
-Xdut   vdd 0 ib inp inn out outb gadmora_compa
+Xdut   vddut 0 ib inp inn out outb gadmora_compa
 * next stage: dividers to VDD/2, lead network to the source node, wiring
 Vhout  hout  0  {vs/2}
 Vhoutb houtb 0  {vs/2}
@@ -40,12 +43,13 @@ Coutb  outb 0  10f
 
 .subckt railrig vs=1.8
 Vsup   vdd   0    {vs}
-Ibias  vdd   ib   1u
+Vdut   vdd   vddut 0
+Xbias  vdd 0 vdd 0 ib 0 0 gadmora_bias
 Vinn   inn   0    {vs/2}
 Vinp   inps  0    pwl(0 {vs/2-0.45} 10.5u {vs/2-0.45} 10.52u {vs/2+0.45})
 Rinp   inps  inp  300k
 Cinp   inps  inp  4p
-Xdut   vdd 0 ib inp inn out outb gadmora_compa
+Xdut   vddut 0 ib inp inn out outb gadmora_compa
 Vhout  hout  0  {vs/2}
 Vhoutb houtb 0  {vs/2}
 XRout  out  hout  0 sky130_fd_pr__res_high_po w=1 l=683
@@ -111,8 +115,8 @@ let crossings = 3
 meas tran vrl find v(xr.out) at=10.4u
 meas tran vrh find v(xr.out) at=20.9u
 let rail_ok = (vrl lt 0.1*vddval)*(vrh gt 0.9*vddval)*(abs(edges_rail-1) lt 0.5)
-* static current without IB and without the load currents
-let ic = -i(v.xc.vsup) - 1u - (i(v.xc.vhout) gt 0)*i(v.xc.vhout) - (i(v.xc.vhoutb) gt 0)*i(v.xc.vhoutb) - (i(v.xc.vlead) gt 0)*i(v.xc.vlead)
+* static current of the comparator alone, less the load currents
+let ic = i(v.xc.vdut) - (i(v.xc.vhout) gt 0)*i(v.xc.vhout) - (i(v.xc.vhoutb) gt 0)*i(v.xc.vhoutb) - (i(v.xc.vlead) gt 0)*i(v.xc.vlead)
 meas tran idd_high avg ic from=4u  to=6u
 meas tran idd_low  avg ic from=11u to=13u
 let idd_ua = max(idd_low,idd_high)*1e6

@@ -6,8 +6,10 @@ comparator B delay bench
 * that OUTP makes at C1 = 5 pF, scaled with the supply, through 1 kOhm: up
 * through INN, a 5 us hold at +0.3 V, down, a 5 us hold at -0.3 V, up again.
 * Three copies run on {vdd}, 1.62 V and 1.98 V; a fourth holds INP at
-* VDD/2 -0.45 V, then +0.45 V.
+* VDD/2 -0.45 V, then +0.45 V. IB comes from the bias cell, so it follows
+* the corner.
 .include $ROOT/spice/gadmora_compb.sp
+.include $ROOT/spice/gadmora_bias.sp
 .csparam vddval={vdd}
 .param span=0.03 tedge=20n tramp={2*span/(43e3*1.62/1.8)}
 .param ta=1u tb={ta+tramp} tc={tb+tedge+5u} td={tc+tedge} te={td+tramp}
@@ -15,7 +17,8 @@ comparator B delay bench
 
 .subckt rig vs=1.8
 Vsup   vdd   0    {vs}
-Ibias  vdd   ib   1u
+Vdut   vdd   vddut 0
+Xbias  vdd 0 vdd 0 0 ib 0 gadmora_bias
 Vinn   inns  0    {cm*vs}
 Rinn   inns  inn  200
 Vinp   inps  0    pwl(0 {-span*vs/1.62} {ta} {-span*vs/1.62} {tb} {span*vs/1.62} {tb+tedge} 0.3 {tc} 0.3
@@ -23,7 +26,7 @@ Vinp   inps  0    pwl(0 {-span*vs/1.62} {ta} {-span*vs/1.62} {tb} {span*vs/1.62}
 +                     {th} {span*vs/1.62})
 Einp   inpe  0    vol='v(inps)+v(inns)'
 Rinp   inpe  inp  1k
-Xdut   vdd 0 ib inp inn out outb gadmora_compb
+Xdut   vddut 0 ib inp inn out outb gadmora_compb
 * next stage: 500 kOhm to VDD/2 and wiring
 Vhout  hout  0  {vs/2}
 Vhoutb houtb 0  {vs/2}
@@ -35,11 +38,12 @@ Coutb  outb 0  20f
 
 .subckt railrig vs=1.8
 Vsup   vdd   0    {vs}
-Ibias  vdd   ib   1u
+Vdut   vdd   vddut 0
+Xbias  vdd 0 vdd 0 0 ib 0 gadmora_bias
 Vinn   inn   0    {vs/2}
 Vinp   inps  0    pwl(0 {vs/2-0.45} 10.5u {vs/2-0.45} 10.52u {vs/2+0.45})
 Rinp   inps  inp  1k
-Xdut   vdd 0 ib inp inn out outb gadmora_compb
+Xdut   vddut 0 ib inp inn out outb gadmora_compb
 Vhout  hout  0  {vs/2}
 Vhoutb houtb 0  {vs/2}
 XRout  out  hout  0 sky130_fd_pr__res_high_po w=0.35 l=546
@@ -102,8 +106,8 @@ let crossings = 3
 meas tran vrl find v(xr.out) at=10.4u
 meas tran vrh find v(xr.out) at=20.9u
 let rail_ok = (vrl lt 0.1*vddval)*(vrh gt 0.9*vddval)*(abs(edges_rail-1) lt 0.5)
-* static current without IB and without the load currents
-let ic = -i(v.xc.vsup) - 1u - (i(v.xc.vhout) gt 0)*i(v.xc.vhout) - (i(v.xc.vhoutb) gt 0)*i(v.xc.vhoutb)
+* static current of the comparator alone, less the load currents
+let ic = i(v.xc.vdut) - (i(v.xc.vhout) gt 0)*i(v.xc.vhout) - (i(v.xc.vhoutb) gt 0)*i(v.xc.vhoutb)
 meas tran idd_high avg ic from=4u  to=6u
 meas tran idd_low  avg ic from=11u to=13u
 let idd_ua = max(idd_low,idd_high)*1e6

@@ -8,14 +8,15 @@ comparator B noise bench
 * Two noise-free copies check the decay of the dynamic hysteresis: the same
 * triangle (falling crossing 3.72 us after a rising one), and a ramp whose
 * falling crossing comes 20 us after the rising one. late_shift_ns is the
-* difference of the two falling delays.
+* difference of the two falling delays. Each copy has its own bias cell.
 .include $ROOT/spice/gadmora_compb.sp
+.include $ROOT/spice/gadmora_bias.sp
 .csparam vddval={vdd}
 .param slope=43e3 span=0.08 tstart=1u tramp={2*span/slope}
 .param vref={vdd/2+0.04}
 
 Vsup  vdd  0    {vdd}
-Ibias vdd  ib   1u
+Xbias  vdd 0 vdd 0 0 ib 0 gadmora_bias
 Vinn  inns 0    {vref}
 Rinn  inns inn  1k
 Vinp  ramp 0    pwl(0 {vref-span} {tstart} {vref-span} {tstart+tramp} {vref+span} {tstart+2*tramp} {vref-span}
@@ -35,7 +36,7 @@ Coutb  outb 0  20f
 * noise-free copies
 Vtri   tri   0    pwl(0 {vref-span} {tstart} {vref-span} {tstart+tramp} {vref+span} {tstart+2*tramp} {vref-span})
 Rtri   tri   inpx 1k
-Ibiasx vdd  ibx  1u
+Xbiasx vdd 0 vdd 0 0 ibx 0 gadmora_bias
 Xdutx  vdd 0 ibx inpx inn outx outbx gadmora_compb
 XRoutx outx  hout  0 sky130_fd_pr__res_high_po w=0.35 l=546
 XRoutbx outbx houtb 0 sky130_fd_pr__res_high_po w=0.35 l=546
@@ -44,7 +45,7 @@ Coutbx outbx 0  20f
 Vlate  late  0    pwl(0 {vref-span} {tstart} {vref-span} {tstart+tramp} {vref+span} {tstart+20u} {vref+span}
 +                     {tstart+tramp+20u} {vref-span})
 Rlate  late  inpy 1k
-Ibiasy vdd  iby  1u
+Xbiasy vdd 0 vdd 0 0 iby 0 gadmora_bias
 Xduty  vdd 0 iby inpy inn outy outby gadmora_compb
 XRouty outy  hout  0 sky130_fd_pr__res_high_po w=0.35 l=546
 XRoutby outby houtb 0 sky130_fd_pr__res_high_po w=0.35 l=546

@@ -5,8 +5,8 @@
 
 * bias
 XMB0  IB     IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=2     l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 1 uA diode, L 2 for mirror accuracy
-XMT1  tail1  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 4 uA input tail: gm/ID 25 gives 50 uS a side
-XMT2  tail2  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=6     l=2     ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 3 uA second-stage tail
+XMT1  tail1  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=7     l=2     ad=2.03  as=2.03  pd=14.58  ps=14.58  $ 3.5 uA input tail: gm/ID 25 gives 44 uS a side
+XMT2  tail2  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=5     l=2     ad=1.45  as=1.45  pd=10.58  ps=10.58  $ 2.5 uA second-stage tail
 XMT3  tail3  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 2 uA conversion tail
 
 * input pair, two nf=2 devices a side for a common-centroid quad
@@ -16,16 +16,15 @@ XM2A  casc_p   INN  tail1  VSS  sky130_fd_pr__nfet_01v8      w=20    l=1.5   nf=
 XM2B  casc_p   INN  tail1  VSS  sky130_fd_pr__nfet_01v8      w=20    l=1.5   nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16  $ matched to XM1A
 XMK1  first_n  VDD  casc_n  VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ gate at VDD: keeps the pair's Cgd off first_n, so a fast input step is not fed forward
 XMK2  first_p  VDD  casc_p  VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ matched to XMK1
-XCT   tail1  VSS                sky130_fd_pr__cap_mim_m3_1  w=10    l=10                                            $ 200 fF: tail holds still when A's own edge kicks INP, so the pair steers the right way
 XCN1  INP    casc_p             sky130_fd_pr__cap_mim_m3_1  w=5.6   l=5.6                                           $ 66 fF = Cgd of one side (overlap and fringe, 1.65 fF/um x 40 um): an input step reaches both drains alike
 XCN2  INN    casc_n             sky130_fd_pr__cap_mim_m3_1  w=5.6   l=5.6                                           $ matched to XCN1
 XR1   VDD    first_n  VSS       sky130_fd_pr__res_high_po    w=0.35  l=130                                           $ 122k: gain 6, lag 6 ns; poly load adds 0.1 mV sigma where a PMOS load would add 0.4
 XR2   VDD    first_p  VSS       sky130_fd_pr__res_high_po    w=0.35  l=130                                           $ matched to XR1
 
 * second stage
-XM3   second_n first_n tail2 VSS sky130_fd_pr__nfet_01v8     w=4     l=1.5   nf=2  ad=0.58 as=1.16 pd=4.58   ps=9.16   $ 1.5 uA, gm/ID 20: gain 7 into XR3
+XM3   second_n first_n tail2 VSS sky130_fd_pr__nfet_01v8     w=4     l=1.5   nf=2  ad=0.58 as=1.16 pd=4.58   ps=9.16   $ 1.25 uA, gm/ID 20: gain 6 into XR3
 XM4   second_p first_p tail2 VSS sky130_fd_pr__nfet_01v8     w=4     l=1.5   nf=2  ad=0.58 as=1.16 pd=4.58   ps=9.16   $ matched to XM3
-XR3   VDD    second_n VSS       sky130_fd_pr__res_high_po    w=0.35  l=250                                           $ 233k: 0.35 V drop keeps XM6 saturated at the inverter threshold
+XR3   VDD    second_n VSS       sky130_fd_pr__res_high_po    w=0.35  l=250                                           $ 233k: 0.3 V drop keeps XM6 saturated at the inverter threshold
 XR4   VDD    second_p VSS       sky130_fd_pr__res_high_po    w=0.35  l=250                                           $ matched to XR3
 
 * conversion to one node
@@ -35,7 +34,8 @@ XM7   mirror   mirror  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=2     ad=
 XM8   drive    mirror  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ matched to XM7
 
 * first inverter with a clamp on drive
-XMI1N stage_a  drive   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.122 as=0.122 pd=1.42   ps=1.42   $ L 1 keeps the idle current small
+XMI1N stage_a  drive   foot  VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.122 as=0.122 pd=1.42   ps=1.42   $ L 1 keeps the idle current small
+XMF   foot   IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=5     l=2     ad=1.45  as=1.45  pd=10.58  ps=10.58  $ caps the first inverter at 2.5 uA: the clamp holds drive near its threshold, so it would draw its full crossing current while idle
 XMI1P stage_a  drive   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ threshold above XM6's saturation limit
 XMC1  stage_a  stage_a drive VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42   ps=1.42   $ drive held near the threshold while idle, so it slews a short way
 XMC2  drive    drive   stage_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42   ps=1.42   $ other direction
@@ -65,6 +65,7 @@ Cw_second_p  second_p  VSS  2f   $ estimated wire load
 Cw_mirror    mirror    VSS  2f   $ estimated wire load
 Cw_drive     drive     VSS  2f   $ estimated wire load
 Cw_stage_a   stage_a   VSS  2f   $ estimated wire load
+Cw_foot      foot      VSS  1f   $ estimated wire load
 Cw_A1        A1        VSS  3f   $ estimated wire load
 Cw_A2        A2        VSS  3f   $ estimated wire load
 Cw_A3        A3        VSS  3f   $ estimated wire load
