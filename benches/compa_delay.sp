@@ -14,6 +14,7 @@ comparator A delay bench
 .param span=0.03 tedge=20n tramp={2*span/(26e3*1.62/1.8)}
 .param ta=1u tb={ta+tramp} tc={tb+tedge+5u} td={tc+tedge} te={td+tramp}
 .param tf={te+tedge+5u} tg={tf+tedge} th={tg+tramp}
+.csparam win1={ta} win2={td+0.3u} win3={tg+0.3u}
 
 .subckt rig vs=1.8
 Vsup   vdd   0    {vs}
@@ -70,25 +71,26 @@ Xr  railrig vs={vdd}
 set num_threads=1
 tran 0.1n 21u 0 0.5n
 let half = vddval/2
-* delays at the three crossings of each copy
-meas tran tc1  when v(xc.inp)=v(xc.inn)   rise=1
-meas tran tc2  when v(xc.inp)=v(xc.inn)   fall=1
-meas tran tc3  when v(xc.inp)=v(xc.inn)   rise=2
-meas tran to1  when v(xc.out)=$&half      rise=1
-meas tran to2  when v(xc.out)=$&half      fall=1
-meas tran to3  when v(xc.out)=$&half      rise=2
-meas tran tl1  when v(xlo.inp)=v(xlo.inn) rise=1
-meas tran tl2  when v(xlo.inp)=v(xlo.inn) fall=1
-meas tran tl3  when v(xlo.inp)=v(xlo.inn) rise=2
-meas tran ol1  when v(xlo.out)=0.81       rise=1
-meas tran ol2  when v(xlo.out)=0.81       fall=1
-meas tran ol3  when v(xlo.out)=0.81       rise=2
-meas tran th1  when v(xhi.inp)=v(xhi.inn) rise=1
-meas tran th2  when v(xhi.inp)=v(xhi.inn) fall=1
-meas tran th3  when v(xhi.inp)=v(xhi.inn) rise=2
-meas tran oh1  when v(xhi.out)=0.99       rise=1
-meas tran oh2  when v(xhi.out)=0.99       fall=1
-meas tran oh3  when v(xhi.out)=0.99       rise=2
+* delays at the three crossings of each copy, each looked for after the
+* step that precedes it, where the pair's kickback can cross INN
+meas tran tc1 when v(xc.inp)=v(xc.inn) rise=1 td=$&win1
+meas tran tc2 when v(xc.inp)=v(xc.inn) fall=1 td=$&win2
+meas tran tc3 when v(xc.inp)=v(xc.inn) rise=1 td=$&win3
+meas tran to1 when v(xc.out)=$&half rise=1 td=$&win1
+meas tran to2 when v(xc.out)=$&half fall=1 td=$&win2
+meas tran to3 when v(xc.out)=$&half rise=1 td=$&win3
+meas tran tl1 when v(xlo.inp)=v(xlo.inn) rise=1 td=$&win1
+meas tran tl2 when v(xlo.inp)=v(xlo.inn) fall=1 td=$&win2
+meas tran tl3 when v(xlo.inp)=v(xlo.inn) rise=1 td=$&win3
+meas tran ol1 when v(xlo.out)=0.81 rise=1 td=$&win1
+meas tran ol2 when v(xlo.out)=0.81 fall=1 td=$&win2
+meas tran ol3 when v(xlo.out)=0.81 rise=1 td=$&win3
+meas tran th1 when v(xhi.inp)=v(xhi.inn) rise=1 td=$&win1
+meas tran th2 when v(xhi.inp)=v(xhi.inn) fall=1 td=$&win2
+meas tran th3 when v(xhi.inp)=v(xhi.inn) rise=1 td=$&win3
+meas tran oh1 when v(xhi.out)=0.99 rise=1 td=$&win1
+meas tran oh2 when v(xhi.out)=0.99 fall=1 td=$&win2
+meas tran oh3 when v(xhi.out)=0.99 rise=1 td=$&win3
 let dr = (to1-tc1)*1e9
 let df = (to2-tc2)*1e9
 let dr2 = (to3-tc3)*1e9
