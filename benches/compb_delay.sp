@@ -2,26 +2,32 @@ comparator B delay bench
 * ============================================================================
 * compb_delay.sp           Comparator B delay, overdrive recovery, edges
 * ============================================================================
-* INP ramps at 43 mV/us through 1 kOhm past INN = VCM + 40 mV (200 Ohm):
-* up through zero, a 5 us hold at +0.3 V, down through zero, a 5 us hold at
-* -0.3 V, up through zero again. Three copies run on {vdd}, 1.62 V and
-* 1.98 V supplies; a fourth holds INP at VDD/2 -0.45 V, then +0.45 V, 10 us each.
+* INN sits at {cm} of the supply behind 200 Ohm. INP ramps at the 43 mV/us
+* that OUTP makes at C1 = 5 pF, scaled with the supply, through 1 kOhm: up
+* through INN, a 5 us hold at +0.3 V, down, a 5 us hold at -0.3 V, up again.
+* Three copies run on {vdd}, 1.62 V and 1.98 V; a fourth holds INP at
+* VDD/2 -0.45 V, then +0.45 V. IB comes from the bias cell, so it follows
+* the corner.
 .include $ROOT/spice/gadmora_compb.sp
+.include $ROOT/spice/gadmora_bias.sp
 .csparam vddval={vdd}
-.param slope=43e3 span=0.03 tedge=20n tramp={2*span/slope}
+.param span=0.03 tedge=20n tramp={2*span/(43e3*1.62/1.8)}
 .param ta=1u tb={ta+tramp} tc={tb+tedge+5u} td={tc+tedge} te={td+tramp}
 .param tf={te+tedge+5u} tg={tf+tedge} th={tg+tramp}
+.csparam win1={ta} win2={td+0.3u} win3={tg+0.3u}
 
 .subckt rig vs=1.8
 Vsup   vdd   0    {vs}
-Ibias  vdd   ib   1u
-Vinn   inns  0    {vs/2+0.04}
+Vdut   vdd   vddut 0
+Xbias  vdd 0 vdd 0 0 ib 0 gadmora_bias
+Vinn   inns  0    {cm*vs}
 Rinn   inns  inn  200
-Vinp   inps  0    pwl(0 {-span} {ta} {-span} {tb} {span} {tb+tedge} 0.3 {tc} 0.3 {td} {span} {te} {-span}
-+                     {te+tedge} -0.3 {tf} -0.3 {tg} {-span} {th} {span})
+Vinp   inps  0    pwl(0 {-span*vs/1.62} {ta} {-span*vs/1.62} {tb} {span*vs/1.62} {tb+tedge} 0.3 {tc} 0.3
++                     {td} {span*vs/1.62} {te} {-span*vs/1.62} {te+tedge} -0.3 {tf} -0.3 {tg} {-span*vs/1.62}
++                     {th} {span*vs/1.62})
 Einp   inpe  0    vol='v(inps)+v(inns)'
 Rinp   inpe  inp  1k
-Xdut   vdd 0 ib inp inn out outb gadmora_compb
+Xdut   vddut 0 ib inp inn out outb gadmora_compb
 * next stage: 500 kOhm to VDD/2 and wiring
 Vhout  hout  0  {vs/2}
 Vhoutb houtb 0  {vs/2}
@@ -33,11 +39,12 @@ Coutb  outb 0  20f
 
 .subckt railrig vs=1.8
 Vsup   vdd   0    {vs}
-Ibias  vdd   ib   1u
+Vdut   vdd   vddut 0
+Xbias  vdd 0 vdd 0 0 ib 0 gadmora_bias
 Vinn   inn   0    {vs/2}
 Vinp   inps  0    pwl(0 {vs/2-0.45} 10.5u {vs/2-0.45} 10.52u {vs/2+0.45})
 Rinp   inps  inp  1k
-Xdut   vdd 0 ib inp inn out outb gadmora_compb
+Xdut   vddut 0 ib inp inn out outb gadmora_compb
 Vhout  hout  0  {vs/2}
 Vhoutb houtb 0  {vs/2}
 XRout  out  hout  0 sky130_fd_pr__res_high_po w=0.35 l=546
@@ -55,25 +62,26 @@ Xr  railrig vs={vdd}
 set num_threads=1
 tran 0.1n 21u 0 0.5n
 let half = vddval/2
-* delays at the three crossings of each copy
-meas tran tc1  when v(xc.inp)=v(xc.inn)   rise=1
-meas tran tc2  when v(xc.inp)=v(xc.inn)   fall=1
-meas tran tc3  when v(xc.inp)=v(xc.inn)   rise=2
-meas tran to1  when v(xc.out)=$&half      rise=1
-meas tran to2  when v(xc.out)=$&half      fall=1
-meas tran to3  when v(xc.out)=$&half      rise=2
-meas tran tl1  when v(xlo.inp)=v(xlo.inn) rise=1
-meas tran tl2  when v(xlo.inp)=v(xlo.inn) fall=1
-meas tran tl3  when v(xlo.inp)=v(xlo.inn) rise=2
-meas tran ol1  when v(xlo.out)=0.81       rise=1
-meas tran ol2  when v(xlo.out)=0.81       fall=1
-meas tran ol3  when v(xlo.out)=0.81       rise=2
-meas tran th1  when v(xhi.inp)=v(xhi.inn) rise=1
-meas tran th2  when v(xhi.inp)=v(xhi.inn) fall=1
-meas tran th3  when v(xhi.inp)=v(xhi.inn) rise=2
-meas tran oh1  when v(xhi.out)=0.99       rise=1
-meas tran oh2  when v(xhi.out)=0.99       fall=1
-meas tran oh3  when v(xhi.out)=0.99       rise=2
+* delays at the three crossings of each copy, each looked for after the
+* step that precedes it, where the pair's kickback can cross INN
+meas tran tc1 when v(xc.inp)=v(xc.inn) rise=1 td=$&win1
+meas tran tc2 when v(xc.inp)=v(xc.inn) fall=1 td=$&win2
+meas tran tc3 when v(xc.inp)=v(xc.inn) rise=1 td=$&win3
+meas tran to1 when v(xc.out)=$&half rise=1 td=$&win1
+meas tran to2 when v(xc.out)=$&half fall=1 td=$&win2
+meas tran to3 when v(xc.out)=$&half rise=1 td=$&win3
+meas tran tl1 when v(xlo.inp)=v(xlo.inn) rise=1 td=$&win1
+meas tran tl2 when v(xlo.inp)=v(xlo.inn) fall=1 td=$&win2
+meas tran tl3 when v(xlo.inp)=v(xlo.inn) rise=1 td=$&win3
+meas tran ol1 when v(xlo.out)=0.81 rise=1 td=$&win1
+meas tran ol2 when v(xlo.out)=0.81 fall=1 td=$&win2
+meas tran ol3 when v(xlo.out)=0.81 rise=1 td=$&win3
+meas tran th1 when v(xhi.inp)=v(xhi.inn) rise=1 td=$&win1
+meas tran th2 when v(xhi.inp)=v(xhi.inn) fall=1 td=$&win2
+meas tran th3 when v(xhi.inp)=v(xhi.inn) rise=1 td=$&win3
+meas tran oh1 when v(xhi.out)=0.99 rise=1 td=$&win1
+meas tran oh2 when v(xhi.out)=0.99 fall=1 td=$&win2
+meas tran oh3 when v(xhi.out)=0.99 rise=1 td=$&win3
 let dr = (to1-tc1)*1e9
 let df = (to2-tc2)*1e9
 let dr2 = (to3-tc3)*1e9
@@ -100,8 +108,8 @@ let crossings = 3
 meas tran vrl find v(xr.out) at=10.4u
 meas tran vrh find v(xr.out) at=20.9u
 let rail_ok = (vrl lt 0.1*vddval)*(vrh gt 0.9*vddval)*(abs(edges_rail-1) lt 0.5)
-* static current without IB and without the load currents
-let ic = -i(v.xc.vsup) - 1u - (i(v.xc.vhout) gt 0)*i(v.xc.vhout) - (i(v.xc.vhoutb) gt 0)*i(v.xc.vhoutb)
+* static current of the comparator alone, less the load currents
+let ic = i(v.xc.vdut) - (i(v.xc.vhout) gt 0)*i(v.xc.vhout) - (i(v.xc.vhoutb) gt 0)*i(v.xc.vhoutb)
 meas tran idd_high avg ic from=4u  to=6u
 meas tran idd_low  avg ic from=11u to=13u
 let idd_ua = max(idd_low,idd_high)*1e6
