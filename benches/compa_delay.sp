@@ -48,8 +48,8 @@ Vdut   vdd   vddut 0
 Xbias  vdd 0 vdd 0 ib 0 0 gadmora_bias
 Vinn   inn   0    {vs/2}
 Vinp   inps  0    pwl(0 {vs/2-0.45} 10.5u {vs/2-0.45} 10.52u {vs/2+0.45})
-Rinp   inps  inp  300k
-Cinp   inps  inp  4p
+Rinp   inps  inp  240k
+Cinp   inps  inp  1.92p
 Xdut   vddut 0 ib inp inn out outb gadmora_compa
 Vhout  hout  0  {vs/2}
 Vhoutb houtb 0  {vs/2}

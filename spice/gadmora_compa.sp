@@ -18,7 +18,7 @@ XMK1  first_n  VDD  casc_n  VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.5   ad
 XMK2  first_p  VDD  casc_p  VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ matched to XMK1
 XCN1  INP    casc_p             sky130_fd_pr__cap_mim_m3_1  w=5.6   l=5.6                                           $ 66 fF = Cgd of one side (overlap and fringe, 1.65 fF/um x 40 um): an input step reaches both drains alike
 XCN2  INN    casc_n             sky130_fd_pr__cap_mim_m3_1  w=5.6   l=5.6                                           $ matched to XCN1
-XR1   VDD    first_n  VSS       sky130_fd_pr__res_high_po    w=0.35  l=130                                           $ 122k: gain 6, lag 6 ns; poly load adds 0.1 mV sigma where a PMOS load would add 0.4
+XR1   VDD    first_n  VSS       sky130_fd_pr__res_high_po    w=0.35  l=130                                           $ 122k: gain 5, lag 6 ns; poly load adds 0.1 mV sigma where a PMOS load would add 0.4
 XR2   VDD    first_p  VSS       sky130_fd_pr__res_high_po    w=0.35  l=130                                           $ matched to XR1
 
 * second stage

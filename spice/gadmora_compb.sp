@@ -47,13 +47,13 @@ XMI3N A2     A1     VSS    VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=
 XMI3P A2     A1     VDD    VDD  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ taper x2.5
 XMTN  A3     VDD    A1     VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ always-on gate: one inverter delay
 XMTP  A3     VSS    A1     VDD  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ always-on gate: one inverter delay
-XMON  OUT    A2     VSS    VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ xnor2 gate and 0.2 pF of hysteresis coupling
-XMOP  OUT    A2     VDD    VDD  sky130_fd_pr__pfet_01v8      w=5     l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ xnor2 gate and 0.2 pF of hysteresis coupling
+XMON  OUT    A2     VSS    VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ xnor2 gate and 0.1 pF of hysteresis coupling
+XMOP  OUT    A2     VDD    VDD  sky130_fd_pr__pfet_01v8      w=5     l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ xnor2 gate and 0.1 pF of hysteresis coupling
 XMBN  OUTB   A3     VSS    VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ matched to XMON
 XMBP  OUTB   A3     VDD    VDD  sky130_fd_pr__pfet_01v8      w=5     l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ matched to XMOP
 
 * dynamic hysteresis
-XH1   first_n  hyst_p  tailh  VSS  sky130_fd_pr__nfet_01v8    w=1     l=1     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 0.25 uA switched over 50 uS: 5 mV input-referred; short L, so its gate does not couple the step into first_n
+XH1   first_n  hyst_p  tailh  VSS  sky130_fd_pr__nfet_01v8    w=1     l=1     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 0.25 uA switched over 50 uS: 5 mV input-referred; at L 4 it made B chatter in the delay bench
 XH2   first_p  hyst_n  tailh  VSS  sky130_fd_pr__nfet_01v8    w=1     l=1     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ matched to XH1
 XCP   hyst_p   OUT                sky130_fd_pr__cap_mim_m3_1  w=7     l=7                                             $ 100 fF coupling: 0.6 V step with XCSP
 XCN   hyst_n   OUTB               sky130_fd_pr__cap_mim_m3_1  w=7     l=7                                             $ matched to XCP
