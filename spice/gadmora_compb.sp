@@ -5,9 +5,9 @@
 
 * bias
 XMB0  IB     IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=2     l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 1 uA diode, L 2 for mirror accuracy
-XMT1  tail1  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 4 uA input tail: gm/ID 25 gives 50 uS a side
-XMT2  tail2  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 4 uA second-stage tail
-XMT3  tail3  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=6     l=2     ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 3 uA conversion tail
+XMT1  tail1  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=12    l=2     ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 6 uA input tail: gm/ID 25 gives 75 uS a side, sized for 20 ns at ss_cold
+XMT2  tail2  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=12    l=2     ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 6 uA second-stage tail
+XMT3  tail3  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=9     l=2     ad=2.61  as=2.61  pd=18.58  ps=18.58  $ 4.5 uA conversion tail
 XMTH  tailh  IB     VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=2     ad=0.145 as=0.145 pd=1.58   ps=1.58   $ 0.25 uA hysteresis tail
 
 * input pair, two nf=2 devices a side for a common-centroid quad
@@ -19,14 +19,14 @@ XMK1  first_n  VDD  casc_n  VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.5   ad
 XMK2  first_p  VDD  casc_p  VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ matched to XMK1
 XCN1  INP    casc_p             sky130_fd_pr__cap_mim_m3_1  w=5.6   l=5.6                                           $ 66 fF = Cgd of one side (overlap and fringe, 1.65 fF/um x 40 um): an input step reaches both drains alike
 XCN2  INN    casc_n             sky130_fd_pr__cap_mim_m3_1  w=5.6   l=5.6                                           $ matched to XCN1
-XR1   VDD    first_n  VSS       sky130_fd_pr__res_high_po    w=0.35  l=130                                           $ 122k: gain 6, lag 6 ns; poly load adds 0.1 mV sigma where a PMOS load would add 0.4
-XR2   VDD    first_p  VSS       sky130_fd_pr__res_high_po    w=0.35  l=130                                           $ matched to XR1
+XR1   VDD    first_n  VSS       sky130_fd_pr__res_high_po    w=0.35  l=87                                            $ 81k: gain 6, lag 4 ns; poly load adds 0.1 mV sigma where a PMOS load would add 0.4
+XR2   VDD    first_p  VSS       sky130_fd_pr__res_high_po    w=0.35  l=87                                            $ matched to XR1
 
 * second stage
-XM3   second_n first_n tail2 VSS sky130_fd_pr__nfet_01v8     w=4     l=1.5   nf=2  ad=0.58 as=1.16 pd=4.58   ps=9.16   $ 2 uA, gm/ID 20: gain 7 into XR3
+XM3   second_n first_n tail2 VSS sky130_fd_pr__nfet_01v8     w=4     l=1.5   nf=2  ad=0.58 as=1.16 pd=4.58   ps=9.16   $ 3 uA, gm/ID 20: gain 7 into XR3
 XM4   second_p first_p tail2 VSS sky130_fd_pr__nfet_01v8     w=4     l=1.5   nf=2  ad=0.58 as=1.16 pd=4.58   ps=9.16   $ matched to XM3
-XR3   VDD    second_n VSS       sky130_fd_pr__res_high_po    w=0.35  l=190                                           $ 177k: 0.35 V drop keeps XM6 saturated at the inverter threshold
-XR4   VDD    second_p VSS       sky130_fd_pr__res_high_po    w=0.35  l=190                                           $ matched to XR3
+XR3   VDD    second_n VSS       sky130_fd_pr__res_high_po    w=0.35  l=127                                           $ 118k: 0.35 V drop keeps XM6 saturated at the inverter threshold
+XR4   VDD    second_p VSS       sky130_fd_pr__res_high_po    w=0.35  l=127                                           $ matched to XR3
 
 * conversion to one node
 XM5   mirror   second_n tail3 VSS sky130_fd_pr__nfet_01v8    w=1     l=1     nf=2  ad=0.145 as=0.29 pd=1.58  ps=3.16   $ strong inversion: lower tail3, XM6 saturated
@@ -53,7 +53,7 @@ XMBN  OUTB   A3     VSS    VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=
 XMBP  OUTB   A3     VDD    VDD  sky130_fd_pr__pfet_01v8      w=5     l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ matched to XMOP
 
 * dynamic hysteresis
-XH1   first_n  hyst_p  tailh  VSS  sky130_fd_pr__nfet_01v8    w=1     l=1     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 0.25 uA switched over 50 uS: 5 mV input-referred; at L 4 it made B chatter in the delay bench
+XH1   first_n  hyst_p  tailh  VSS  sky130_fd_pr__nfet_01v8    w=1     l=1     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 0.25 uA switched over 75 uS: 3 mV input-referred; at L 4 it made B chatter in the delay bench
 XH2   first_p  hyst_n  tailh  VSS  sky130_fd_pr__nfet_01v8    w=1     l=1     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ matched to XH1
 XCP   hyst_p   OUT                sky130_fd_pr__cap_mim_m3_1  w=7     l=7                                             $ 100 fF coupling: 0.6 V step with XCSP
 XCN   hyst_n   OUTB               sky130_fd_pr__cap_mim_m3_1  w=7     l=7                                             $ matched to XCP
