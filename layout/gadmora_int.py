@@ -158,6 +158,8 @@ ROW_N_CMFB_UPPER = [
 ROW_P_CMFB = [
     ("pfet_01v8_lvt", 1.25, 0.5, ["DCM", "VDD", "VCMFB"], ["DCM", "DCM"]),
     ("pfet_01v8_lvt", 1.25, 0.5, ["DCM1", "VDD"], ["DCM1"]),
+    ("pfet_01v8", 0.5, 1, ["PDB", "VDD"], ["PD"]),
+    ("pfet_01v8", 0.5, 20, ["PD", "VDD"], ["VSS"]),
 ]
 ROW_N_INPUT_LOWER = [
     dummy(8, 1, "VSS"),
@@ -185,14 +187,10 @@ ROW_N_OUTPUT = [
     ("nfet_01v8_lvt", 1.75, 0.5, ["VSS", "OUTN"], ["GNN"]),
     ("nfet_01v8", 5, 0.5, ["SB", "GNN", "SB"], ["IB", "IB"]),
 ]
-ROW_P_SHORT = [
+ROW_P_LVT = [
     ("pfet_01v8", 0.5, 0.5, ["GPP", "VDD", "GPN"], ["PDB", "PDB"]),
     ("pfet_01v8_lvt", 0.8, 0.5, ["SP", "VDD"], ["SP"]),
     ("pfet_01v8_lvt", 2, 0.5, ["VDD", "OUTN"], ["GPN"]),
-    ("pfet_01v8", 0.5, 1, ["PDB", "VDD"], ["PD"]),
-    ("pfet_01v8", 0.5, 20, ["PD", "VDD"], ["VSS"]),
-]
-ROW_P_LVT = [
     ("pfet_01v8_lvt", 5, 0.75, ["FA", "GPP", "FA"], ["VBPC", "VBPC"]),
     ("pfet_01v8_lvt", 5, 0.75, ["FB", "GPN", "FB", "GPN", "FB"], ["VBPC"] * 4),
     ("pfet_01v8_lvt", 5, 0.75, ["FA", "GPP", "FA"], ["VBPC", "VBPC"]),
@@ -424,7 +422,6 @@ def main(path):
             ("n", "input_lower", lambda: mos_row(ROW_N_INPUT_LOWER)),
             ("n", "input_upper", lambda: mos_row(ROW_N_INPUT_UPPER)),
             ("n", "output", lambda: mos_row(ROW_N_OUTPUT)),
-            ("p", "short", lambda: mos_row(ROW_P_SHORT)),
             ("p", "lvt", lambda: mos_row(ROW_P_LVT)),
             ("p", "pmirror_lower", lambda: mos_row(ROW_P_MIRROR_LOWER)),
             ("p", "pmirror_upper", lambda: mos_row(ROW_P_MIRROR_UPPER)),
