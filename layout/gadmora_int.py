@@ -124,8 +124,8 @@ def dummy(w, l, rail):
     return ("nfet_01v8_lvt", w, l, [rail, rail], [rail])
 
 
-# mirrors in two rows each; SA, SB and TAIL share their centroid with VBN,
-# and FA and FB are interdigitated
+# mirrors in two rows each, the branch sinks SA, SB and the folding sources
+# FA, FB interdigitated
 NMIRROR_LOWER = ["PD", "TAIL", "TAIL", "SA", "SB", "SB", "TAIL", "TAIL", "VBPC"]
 NMIRROR_UPPER = ["VBP", "TAIL", "TAIL", "SB", "SA", "VBN", "SA", "TAIL", "TAIL", "VABP"]
 PMIRROR_LOWER = ["FA", "FB", "FB", "FA", "FA", "FB", "FB", "FA", "FA", "VBP", "VBIC"]
@@ -139,6 +139,7 @@ def mirror(rail, drains, gate, w, l, single):
 
 ROW_N_MIRROR_LOWER = [("nfet_01v8",) + mirror("VSS", NMIRROR_LOWER, "VBN", 0.9, 2, None)]
 ROW_N_MIRROR_UPPER = [("nfet_01v8",) + mirror("VSS", NMIRROR_UPPER, "VBN", 0.9, 2, "VABP")]
+# common-centroid quads: upper row ABBA, lower row BAAB, dummies at the ends;
 # the CMFB devices sit in short rows beside their own PMOS row, so their
 # nodes stay light
 ROW_N_CMFB_LOWER = [
@@ -149,7 +150,6 @@ ROW_N_CMFB_LOWER = [
     ("nfet_01v8", 0.5, 1, ["VSS", "SA", "VSS", "SB", "VSS", "VCMFB", "VSS", "SB", "VSS", "SA", "VSS"],
      ["VCMFB"] * 10),
 ]
-# common-centroid quads: upper row ABBA, lower row BAAB, dummies at the ends
 ROW_N_CMFB_UPPER = [
     dummy(1, 0.5, "VSS"),
     ("nfet_01v8_lvt", 1, 0.5, ["DCM1", "TCM", "DCM", "TCM", "DCM1"], ["CMG", "VCMI", "VCMI", "CMG"]),
