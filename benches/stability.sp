@@ -41,10 +41,11 @@ Rdrv     drv    vmid   1e12
 * comparator B's VBB held at VDD/2, an AC ground like the rail each sits at:
 * R7 and the X chain, comparator A's input network, the edge-cancelling
 * capacitor to VAB, DREF and the VCMI divider with its two filter sections
-XREF     vdd    0      vmid   vmid   vmid   outp   inn    dref   ap     an     vcmi   gadmora_refnet
-* comparator gates on AP and OUTP
-Cgap     ap     0      15f
-Cgout    outp   0      25f
+XREF     vdd    0      vmid   vmid   vmid   outp   inn    dref   ap     an     vcmi   drv    bp     bn     gadmora_refnet
+* comparator input gates on AP, BP and BN
+Cgap     ap     0      250f
+Cgbp     bp     0      250f
+Cgbn     bn     0      250f
 * optional parasitics
 Cxout    outp   0      {cextout}
 Cxinn    inn    0      {cextinn}

@@ -21,9 +21,9 @@ Gadmora transfer with comparator B's offset held at {vos}
 Xbias    VDD VSS EN IB_INT IB_CA IB_CB IB_DRV       gadmora_bias
 Xint     VDD VSS IB_INT VCMI SNS_COM SNS_OUT OUTN CMS CMS  gadmora_int
 Xcompa   VDD VSS IB_CA AP AN VA VAB                 gadmora_compa
-Vos      SNS_DRV  INNB  {vos}
-Xcompb   VDD VSS IB_CB SNS_OUT INNB VB VBB          gadmora_compb
-Xref     VDD VSS VA VAB VBB SNS_OUT SNS_COM DREF AP AN VCMI  gadmora_refnet
+Vos      BN       INNB  {vos}
+Xcompb   VDD VSS IB_CB BP INNB VB VBB               gadmora_compb
+Xref     VDD VSS VA VAB VBB SNS_OUT SNS_COM DREF AP AN VCMI SNS_DRV BP BN  gadmora_refnet
 Xdrv     VDD VSS IB_DRV DREF SNS_DRV                gadmora_drvbuf
 Xmix     VA VB VSS VSS VDD VDD VMIX                 sky130_fd_sc_hd__xnor2_1
 Cw_va      VA       VSS  30f

@@ -15,20 +15,20 @@ resistance that would carry the same current from the drive level Vd.
 # ratio resistors (ohm)
 R1 = 400e3
 R2 = 600e3
-R3 = 1.0786e6
-RNT = 410.9e3
-RNB = 410.9e3
+R3 = 2.1576e6
+RNT = 821.7e3
+RNB = 821.7e3
 R5 = 1.0727e6
 RT = 99.79e3
 RB = 99.79e3
-RX1 = 143.6e3
-RX2 = 61.5e3
-R7_DRAWN = 339.5e3
+RX1 = 287.1e3
+RX2 = 122.9e3
+R7_DRAWN = 246.1e3
 
 # lead network of comparator A (farad)
-CL1 = 1.46e-12
-CL2 = 0.292e-12
-CP_AP = 0.2e-12
+CL1 = 2.0e-12
+CL2 = 0.4e-12
+CP_AP = 0.45e-12
 
 
 def parallel(*resistors):

@@ -12,10 +12,10 @@ Xint     VDD VSS IB_INT VCMI SNS_COM SNS_OUT OUTN CMS CMS  gadmora_int
 
 * comparators
 Xcompa   VDD VSS IB_CA AP AN VA VAB                 gadmora_compa
-Xcompb   VDD VSS IB_CB SNS_OUT SNS_DRV VB VBB       gadmora_compb
+Xcompb   VDD VSS IB_CB BP BN VB VBB                 gadmora_compb
 
 * ratio network and sensor drive
-Xref     VDD VSS VA VAB VBB SNS_OUT SNS_COM DREF AP AN VCMI  gadmora_refnet
+Xref     VDD VSS VA VAB VBB SNS_OUT SNS_COM DREF AP AN VCMI SNS_DRV BP BN  gadmora_refnet
 Xdrv     VDD VSS IB_DRV DREF SNS_DRV                gadmora_drvbuf
 
 * mixer

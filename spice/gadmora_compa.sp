@@ -34,8 +34,8 @@ XM7   mirror   mirror  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=2     ad=
 XM8   drive    mirror  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   $ matched to XM7
 
 * first inverter with a clamp on drive
-XMI1N stage_a  drive   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.122 as=0.122 pd=1.42   ps=1.42   $ L 1 keeps the idle current small
-XMI1P stage_a  drive   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ threshold above XM6's saturation limit
+XMI1N stage_a  drive   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=2     ad=0.122 as=0.122 pd=1.42   ps=1.42   $ L 2: the clamp holds drive at this threshold, so its idle current is static
+XMI1P stage_a  drive   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ threshold above XM6's saturation limit
 XMC1  stage_a  stage_a drive VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42   ps=1.42   $ drive held near the threshold while idle, so it slews a short way
 XMC2  drive    drive   stage_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42   ps=1.42   $ other direction
 

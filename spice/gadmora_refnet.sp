@@ -30,14 +30,14 @@ XS10  n9    B     SUB  sky130_fd_pr__res_high_po  w={w}  l={l}
 * ----------------------------------------------------------------------------
 * Reference network
 * ----------------------------------------------------------------------------
-.subckt gadmora_refnet VDD VSS VA VAB VBB OUTP COM DREF AP AN VCMI
+.subckt gadmora_refnet VDD VSS VA VAB VBB OUTP COM DREF AP AN VCMI DRV BP BN
 
-* ramp drive: X = VDD/2 +- 270 mV open circuit, Thevenin 91k
-XRXA   VA     X      VSS  gadmora_poly_line  w=0.5  l=20.48   $ 144k, 4.5 uA chain
-XRXB   X      MIDX   VSS  gadmora_poly_line  w=0.5  l=8.17    $ 62k
-XRXC   MIDX   XB     VSS  gadmora_poly_line  w=0.5  l=8.17    $ 62k, complement cancels the switched current
-XRXD   XB     VAB    VSS  gadmora_poly_line  w=0.5  l=20.48   $ 144k
-XR7    X      COM    VSS  gadmora_poly_line  w=0.5  l=49.85   $ 340k: 0.64 uA ramp from 210 mV, so integrator offsets stay small against it
+* ramp drive: X = VDD/2 +- 270 mV open circuit, Thevenin 187k
+XRXA   VA     X      VSS  gadmora_poly_line  w=0.5  l=41.99   $ 288k, 2.2 uA chain
+XRXB   X      MIDX   VSS  gadmora_poly_line  w=0.5  l=17.37   $ 124k
+XRXC   MIDX   XB     VSS  gadmora_poly_line  w=0.5  l=17.37   $ 124k, complement cancels the switched current
+XRXD   XB     VAB    VSS  gadmora_poly_line  w=0.5  l=41.99   $ 288k
+XR7    X      COM    VSS  gadmora_poly_line  w=0.5  l=35.84   $ 246k: 0.64 uA ramp from 210 mV, so integrator offsets stay small against it
 
 * sensor drive level: c = Rp/(Rp+R5) = 2/45, Vd = 40 mV at 1.8 V
 * DREF must settle to 0.1% before comparator B decides, 0.5 us after A's
@@ -60,20 +60,30 @@ XRB4   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
 * comparator A positive input: a = R1/(R1+R2) = 0.4
 XR1    OUTP   AP     VSS  gadmora_poly_line  w=1    l=121.91  $ 400k, 0.06% match
 XR2    AP     VA     VSS  gadmora_poly_line  w=1    l=183.45  $ 600k, positive feedback
-XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=26.87  l=26.87   $ 1.46 pF, lead R1*(a*CL1-(1-a)*(CL2+Cp)) = 116 ns with 0.2 pF at AP: set from the transfer bench
-XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=11.93  l=11.93   $ 0.29 pF = CL1/5: A's edge reaches AP at once, above the charge jump
-XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=10.30  l=10.30   $ 0.22 pF = CL1*CL2/(CL1+CL2+Cp): cancels the VA edge passed to OUTP
+XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=31.47  l=31.47   $ 2.0 pF, lead R1*(a*CL1-(1-a)*(CL2+Cp)) = 116 ns with comparator A's 0.45 pF at AP: set on the extracted core
+XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=13.99  l=13.99   $ 0.4 pF = CL1/5: A's edge reaches AP at once, above the charge jump
+XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=11.70  l=11.70   $ 0.28 pF = CL1*CL2/(CL1+CL2+Cp): cancels the VA edge passed to OUTP
+
+* comparator B inputs: OUTP against DRV through a divider of three equal
+* resistors, so B still switches where OUTP crosses DRV. The capacitors across
+* the outer legs advance the difference on a ramp by a time, which cancels
+* comparator B's delay at every ramp slope and so the tilt it puts across C1.
+XRBA   OUTP   BP     VSS  gadmora_poly_line  w=0.5  l=13.92   $ 100k, gate load and 0.6 uA at the swing ends
+XCBA   BP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=13.5  l=13.5    $ 0.37 pF: lead for B's delay, set on the extracted core
+XRBM   BP     BN     VSS  gadmora_poly_line  w=0.5  l=13.92   $ 100k, B sees a third of OUTP - DRV at DC
+XRBB   BN     DRV    VSS  gadmora_poly_line  w=0.5  l=13.92   $ 100k, matches XRBA
+XCBB   BN     DRV         sky130_fd_pr__cap_mim_m3_1 w=13.5  l=13.5    $ matches XCBA: DRV's step reaches BN at once
 
 * comparator A reference: b = -Rp/(Rp+R3) = -0.16, from VBB, rails hold the midpoint
-XR3    VBB    AN     VSS  gadmora_poly_line  w=1    l=330.72  $ 1.08M, gate load only; w = 1 for 0.04% match
-XRNT   VDD    AN     VSS  gadmora_poly_line  w=1    l=125.26  $ 411k, 1250 um2
-XRNB   AN     VSS    VSS  gadmora_poly_line  w=1    l=125.26  $ 411k, Rp = 206k, 2.2 uA
+XR3    VBB    AN     VSS  gadmora_poly_line  w=1    l=662.7   $ 2.16M, gate load only; w = 1 for 0.04% match
+XRNT   VDD    AN     VSS  gadmora_poly_line  w=1    l=251.67  $ 822k, 2500 um2
+XRNB   AN     VSS    VSS  gadmora_poly_line  w=1    l=251.67  $ 822k, Rp = 411k, 1.1 uA
 
 * common-mode references, lumped: VCMR and VCMI stay still
-XRV1   VDD    VCMR   VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k, 2.25 uA divider
-XRV2   VCMR   VSS    VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k
-XCV1   VCMR   VSS         sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57  $ 4 pF, pole 0.4 MHz
-XRV3   VCMR   VCMI   VSS  sky130_fd_pr__res_high_po  w=1    l=1229.6 $ 400k, second filter section
+XRV1   VDD    VCMR   VSS  sky130_fd_pr__res_high_po  w=1    l=2459.2 $ 800k, 1.1 uA divider
+XRV2   VCMR   VSS    VSS  sky130_fd_pr__res_high_po  w=1    l=2459.2 $ 800k
+XCV1   VCMR   VSS         sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57  $ 4 pF, pole 0.1 MHz
+XRV3   VCMR   VCMI   VSS  sky130_fd_pr__res_high_po  w=1    l=2459.2 $ 800k, second filter section
 XCV2   VCMI   VSS         sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57  $ 4 pF, VCMI carries no DC current
 
 * estimated wire loads
@@ -84,3 +94,4 @@ Cw_an    AN    VSS  10f   $ estimated wire load
 Cw_vcmr  VCMR  VSS  10f   $ estimated wire load
 
 .ends gadmora_refnet
+
