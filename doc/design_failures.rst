@@ -208,3 +208,117 @@ other way: with the first-cut lead of 1.6 pF the transfer bench read +0.05,
 15 pF. The slow drive level had been cancelling part of comparator B's
 B-type delay. The lead was set again for the new drive level (see the
 datasheet for its final value).
+
+17. Comparator A switched back after its own edge
+-------------------------------------------------
+
+In the first two-stage cut the input pair's gate-drain capacitance, overlap
+and fringe included (about 66 fF a side), carried A's own positive-feedback
+step on AP into the first-stage outputs with the wrong sign for about 3 ns.
+The transfer bench at tt, C1 = 5 pF, read 3 and then 4 A edges per loop
+period. A cascode alone did not stop it, and a 200 fF tail capacitor fixed
+only one edge.
+
+Fix: a cascode with its gate at VDD and 66 fF MIM capacitors cross-coupled
+from each input to the opposite cascode source, which cancel the pair's
+gate-drain capacitance. Every transfer run since gives 2 A edges per loop
+period.
+
+18. Current cap on the clamped inverter at ff_hot
+-------------------------------------------------
+
+The comparators hold their conversion node near the first inverter's
+threshold by two diodes, so that inverter idles at its crossing current. A
+series current cap kept A within 12 uA at tt (12.26 uA, compa_delay bench),
+but at ff_hot the inverter's crossing current exceeded the cap, its output
+sat between the rails and the following inverters conducted: 184.9 uA idle.
+
+Fix: the cap was removed. In the converter the inverter's channel length is
+2 um, which holds its idle current to about 3 uA less than at 1 um at the
+cost of about 4 ns of delay (compa_delay, tt, 26.6 to 29.8 ns).
+
+19. Benches that shared one bias current or took kickback for a crossing
+------------------------------------------------------------------------
+
+The compb_noise bench fed its three comparator copies from one 1 uA source,
+so B's falling delay read 70 ns there; each copy now has its own bias cell.
+In the delay benches the pair's kickback just after the −0.3 V hold crossed
+INN, so delay_rise_after_hold read 1412 ns at ss_cold, cm = 0.58; each
+crossing is now looked for after the step before it.
+
+20. PMOS loads at ss, −20 C and 1.62 V
+--------------------------------------
+
+A pfet_01v8 needs 1.14 to 1.21 V of gate-source voltage at 2 uA at ss and
+−20 C, so PMOS loads pulled the first-stage outputs down to about 0.2 V at
+1.62 V. Poly loads (res_high_po) are used instead, which also add about
+0.1 mV of offset sigma where a PMOS mirror load adds about 0.4 mV.
+
+21. Comparator A delay above 20 ns
+----------------------------------
+
+Comparator A sees the slowest ramp of the loop (0.6 of 43 mV/us at C1 =
+5 pF), from 240 kOhm, and its offset target fixes a 60 um2 pair a side with
+about 0.25 pF of input capacitance. Each of its three gain stages costs 4 to
+11 ns within a 12 uA budget. Three attempts were recorded on the
+compa_delay bench at ss_cold, cm = 0.42. The first two-stage cut gave
+27.50 ns with an ideal 1 uA bias. The cascoded version gave 25.68 ns. The
+version biased from the bias cell (0.79 uA at ss_cold) and trimmed to its
+budget gave 29.08 ns. A two-stage version whose single-ended second stage
+drove the inverters directly left a systematic offset of about 0.5 mV
+(rise −1.28 ns, fall 40.99 ns at tt), so a third stage was kept. The row
+compa_delay stays open with these figures. The delay is an A-type time, so
+it shifts the ratio by a constant that the lead network at comparator A
+cancels.
+
+22. Comparator B's delay tilts the transfer
+-------------------------------------------
+
+With the two-stage comparators and the settled drive level, the transfer on
+the extracted core read −2.26 %FS at C1 = 5 pF and −0.56 %FS at 15 pF (tt).
+Comparator B's delay of about 15 ns on the slowest ramp is a B-type time,
+0.104 %FS per ns at ratio −0.5 and 0.024 %FS per ns at +0.5, so it tilts the
+transfer by about 1.2 %FS, and comparator A's 0.25 pF at AP removed about
+60 ns of the first lead. No setting of the lead at comparator A can remove
+a tilt.
+
+Fix: comparator B compares OUTP with DRV through a divider of three equal
+100 kOhm lines with 0.37 pF across each outer leg. B still switches where
+OUTP crosses DRV, and on a ramp the capacitors advance the difference by a
+time, which cancels B's delay at every slope. A first trial with 400 kOhm
+in the middle leg and 0.4 pF gave no lead, because B's input capacitance
+on the large middle leg lagged as much as the capacitor led, and 1 pF with
+a 100 kOhm middle leg gave so much lead that the loop lost an A edge at
+C1 = 15 pF. The lead at comparator A was set again to 2.0 pF, with CL2 =
+0.4 pF and XCK = 0.28 pF. The transfer then reads −0.57 to +0.40 %FS over
+all fifteen runs.
+
+23. Supply current over 200 uA after the redesign
+--------------------------------------------------
+
+The faster drive buffer (34.4 uA) and the two-stage comparators took the
+current bench to 208.4 uA at tt. The buffer's tail was trimmed from 30 to
+26 times its reference (drv_settle 377 ns at ff_hot against 400 ns), the
+first inverter of comparator A was lengthened (note 18), and the ramp
+chain, the AN divider and the VCM divider were each doubled in resistance,
+which keeps every ratio. The current bench then read 197.1 uA.
+
+24. Unity-gain frequency of the first extracted core
+----------------------------------------------------
+
+The first extraction gave 1.916·10^8 rad/s at ss_cold, below the 2·10^8
+rad/s row int_wu. The one-finger devices carried 2.8% less tail current than
+the schematic's 16-finger device, and Magic counted the metal 4 above the
+MIM top plate as 18.4 fF in parallel with Cc. The top plate is now a thin
+metal 4 strip, the outputs are shielded and kept away from the folding
+nets, and Cc is 0.37 pF, so the extracted core gives 2.13 to 2.31·10^8
+rad/s.
+
+25. Common-mode margin lost to routing
+--------------------------------------
+
+Routing every net to spines at the core's right edge put about 80 fF on
+each CMFB node, and the extracted core's common-mode margin fell to 28° at
+ff_hot. Spines over the rows for nets that stay among the transistors, short
+CMFB rows with their own PMOS well and one row for the output stage brought
+it back to 61.5°.
