@@ -27,22 +27,22 @@ sign-off run named in section 4.
      - Integrator lag and virtual-ground swing left out of the ratio budget:
        −2.3 to −3.4 %FS at C1 = 15 pF with a 50 pF load on OUTN
      - blocking
-     - No capacitor on OUTN or SNS_COM; lead network at comparator A, set
-       once from the typical transfer bench
+     - No capacitor on OUTN or SNS_COM; lead networks at comparators A and
+       B, set once on the extracted core
      - transfer bench, three corners
-     - 0.68 %FS worst of 15 runs (tt, 15 pF); ss_cold 0.50, ff_hot 0.67
+     - 0.56 %FS worst of 15 runs (ff_hot, 12.5 pF); tt 0.26, ss_cold 0.40
    * - R2
      - ωu seen from SNS_COM to OUTP is half the differential figure
      - serious
      - ωu defined from SNS_COM to OUTP, at least 2·10^8 rad/s
      - int_ac bench
-     - 2.10 / 2.04 / 2.11 ·10^8 rad/s (tt, ss_cold, ff_hot)
+     - 2.25 / 2.13 / 2.31 ·10^8 rad/s (tt, ss_cold, ff_hot), extracted core
    * - R3
      - Parasitic row fails at C1 = 15 pF (3.2% against 0.5%)
      - blocking at the range end
      - Row held at the 10 pF baseline, as the specification states it
      - parasitics bench, −20 and 85 C
-     - 0.26 % (−20 C), 0.24 % (85 C)
+     - 0.249 % (−20 C), 0.205 % (85 C)
    * - R4
      - Comparator B compared OUTP with the loaded X node, −3.6 %FS
      - blocking
@@ -64,13 +64,13 @@ sign-off run named in section 4.
      - serious
      - CN removed, VCMI decoupled by two RC sections of MIM
      - stability bench with the same VCMI network
-     - 64.5° differential, 69.3° common mode, worst of six runs
+     - 67.6° differential, 60.2° common mode, worst of six runs, extracted core
    * - R7
      - 70 dB of DC gain leaves +1.1 %FS of gain error at C1 = 5 pF
      - serious
      - At least 90 dB from SNS_COM to OUTP at VCM ± 0.4 V
      - int_ac bench
-     - 90.5 / 92.5 / 82.0 dB at VCM − 0.4 V; missed at ff_hot, ratio error still 0.67 %FS there
+     - 90.6 / 92.8 / 81.7 dB at VCM − 0.4 V, extracted core; missed at ff_hot, ratio error 0.56 %FS there
    * - R8
      - Lead capacitor across R1 delays A's positive feedback, A chatters at
        ff_hot, C1 = 15 pF
@@ -85,13 +85,13 @@ sign-off run named in section 4.
      - Supply row at the baseline; dividers driven by rail outputs whose
        on-resistance is below 0.05% of the resistance they drive
      - supply bench; comparator delay benches
-     - 0.114 % (−20 C), 0.063 % (85 C); delay changes 4 to 13 ns, over the 2 ns budget
+     - 0.141 % (−20 C), 0.104 % (85 C)
    * - R10
      - Output stage and current budget did not fit
      - serious
      - CN removed, class-AB OUTP stage, integrator allowed 110 uA
      - current bench; stability bench
-     - 171.9 uA in all, integrator 107 uA
+     - 197.1 uA in all, integrator 106.5 uA
 
 2. Cases of the second review
 -----------------------------
@@ -127,7 +127,91 @@ short simulation or test.
      - tests/test_waveform.py
      - 38 tests pass, a 0.5% long T2 reads −1.22 %FS signed and 1.22 %FS as magnitude
 
-3. Findings of this design
+3. Cases of the review of the first cut
+---------------------------------------
+
+The first cut's netlists, benches and sign-off configuration were reviewed,
+with simulations of the as-built circuit beside the review. The table below
+gives each case, its fix and the run that now covers it. The figures come from
+the runs named in section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 28 18 19
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+     - Figure
+   * - T1
+     - The stability bench drove SNS_DRV from an ideal 50 Ω source, whose
+       impedance differs from the buffer's at crossover
+     - SNS_DRV is driven by gadmora_drvbuf from the reference network's
+       DREF; the 50 Ω case is printed as pm_dm_50ohm_deg
+     - stability bench, rows pm_differential and pm_common_mode
+     - 67.6° DM, 60.2° CM worst (ff_hot, 5 pF, extracted core)
+   * - T2
+     - Offset benches swept ±20 mV and some samples never switched
+     - The offset benches sweep ±80 mV (over 5σ of the first cut) up and
+       down, and a sample with no switching point voids its run
+     - compa_offset and compb_offset rows, 30 samples at both levels
+     - σ 0.83 mV (A), 0.81 mV (B); largest single offset about 2 mV
+   * - T3
+     - gadmora/design.py restated the network by hand
+     - A test solves the DC network read from spice/gadmora_refnet.sp and
+       holds a, b, c, K1 and R7 of design.py to it
+     - tests/test_design.py
+     - K1 9.0011 against 8.9998 from the netlist; a 0.9% change of R1 fails it
+   * - T4
+     - The fixture's README misquoted the reference's title and its source
+     - Exact title; the nine numbers are said to be typed in from section 3.1
+     - tests/fixtures/README.md
+     - –
+   * - T5
+     - EN low still draws current, and VMIX sits at VDD
+     - Stated in the datasheet, section 6; a full power-down is later work
+     - power_down bench
+     - see the datasheet, section 6
+   * - T6, T12
+     - DREF settled slowly, and R5 simulated lumped where it is a 6.6 mm
+       distributed line: −5.77 %FS at ss_cold, C1 = 15 pF
+     - Every moving resistor is a line of ten contacted runs; R5 = 1.075 MΩ
+       at w = 0.5 against 50 kΩ of rail dividers; a faster buffer
+     - row drv_settle; transfer rows; held-offset transfer at ±3σ
+     - drv_settle 299 / 345 / 377 ns; ratio error within 0.56 %FS
+   * - T7
+     - Comparators decided at common modes their benches never tested
+     - Two-stage comparators sized for 0.42 and 0.58 VDD (A) and VCM ± Vd (B)
+       at ss_cold 1.62 V; delay and offset benched at both levels
+     - compa_delay, compb_delay, compa_offset, compb_offset rows at {cm}
+     - B delay 18.3 ns worst; A delay 34.0 ns (open, three attempts)
+   * - T8
+     - A dead bias "settled" against leakage, and no row bounded the currents
+     - Rows on the four bias currents at every corner; settling measured
+       against the design value; the bias fault aimed at bias_ib_int
+     - rows bias_ib_int, bias_ib_ca, bias_ib_cb, bias_ib_drv; fault
+     - 0.79 to 1.34 uA unit currents; fault caught
+   * - T9
+     - The CM loop break altered a device by its instance name
+     - The CMFB sense node and gate are ports CMS and CMG of gadmora_int,
+       joined in the top cell; the bench injects between them
+     - stability bench on the extracted core
+     - pm_cm_deg 60.2° worst
+   * - T10
+     - int_ac used loads that no longer existed
+     - int_ac loads the integrator with the reference network, both
+       comparators, the drive buffer and the sensor, and opens the loop at
+       INN
+     - row int_wu of the core's own configuration
+     - 2.13 / 2.25 / 2.31·10^8 rad/s (ss_cold / tt / ff_hot, extracted)
+   * - T11
+     - The parasitic bench loaded all three nodes at once
+     - It also loads each node alone and prints the largest shift
+     - parasitic_shift row; tests/test_waveform.py
+     - 0.249 % (−20 C), set by SNS_COM
+
+4. Findings of this design
 --------------------------
 
 Simulation of the first cut found further faults in the plan's circuits. Each
@@ -190,11 +274,13 @@ is described, with its run, in the design failures document.
      - transfer bench
      - 0.07 to 0.68 %FS at tt over C1 = 5 to 15 pF
 
-4. Runs
+5. Runs
 -------
 
-The figures come from the sign-off run ``signoff run signoff/gadmora.toml`` of
-2026-12-24 on the design of commit 8ab7d4e, from the block benches of ``make
-blocks`` on the same design, and from ``make test``. All are from the schematic.
-The comparison without the hysteresis network (S1) was run once on the first
-comparator B, from a scratch copy outside the project.
+The figures of sections 1 and 3 come from the sign-off run ``signoff run
+signoff/gadmora.toml`` of 2026-12-24 on the design of commit 5c723be, with the
+integrator core extracted, from ``signoff run signoff/gadmora_int.toml`` on
+the same design, and from ``make test``. Those of section 2 and of the first
+table rows that were not rerun are named where they stand. The comparison
+without the hysteresis network (S1) was run once on the first comparator B,
+from a scratch copy outside the project.

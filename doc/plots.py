@@ -69,7 +69,7 @@ def main():
     error.legend(fontsize=8)
     error.grid(alpha=0.3)
 
-    figure.suptitle("Transfer of the schematic, signoff run, transfer bench", fontsize=9)
+    figure.suptitle("Transfer with the integrator core extracted, signoff run, transfer bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "transfer.png", dpi=90)
 

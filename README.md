@@ -19,11 +19,12 @@ netlist on the kit's devices.
              +-------------------- gadmora_refnet (res_high_po, MIM) ---------------------+
    VA, VAB ->| X chain -> R7 -> SNS_COM     DREF = VDD/2 +- Vd       AP = R1/R2 + lead    |
    VBB ----->| AN = VDD/2 + b*VBB           VCMI (two RC sections)   CK edge cancelling   |
+   SNS_DRV ->| BP, BN = SNS_OUT against SNS_DRV, with the lead of comparator B            |
              +------+-------------------------+-----------------+--------------+----------+
                     | SNS_COM (virtual ground) | DREF            | VCMI         | AP, AN
       C1 (SNS_DRV to SNS_COM)   C2 (SNS_COM to SNS_OUT)           |              |
                     v                          v                  v              v
-             gadmora_int (FD, CMFB) --SNS_OUT--+--> gadmora_compb (vs SNS_DRV) --> VB, VBB
+             gadmora_int (FD, CMFB) --SNS_OUT--+--> BP, BN -> gadmora_compb ------> VB, VBB
                                                +--> R1 -> AP -> gadmora_compa ---> VA, VAB
              gadmora_drvbuf: DREF -> SNS_DRV                     XNOR2 (kit cell) -> VMIX
              gadmora_bias: constant-gm, start-up, EN -> every block
@@ -31,41 +32,48 @@ netlist on the kit's devices.
 
 ## Results
 
-The figures below are from the schematic with estimated wire loads, simulated
-by the sign-off run `signoff run signoff/gadmora.toml` of 2026-12-24 on the design of commit 8ab7d4e. None comes from an extracted layout or from the model, neither of
-which exists yet. Each figure is the worst over the row's other conditions (C1,
-temperature) at that corner.
+The integrator core gadmora_int is drawn (layout/gadmora_int.py) and passes
+Magic's and KLayout's DRC and an LVS match; its C-only extraction replaces the
+schematic in every converter bench. The other blocks are schematics with
+estimated wire loads. The table below gives each row of the specification at
+each corner, worst over the row's other conditions (C1, temperature), with the
+core extracted and, where the core takes part, with its schematic.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+The extracted column comes from `signoff run signoff/gadmora.toml` of
+2026-12-24 on the design of commit 5c723be. The schematic column comes from
+`signoff sim signoff/gadmora.toml transfer zero parasitics supply stability
+current baseline startup drift --schematic` on the same design. Rows whose
+benches hold no part of the core read the same in both. No figure comes from
+the model, which is not built yet.
+
+| Row | Limit | tt, extracted / schematic | ss_cold, extracted / schematic | ff_hot, extracted / schematic | Status |
 |---|---|---|---|---|---|
-| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.68 | 0.50 | 0.67 | met |
-| Zero error, \|mean\| + 3σ of 30 samples (%FS) | ≤ 1.5 | 1.19 | – | – | met |
-| Parasitic shift of T1, T2 at −20 / 85 C (%) | ≤ 0.5 | 0.26 / 0.24 | – | – | met |
-| Supply shift of T2/T1 at −20 / 85 C (%) | ≤ 0.2 | 0.114 / 0.063 | – | – | met |
-| Differential phase margin, C1 = 5 / 15 pF (°) | ≥ 55 | 73.6 / 88.0 | 79.5 / 89.0 | 64.5 / 86.1 | met |
-| CMFB phase margin, C1 = 5 / 15 pF (°) | ≥ 55 | 74.3 / 72.6 | 75.6 / 74.3 | 71.6 / 69.3 | met |
-| Supply current (µA) | ≤ 200 | 171.9 | – | – | met |
-| Loop frequency, typical (kHz) | 45 to 55 | 49.66 | – | – | met |
-| Loop frequency, corners (kHz) | 40 to 60 | 49.66 | 45.62 | 54.99 | met |
-| Start-up from a 10 µs ramp (µs) | ≤ 100 | 39.8 | 43.9 | 34.2 | met |
+| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.26 / 0.24 | 0.40 / 0.44 | 0.56 / 0.56 | met |
+| Zero error, mean − 3σ and mean + 3σ of 30 samples (%FS) | ±1.5 | −0.74, +0.33 / −0.73, +0.37 | – | – | met |
+| Parasitic shift of T1, T2 at −20 / 85 C (%) | ≤ 0.5 | 0.249, 0.205 / 0.245, 0.202 | – | – | met |
+| Supply shift of T2/T1 at −20 / 85 C (%) | ≤ 0.2 | 0.141, 0.104 / 0.141, 0.103 | – | – | met |
+| Differential phase margin, C1 = 5 / 15 pF (°) | ≥ 55 | 75.0, 81.5 / 83.9, 90.1 | 79.8, 89.6 / 87.8, 96.5 | 67.6, 72.9 / 77.4, 82.5 | met |
+| CMFB phase margin, C1 = 5 / 15 pF (°) | ≥ 55 | 64.9, 65.0 / 75.3, 75.8 | 68.9, 68.6 / 76.8, 77.1 | 60.2, 60.8 / 72.9, 73.5 | met |
+| Supply current (µA) | ≤ 200 | 197.1 / 197.1 | – | – | met |
+| Loop frequency, typical (kHz) | 45 to 55 | 48.98 / 48.99 | – | – | met |
+| Loop frequency, corners (kHz) | 40 to 60 | 48.98 / 48.99 | 45.05 / 45.06 | 54.18 / 54.18 | met |
+| Start-up from a 10 µs ramp (µs) | ≤ 100 | 48.4 / 48.5 | 55.1 / 54.9 | 41.4 / 42.1 | met |
+| Zero drift, stretch (%FS) | ≤ 0.5 | 0.136 / 0.134 | – | – | met |
 | Model against transistors (%) | ≤ 0.5 | model not built | – | – | open |
 | Logic bench, slack, violations | 0, ≥ 0 ns, 0 | logic not built | – | – | open |
-| Zero drift, stretch (%FS) | ≤ 0.5 | bench not built | – | – | open |
 
 A dash marks a corner that the specification does not name for that row.
+The design's own rows (bias currents, comparator delays and offsets, drive
+settling, comparator B's single edge, the core's unity-gain frequency) are in
+the datasheet, section 5. All are met except comparator A's delay, 27.6 to
+34.0 ns against 20 ns, which stands open in signoff/pending with three
+recorded attempts.
 
-After that run, the stability bench was changed to take the reference network
-as the design's subcircuit instead of a copy of its values (commit a0f8ab0).
-`signoff sim signoff/gadmora.toml stability` at the three corners, old deck
-against new, moves the phase margins by 0.04° at most; at ss_cold, C1 = 5 pF,
-the differential margin becomes 79.4° (79.44 against 79.46).
-
-The CI run `.ci/run` of 2026-12-24 on a clean clone of commit 653355c, with an
-empty HOME, ended `signoff run signoff/gadmora.toml` with SIGNOFF OPEN: its four
-failing items are parts not built yet (the model and the mixer logic and flow),
-and each stands in signoff/pending. That whole CI run took 1 min 53 s on 8 cores.
+CI_TIME_LINE
 
 ![Transfer](doc/transfer.png)
+
+![Integrator core](doc/gadmora_int_layout.png)
 
 
 ## Use
@@ -77,8 +85,11 @@ T1, T2 and the recovered ratio. The second runs the tests.
     make run
     make test
 
-`make signoff` runs the sign-off of every configuration in signoff/, and
-`make blocks` runs the block benches at the three corners.
+`make signoff` runs the sign-off of every configuration in signoff/, `make
+blocks` runs the block benches at the three corners, `make layout` draws the
+integrator core into build/gds/, and `make crossings` runs the block benches
+and the transfer at the crossings of the supply, temperature and process
+ranges (outside CI; its table is doc/crossings.rst).
 
 ## Sign-off
 
@@ -90,8 +101,9 @@ signoff/gadmora.limits.toml is the locked copy of the specification's limits.
 
 ## Tools
 
-ngspice 45, the sky130A kit under $PDK_ROOT, signoff, GNU make and Python 3
-with numpy, scipy, pytest and matplotlib (`make setup` installs the Python
+ngspice 45, the sky130A kit under $PDK_ROOT, Magic, Netgen and KLayout (for the
+core's sign-off), signoff, GNU make and Python 3 with numpy, scipy, pytest,
+matplotlib and gdstk (`make setup` installs the Python
 packages from requirements.txt). `.ci/run` runs the tests and then
 `signoff run` on each configuration; it fails on SIGNOFF FAIL.
 
@@ -100,6 +112,7 @@ packages from requirements.txt). `.ci/run` runs the tests and then
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and the top cell gadmora.sp |
+| layout/ | the gdstk script of the drawn integrator core and its picture script |
 | benches/ | ngspice decks, one a specification row or block measurement |
 | gadmora/ | Python: design values, the inversion of T1 and T2, bench figures |
 | signoff/ | sign-off configuration, locked limits and the pending list |
