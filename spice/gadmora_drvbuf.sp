@@ -5,12 +5,12 @@
 * bias reference
 XMb   IB         IB         VSS   VSS  sky130_fd_pr__nfet_01v8     w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 1 uA at 0.5 uA/sq: gm/ID 19, VDSsat 0.1 V
 * tail sink
-XMt   NT         IB         VSS   VSS  sky130_fd_pr__nfet_01v8     w=104  l=2   ad=30.16 as=30.16 pd=208.58 ps=208.58  $ 26x XMb: 28 uA (wide bin runs 10% high), Gm 0.6 mS into 25 pF settles 0.1% in 0.3 us; VDS 0.13 V at ss_cold
+XMt   NT         IB         VSS   VSS  sky130_fd_pr__nfet_01v8     w=104  l=2   ad=30.16 as=30.16 pd=208.58 ps=208.58  $ 26x XMb: 28 uA (wide bin runs 10% high), trimmed from 30x for the supply row; drv_settle 377 ns at ff_hot
 * NMOS input pair
-XM1   x_n        IN         NT    VSS  sky130_fd_pr__nfet_01v8     w=96  l=1   ad=27.84 as=27.84 pd=192.58 ps=192.58  $ 16 uA at 0.17 uA/sq: gm/ID 22, gm 0.36 mS; small gate so DREF sees little kickback
+XM1   x_n        IN         NT    VSS  sky130_fd_pr__nfet_01v8     w=96  l=1   ad=27.84 as=27.84 pd=192.58 ps=192.58  $ 14 uA at 0.15 uA/sq: gm/ID 22, gm 0.31 mS; small gate so DREF sees little kickback
 XM2   out_n      OUT        NT    VSS  sky130_fd_pr__nfet_01v8     w=96  l=1   ad=27.84 as=27.84 pd=192.58 ps=192.58  $ matches XM1
 * PMOS input pair
-XM3   x_p        IN         PT    VDD  sky130_fd_pr__pfet_01v8_lvt w=96  l=1   ad=27.84 as=27.84 pd=192.58 ps=192.58  $ 16 uA at 0.17 uA/sq: gm/ID 15; well at VDD lifts VSG for the cascode at ff_hot
+XM3   x_p        IN         PT    VDD  sky130_fd_pr__pfet_01v8_lvt w=96  l=1   ad=27.84 as=27.84 pd=192.58 ps=192.58  $ 14 uA at 0.15 uA/sq: gm/ID 15; well at VDD lifts VSG for the cascode at ff_hot
 XM4   out_p      OUT        PT    VDD  sky130_fd_pr__pfet_01v8_lvt w=96  l=1   ad=27.84 as=27.84 pd=192.58 ps=192.58  $ matches XM3
 * input pair cascodes
 XM1c  X          cascode_n  x_n   VSS  sky130_fd_pr__nfet_01v8     w=21    l=0.5 ad=6.09  as=6.09  pd=42.58  ps=42.58     $ 0.38 uA/sq: leaves XM2 0.12 V VDS at ss_cold, X at 0.47 V
@@ -18,7 +18,7 @@ XM2c  OUT        cascode_n  out_n VSS  sky130_fd_pr__nfet_01v8     w=21    l=0.5
 XM3c  X          cascode_p  x_p   PT   sky130_fd_pr__pfet_01v8_lvt w=84    l=0.5 ad=24.36 as=24.36 pd=168.58 ps=168.58   $ 0.1 uA/sq: gate NT + 0.51 to 0.57 V puts XM4 VSD 0.17 to 0.25 V
 XM4c  OUT        cascode_p  out_p PT   sky130_fd_pr__pfet_01v8_lvt w=84    l=0.5 ad=24.36 as=24.36 pd=168.58 ps=168.58   $ matches XM3c
 * self-biased tail source
-XMpt  PT         X          VDD   VDD  sky130_fd_pr__pfet_01v8     w=220 l=1.5 ad=63.8  as=63.8  pd=440.58 ps=440.58  $ 28 uA at 0.19 uA/sq: VSG near VDD/2 puts X near OUT
+XMpt  PT         X          VDD   VDD  sky130_fd_pr__pfet_01v8     w=220 l=1.5 ad=63.8  as=63.8  pd=440.58 ps=440.58  $ 28 uA at 0.17 uA/sq: VSG near VDD/2 puts X near OUT
 * cascode bias mirror
 XMm   mirror     IB         VSS   VSS  sky130_fd_pr__nfet_01v8     w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 1 uA copy of XMb
 XMmd  mirror     mirror     VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 1 uA at 0.25 uA/sq: VSD headroom 0.3 V at ss_cold
