@@ -384,8 +384,8 @@ The figures of this datasheet come from these runs, all of 2026-12-24:
 - ``signoff sim`` of the refnet bench at the three corners and with 30 samples,
   of power_down at tt and of transfer_vos at tt on the same circuits, after
   the refnet bench was corrected to tie the new DRV port to its SNS_OUT source
-  (commit of this datasheet);
-- ``make crossings`` on the same design.
+  (commit c04197a);
+- ``make crossings`` on the design of commit c04197a (doc/crossings.rst).
 
 9. Open items
 -------------
