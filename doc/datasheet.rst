@@ -366,7 +366,7 @@ wrong node fails the row bias_ib_int, and two swapped gates in the drawn input
 quad fail LVS.
 
 The crossings of the specification's ranges are run outside CI by ``make
-crossings``, which writes doc/crossings.rst. Comparator A's delay misses there
+crossings``, which writes the Crossings table in doc/. Comparator A's delay misses there
 as at the corners. Two further misses stand in signoff/pending: the transfer
 at C1 = 5 pF reads −1.12 %FS at ss, 1.62 V, −20 C with the passives low, where
 the lead networks shrink while the comparators stay slow, and SNS_DRV settles
@@ -385,7 +385,7 @@ The figures of this datasheet come from these runs, all of 2026-12-24:
   of power_down at tt and of transfer_vos at tt on the same circuits, after
   the refnet bench was corrected to tie the new DRV port to its SNS_OUT source
   (commit c04197a);
-- ``make crossings`` on the design of commit c04197a (doc/crossings.rst).
+- ``make crossings`` on the design of commit c04197a, the Crossings table.
 
 9. Open items
 -------------

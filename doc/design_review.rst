@@ -166,7 +166,7 @@ the runs named in section 5.
    * - T4
      - The fixture's README misquoted the reference's title and its source
      - Exact title; the nine numbers are said to be typed in from section 3.1
-     - tests/fixtures/README.md
+     - the README of tests/fixtures
      - –
    * - T5
      - EN low still draws current, and VMIX sits at VDD
