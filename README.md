@@ -93,7 +93,7 @@ T1, T2 and the recovered ratio. The second runs the tests.
 blocks` runs the block benches at the three corners, `make layout` draws the
 integrator core into build/gds/, and `make crossings` runs the block benches
 and the transfer at the crossings of the supply, temperature and process
-ranges (outside CI; its table is doc/crossings.rst).
+ranges (outside CI; it writes the Crossings table in doc/).
 
 ## Sign-off
 
