@@ -53,8 +53,9 @@ def simulate(corner, bench, at):
     if at:
         command += ["--at", at]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (ROOT / out_folder(corner, bench, at) / "sim.txt").write_text(result.stdout + result.stderr)
-    return result.returncode, result.stdout + result.stderr
+    text = result.stdout + result.stderr
+    (ROOT / out_folder(corner, bench, at) / "sim.txt").write_text(text)
+    return text
 
 
 def printed(folder):
@@ -106,7 +107,7 @@ def main():
         "     - Rows",
     ]
     misses = 0
-    for (corner, bench, at, figures), (returncode, text) in zip(jobs, results):
+    for (corner, bench, at, figures), text in zip(jobs, results):
         shown, verdict = summary(out_folder(corner, bench, at), figures, text)
         misses += not verdict.startswith(("rows met", "no row"))
         lines += [f"   * - {corner} ({CORNERS[corner]})", f"     - {bench} {at or ''}".rstrip(),

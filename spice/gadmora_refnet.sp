@@ -37,7 +37,7 @@ XRXA   VA     X      VSS  gadmora_poly_line  w=0.5  l=41.99   $ 288k, 2.2 uA cha
 XRXB   X      MIDX   VSS  gadmora_poly_line  w=0.5  l=17.37   $ 124k
 XRXC   MIDX   XB     VSS  gadmora_poly_line  w=0.5  l=17.37   $ 124k, complement cancels the switched current
 XRXD   XB     VAB    VSS  gadmora_poly_line  w=0.5  l=41.99   $ 288k
-XR7    X      COM    VSS  gadmora_poly_line  w=0.5  l=35.84   $ 246k: 0.64 uA ramp from 210 mV, so integrator offsets stay small against it
+XR7    X      COM    VSS  gadmora_poly_line  w=0.5  l=35.84   $ 246k: 0.62 uA ramp from X at 153 mV, so integrator offsets stay small against it
 
 * sensor drive level: c = Rp/(Rp+R5) = 2/45, Vd = 40 mV at 1.8 V
 * DREF must settle to 0.1% before comparator B decides, 0.5 us after A's
@@ -68,7 +68,7 @@ XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=11.70  l=11.70   $ 0.28 p
 * resistors, so B still switches where OUTP crosses DRV. The capacitors across
 * the outer legs advance the difference on a ramp by a time, which cancels
 * comparator B's delay at every ramp slope and so the tilt it puts across C1.
-XRBA   OUTP   BP     VSS  gadmora_poly_line  w=0.5  l=13.92   $ 100k, gate load and 0.6 uA at the swing ends
+XRBA   OUTP   BP     VSS  gadmora_poly_line  w=0.5  l=13.92   $ 100k, gate load and 1.3 uA at the swing ends
 XCBA   BP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=13.5  l=13.5    $ 0.37 pF: lead for B's delay, set on the extracted core
 XRBM   BP     BN     VSS  gadmora_poly_line  w=0.5  l=13.92   $ 100k, B sees a third of OUTP - DRV at DC
 XRBB   BN     DRV    VSS  gadmora_poly_line  w=0.5  l=13.92   $ 100k, matches XRBA
