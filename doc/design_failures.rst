@@ -322,3 +322,13 @@ each CMFB node, and the extracted core's common-mode margin fell to 28° at
 ff_hot. Spines over the rows for nets that stay among the transistors, short
 CMFB rows with their own PMOS well and one row for the output stage brought
 it back to 61.5°.
+
+26. Reference bench tied the new DRV port to DREF
+-------------------------------------------------
+
+When comparator B's lead network joined the reference network, the refnet
+bench first tied its new DRV port to DREF, so the 300 kOhm network loaded the
+divider tap and the bench read K1 = 10.43 and Vd = 34.5 mV at tt. In the
+converter DRV is the buffer's output, which carries that current. The bench now
+ties DRV to its held SNS_OUT source, so the network carries no current, and
+reads K1 = 9.000 and Vd = 39.99 mV.

@@ -50,7 +50,7 @@ sign-off run named in section 4.
        enters K1 is DREF, buffered onto SNS_DRV, while X only sets the ramp
        current and so only scales T1 and T2
      - refnet bench (K1, Vd)
-     - K1 = 8.999, Vd = 39.99 mV at tt; K1 8.998 at both other corners
+     - K1 = 9.000, Vd = 39.99 mV at tt; K1 8.999 (ss_cold), 9.000 (ff_hot); refnet bench on commit c04197a
    * - R5
      - Switched divider current reversing into a VCM tap moves K1 from 9 to 1.2
      - blocking
@@ -58,7 +58,7 @@ sign-off run named in section 4.
        are held by rail dividers, the X chain runs from VA to VAB with a
        floating midpoint, VCMI feeds only the integrator and CMFB
      - refnet bench (ripple of VCMI and VCMR)
-     - VCMI and VCMR ripple below 0.03 uV at every corner
+     - VCMI and VCMR ripple below 0.03 uV at every corner; refnet bench on commit c04197a
    * - R6
      - CN to an undecoupled VCMI put a pole in the loop, 17 to 25 degrees
      - serious
@@ -215,7 +215,9 @@ the runs named in section 5.
 --------------------------
 
 Simulation of the first cut found further faults in the plan's circuits. Each
-is described, with its run, in the design failures document.
+is described, with its run, in the design failures document. The figures in
+this table are those of the first cut, from the sign-off run on commit
+8ab7d4e; later changes to the same blocks are in sections 1 and 3.
 
 .. list-table::
    :header-rows: 1
