@@ -69,8 +69,8 @@ the datasheet, section 5. All are met except comparator A's delay, 27.6 to
 34.0 ns against 20 ns, which stands open in signoff/pending with three
 recorded attempts.
 
-The CI run `.ci/run` of 2026-12-24 on a clean clone of commit c04197a, with an
-empty HOME, took 7 min 17 s on 8 cores: 47 tests passed, `signoff run
+The CI run `.ci/run` of 2026-12-24 on a clean clone of commit 3cd4bdf, with an
+empty HOME, took 6 min 46 s on 8 cores and exited 0: 48 tests passed, `signoff run
 signoff/gadmora.toml` ended SIGNOFF OPEN with every open item in
 signoff/pending, and `signoff run signoff/gadmora_int.toml` ended SIGNOFF
 PASS.
