@@ -81,6 +81,11 @@ let gabs = abs(v(outp)/v(inn))
 meas ac a1m find gabs at=1e6
 let wu_radps = 2*pi*1e6*a1m
 echo "wu_radps = $&wu_radps"
+* input capacitance at INN, read on the drive current at 1 MHz
+let cin = abs(imag(i(Vac))/(2*pi*frequency*abs(v(inn))))
+meas ac cin1m find cin at=1e6
+let cin_pf = cin1m*1e12
+echo "cin_pf = $&cin_pf"
 * direct 0 dB crossing, moved by the non-dominant poles
 let gmid = db(v(outp)/v(inn))
 meas ac fu when gmid=0 fall=1

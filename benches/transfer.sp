@@ -6,7 +6,8 @@ Gadmora transfer: T1, T2 and the recovered ratio at one sensor value
 .param cpar = 1e-18
 .include $ROOT/benches/harness.sp
 .param tloop = {4*62.5k*(9*(20p - c1) - c1)}
-.csparam tstop = {4.5*tloop + 10u}
+.param settle_loops = 4.5
+.csparam tstop = {settle_loops*tloop + 10u}
 .options reltol=1e-5
 
 .control
