@@ -20,10 +20,12 @@ let iconv = -i(vsup) - (v(vdd) - v(en))/10k
 meas tran ion avg iconv from=40u to=60u
 meas tran ioff avg iconv from=100u to=120u
 meas tran vmix_off avg v(vmix) from=100u to=120u
+meas tran vmix_off_max max v(vmix) from=100u to=120u
 let idd_on_ua = 1e6*ion
 let idd_off_ua = 1e6*ioff
 echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_ua = $&idd_off_ua"
 echo "vmix_off_v = $&vmix_off"
+echo "vmix_off_max_v = $&vmix_off_max"
 .endc
 .end

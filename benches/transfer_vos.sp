@@ -25,7 +25,8 @@ Vos      BN       INNB  {vos}
 Xcompb   VDD VSS IB_CB BP INNB VB VBB               gadmora_compb
 Xref     VDD VSS VA VAB VBB SNS_OUT SNS_COM DREF AP AN VCMI SNS_DRV BP BN  gadmora_refnet
 Xdrv     VDD VSS IB_DRV DREF SNS_DRV                gadmora_drvbuf
-Xmix     VA VB VSS VSS VDD VDD VMIX                 sky130_fd_sc_hd__xnor2_1
+Xmix     VA VB VSS VSS VDD VDD MIX                  sky130_fd_sc_hd__xnor2_1
+Xgate    MIX EN VSS VSS VDD VDD VMIX                sky130_fd_sc_hd__and2_1
 Cw_va      VA       VSS  30f
 Cw_vab     VAB      VSS  20f
 Cw_vb      VB       VSS  30f
@@ -39,6 +40,7 @@ Cw_ib_int  IB_INT   VSS  20f
 Cw_ib_ca   IB_CA    VSS  20f
 Cw_ib_cb   IB_CB    VSS  20f
 Cw_ib_drv  IB_DRV   VSS  20f
+Cw_mix     MIX      VSS  10f
 .ends gadmora_vos
 
 * supply, sensor and load as in the harness

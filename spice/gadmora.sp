@@ -18,8 +18,9 @@ Xcompb   VDD VSS IB_CB BP BN VB VBB                 gadmora_compb
 Xref     VDD VSS VA VAB VBB SNS_OUT SNS_COM DREF AP AN VCMI SNS_DRV BP BN  gadmora_refnet
 Xdrv     VDD VSS IB_DRV DREF SNS_DRV                gadmora_drvbuf
 
-* mixer
-Xmix     VA VB VSS VSS VDD VDD VMIX                 sky130_fd_sc_hd__xnor2_1
+* mixer, held low while EN is low
+Xmix     VA VB VSS VSS VDD VDD MIX                  sky130_fd_sc_hd__xnor2_1
+Xgate    MIX EN VSS VSS VDD VDD VMIX                sky130_fd_sc_hd__and2_1
 
 * estimated wire loads
 Cw_va      VA       VSS  30f   $ estimated wire load
@@ -35,5 +36,6 @@ Cw_ib_int  IB_INT   VSS  20f   $ estimated wire load
 Cw_ib_ca   IB_CA    VSS  20f   $ estimated wire load
 Cw_ib_cb   IB_CB    VSS  20f   $ estimated wire load
 Cw_ib_drv  IB_DRV   VSS  20f   $ estimated wire load
+Cw_mix     MIX      VSS  10f   $ estimated wire load
 
 .ends gadmora
