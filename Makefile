@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gadmora.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup run test blocks layout crossings signoff clean
+.PHONY: all setup run test blocks layout crossings logic flow signoff clean
 
 all: test
 
@@ -34,6 +34,10 @@ blocks: setup
 layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/gadmora_int.py build/gds/gadmora_int.gds
+
+# self-checking Icarus bench of the mixer RTL
+logic:
+	$(PYTHON) -m gadmora.logic_bench
 
 # block benches and transfer at the crossings, outside CI: writes doc/crossings.rst
 crossings: setup layout
