@@ -39,6 +39,10 @@ layout:
 logic:
 	$(PYTHON) -m gadmora.logic_bench
 
+# mixer logic through the stock flow: slack and violations
+flow:
+	bash flow/run.sh
+
 # block benches and transfer at the crossings, outside CI: writes doc/crossings.rst
 crossings: setup layout
 	$(PYTHON) doc/crossings.py
