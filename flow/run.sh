@@ -3,11 +3,12 @@
 # run.sh                   Mixer logic through the flow, timing and checks
 # ============================================================================
 # Synthesises, places and routes rtl/gadmora_mixer.sv with the stock flow in
-# $FLOW_HOME on sky130hd, into build/flow. Prints slack_ns (worst derated
-# setup or hold slack at the slow and fast corners) and violations (detailed
-# route, its antenna check and KLayout DRC). A missing or unreadable report
-# exits non-zero.
+# $FLOW_HOME on sky130hd, into build/flow. Prints slack_ns, the worst derated
+# setup or hold slack at the slow and fast corners (flow/sta.tcl and the
+# flow's final report), and violations, from the detailed route, its antenna
+# check and KLayout's DRC. A missing or unreadable report exits non-zero.
 set -euo pipefail
+export TMPDIR=/tmp   # yosys-abc hangs on a long TMPDIR
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 
@@ -35,7 +36,8 @@ rm -rf "$work"
 mkdir -p "$work"
 flow() {
   make -C "$flow_home" --no-print-directory \
-    DESIGN_CONFIG="$root/flow/config.mk" GADMORA_ROOT="$root" \
+    DESIGN_CONFIG="$root/flow/config.mk" GADMORA_ROOT="$root" PDK_ROOT="$pdk_root" \
+    SLOW_LIB_FILES="$slow_lib" FAST_LIB_FILES="$fast_lib" \
     WORK_HOME="$work" FLOW_VARIANT=base NUM_CORES="$cores" "$@"
 }
 flow finish > "$work/flow.log" 2>&1 || { tail -n 30 "$work/flow.log" >&2; die "the flow failed; see build/flow/flow.log"; }
@@ -45,7 +47,7 @@ results=$work/results/sky130hd/gadmora_mixer/base
 reports=$work/reports/sky130hd/gadmora_mixer/base
 logs=$work/logs/sky130hd/gadmora_mixer/base
 for file in "$results/1_2_yosys.v" "$results/6_final.odb" "$results/6_final.v" "$results/6_final.spef" \
-            "$logs/5_2_route.json" "$reports/6_drc_count.rpt"; do
+            "$logs/5_2_route.json" "$logs/6_report.json" "$reports/6_drc_count.rpt"; do
   [ -s "$file" ] || die "missing or empty: ${file#$root/}"
 done
 
@@ -78,6 +80,16 @@ for corner in slow fast; do
     worst=$(python3 -c "import sys; print(min(float(v) for v in sys.argv[1:] if v))" "$slack" $worst)
   done
 done
+
+# the flow's own figures at both corners
+flow_slack=$(python3 - "$logs/6_report.json" <<'PY'
+import json, sys
+metrics = json.load(open(sys.argv[1]))
+print(float(metrics["finish__timing__setup__ws"]), float(metrics["finish__timing__hold__ws"]))
+PY
+) || die "no worst slack in ${logs#$root/}/6_report.json"
+echo "flow: the flow's own setup and hold slack $flow_slack ns"
+worst=$(python3 -c "import sys; print(min(float(v) for v in sys.argv[1:]))" $worst $flow_slack)
 
 # routing and rule violations
 route=$(python3 - "$logs/5_2_route.json" "$reports/5_route_drc.rpt" <<'PY'
