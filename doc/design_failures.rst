@@ -332,3 +332,12 @@ divider tap and the bench read K1 = 10.43 and Vd = 34.5 mV at tt. In the
 converter DRV is the buffer's output, which carries that current. The bench now
 ties DRV to its held SNS_OUT source, so the network carries no current, and
 reads K1 = 9.000 and Vd = 39.99 mV.
+
+27. Flow slack printed in seconds
+---------------------------------
+
+The first run of the flow bench printed slack_ns = 8.7e-09: the timing script
+took OpenSTA's worst slack as it comes, in seconds, and the row, a lone
+minimum of 0 ns, would have passed on any positive value however small. The
+script now scales it to ns, and the bench takes the worst of its own two
+corners and the flow's final report (8.34 ns, hold at the fast corner).
