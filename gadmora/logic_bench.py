@@ -137,13 +137,13 @@ def stimulus(c1_values=C1_VALUES):
         time = idle_stretch(writer, time + SETTLE_PS)
         writer.step(time, en="1")
         start = time + SETTLE_PS
-        # EN low in a high phase, back in a high phase; then low and back in low phases
+        # EN toggles in both phases, over two loop periods
         rise = start + 2 * LOOPS * t1
         toggles = [
             (rise + t2 // 2, "0"), (rise + t1 + t2 // 2, "1"),
             (rise + 2 * t1 + (t1 + t2) // 2, "0"), (rise + 3 * t1 + (t1 + t2) // 2, "1"),
         ]
-        time = writer.loop(start, t1, t2, 4 * LOOPS, toggles)
+        time = writer.loop(start, t1, t2, 2 * LOOPS + 4 + 2 * LOOPS, toggles)
         writer.step(time, en="0")
     return writer.finish()
 
