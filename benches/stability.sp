@@ -51,6 +51,8 @@ Cxout    outp   0      {cextout}
 Cxinn    inn    0      {cextinn}
 
 .control
+set wr_singlescale
+set wr_vecnames
 let c1_pf = c1val*1e12
 echo "c1_pf = $&c1_pf"
 op
@@ -71,6 +73,9 @@ meas ac ph_dm find tdm_ph at=ugf_dm_hz
 let pm_dm_deg = 180 + ph_dm
 echo "ugf_dm_hz = $&ugf_dm_hz"
 echo "pm_dm_deg = $&pm_dm_deg"
+* DM loop gain curve
+let tdm_db = db(tdm)
+wrdata loop_dm.txt tdm_db tdm_ph
 
 * CM loop, voltage then current injection
 alter @Izd[acmag] = 0
@@ -89,6 +94,9 @@ meas ac ph_cm find tcm_ph at=ugf_cm_hz
 let pm_cm_deg = 180 + ph_cm
 echo "ugf_cm_hz = $&ugf_cm_hz"
 echo "pm_cm_deg = $&pm_cm_deg"
+* CM loop gain curve
+let tcm_db = db(tcm)
+wrdata loop_cm.txt tcm_db tcm_ph
 
 * DM loop again with SNS_DRV held by 50 ohm to VDD/2 in place of the buffer
 alter @Izc[acmag] = 0
