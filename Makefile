@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gadmora.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup run test blocks layout crossings signoff clean
+.PHONY: all setup run test blocks layout crossings plots plots-bode plots-zero signoff clean
 
 all: test
 
@@ -38,6 +38,17 @@ layout:
 # block benches and transfer at the crossings, outside CI: writes doc/crossings.rst
 crossings: setup layout
 	$(PYTHON) doc/crossings.py
+
+# datasheet figures: plots-zero runs 30 mismatch samples, about 6 min on 3 cores
+plots: plots-bode plots-zero
+
+plots-bode: setup layout
+	signoff sim $(CONFIG) stability --corner tt --at c1=5e-12 --out build/plots/stability
+	$(PYTHON) doc/bode.py
+
+plots-zero: setup layout
+	signoff sim $(CONFIG) zero --corner tt --samples 30 -j 3 --out build/plots/zero
+	$(PYTHON) doc/zero_histogram.py
 
 signoff: setup layout
 	for config in signoff/*.toml; do \
