@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gadmora.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup run test blocks layout crossings plots plots-bode plots-zero signoff clean
+.PHONY: all setup run test blocks layout crossings plots plots-bode plots-zero resolution signoff clean
 
 all: test
 
@@ -49,6 +49,11 @@ plots-bode: setup layout
 plots-zero: setup layout
 	signoff sim $(CONFIG) zero --corner tt --samples 30 -j 3 --out build/plots/zero
 	$(PYTHON) doc/zero_histogram.py
+
+# ratio resolution from the noise spectra at tt: writes doc/resolution.rst
+resolution: setup layout
+	signoff sim $(CONFIG) jitter_noise --corner tt --at c1=5e-12,10e-12,15e-12 -j 3 --out build/plots/jitter
+	$(PYTHON) doc/resolution.py
 
 signoff: setup layout
 	for config in signoff/*.toml; do \
