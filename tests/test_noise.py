@@ -50,9 +50,10 @@ def test_band_power_of_white_noise():
 
 def test_walk_variance_matches_its_integral():
     tau = 1e-5
-    freq = np.linspace(1e-2, 1e9, 20_000_001)
+    freq = np.linspace(1e-2, 1e8, 2_000_001)
     integrand = 1.0 / freq ** 2 * 4 * np.sin(math.pi * freq * tau) ** 2
-    integral = float(np.sum((integrand[1:] + integrand[:-1]) * np.diff(freq)) / 2)
+    # tail above 100 MHz, where sin² averages 1/2
+    integral = float(np.sum((integrand[1:] + integrand[:-1]) * np.diff(freq)) / 2) + 2 / freq[-1]
     assert noise.walk_variance(1.0, tau) == pytest.approx(integral, rel=1e-3)
 
 
