@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gadmora.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup run test blocks layout crossings logic flow signoff clean
+.PHONY: all setup run test blocks layout crossings logic flow plots plots-bode plots-zero resolution model linearity signoff clean
 
 all: test
 
@@ -46,6 +46,22 @@ flow:
 # block benches and transfer at the crossings, outside CI: writes doc/crossings.rst
 crossings: setup layout
 	$(PYTHON) doc/crossings.py
+
+# datasheet figures: plots-zero runs 30 mismatch samples, about 6 min on 3 cores
+plots: plots-bode plots-zero
+
+plots-bode: setup layout
+	signoff sim $(CONFIG) stability --corner tt --at c1=5e-12 --out build/plots/stability
+	$(PYTHON) doc/bode.py
+
+plots-zero: setup layout
+	signoff sim $(CONFIG) zero --corner tt --samples 30 -j 3 --out build/plots/zero
+	$(PYTHON) doc/zero_histogram.py
+
+# ratio resolution from the noise spectra at tt: writes doc/resolution.rst
+resolution: setup layout
+	signoff sim $(CONFIG) jitter_noise --corner tt --at c1=5e-12,10e-12,15e-12 -j 3 --out build/plots/jitter
+	$(PYTHON) doc/resolution.py
 
 signoff: setup layout
 	for config in signoff/*.toml; do \
