@@ -63,6 +63,18 @@ resolution: setup layout
 	signoff sim $(CONFIG) jitter_noise --corner tt --at c1=5e-12,10e-12,15e-12 -j 3 --out build/plots/jitter
 	$(PYTHON) doc/resolution.py
 
+# model against the transistors at tt
+model: setup layout
+	signoff sim $(CONFIG) model --corner tt --out build/model/tt
+
+# model linearity in 0.1 pF steps, zero-error spread and the ratio plots, outside CI:
+# writes doc/linearity.rst, doc/linearity.png and doc/ratio_error.png
+linearity: setup layout
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+	$(PYTHON) doc/linearity.py build/model
+
 signoff: setup layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

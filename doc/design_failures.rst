@@ -341,3 +341,22 @@ took OpenSTA's worst slack as it comes, in seconds, and the row, a lone
 minimum of 0 ns, would have passed on any positive value however small. The
 script now scales it to ns, and the bench takes the worst of its own two
 corners and the flow's final report (8.34 ns, hold at the fast corner).
+
+28. Model against the transistors at C1 = 15 pF
+-----------------------------------------------
+
+The first model kept the error budget's integrator terms, 2τ on T1 and T2 with
+τ = (C1 + C2 + Cin)/(C2·ωu), over the front-end bench's A- and B-type times.
+With ωu = 2.25·10^8 rad/s and Cin = 0.13 pF from the integrator bench at tt,
+the model bench read T2/T1 within 0.02 % of the transistors at 5 pF and 0.05 %
+at 10 pF, and 1.01 % short at 15 pF (2.44 % at ss_cold, 0.18 % at ff_hot).
+At 15 pF the model's T1 and T2 are both about 8 ns short, as if τ were 22 ns
+in place of 18 ns. A step of 2·Vd on SNS_DRV through C1 into the transistor
+integrator, closed around the sensor and loaded as in the converter, gave a
+first moment of 17.6 and 18.7 ns for the two steps at tt, so the small-signal
+lag holds and the missing time lies elsewhere, most likely in the integrator's
+answer to comparator A's edges through XCK and the lead capacitors, which the
+front end's ideal integrator does not see. The transistor transfer at 15 pF
+also rings for about four loop periods after its DC start, so the model bench
+settles it for eight (3.797 µs against the transfer bench's 3.811 µs). Open
+after this first attempt.
