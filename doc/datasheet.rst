@@ -18,8 +18,9 @@ runs from one supply of 1.62 to 1.98 V between −20 and 85 C and draws 197 uA.
 The integrator core gadmora_int is drawn and extracted (section 6). Every
 converter figure below comes from a simulation with that core extracted (C
 only) and the other blocks as schematics with estimated wire loads, unless it
-is marked as schematic. No figure comes from the model, which is not built
-yet. Section 8 names the runs.
+is marked as schematic or as model. Figures marked as model come from the
+timing model of section 9, whose parameters are taken from block simulations
+of the same netlists. Section 12 names the runs.
 
 2. Ports
 --------
@@ -35,8 +36,22 @@ EN       input     high runs the converter, low powers the bias down
 SNS_DRV  output    sensor C1 plate, driven to VDD/2 ± Vd
 SNS_COM  inout     sensor common plate, integrator virtual ground
 SNS_OUT  output    sensor C2 plate, integrator output
-VMIX     output    XNOR of comparators A and B, full swing
+VMIX     output    XNOR of comparators A and B gated by EN, full swing, low
+                   while EN is low
 ======== ========= =========================================================
+
+The converter is specified under the operating conditions below.
+
+================================== =========================================
+Condition                          Range
+================================== =========================================
+Supply VDD                         1.62 to 1.98 V
+Temperature                        −20 to 85 C
+Sensor                             C1 from 5 to 15 pF with C1 + C2 = 20 pF
+Parasitic on each sensor node      up to 10 pF to VSS
+VMIX load                          one kit buffer input (sky130_fd_sc_hd__buf_1)
+EN                                 full-swing logic level, high to run
+================================== =========================================
 
 3. Operation
 ------------
@@ -55,6 +70,14 @@ that carries the ramp current from the level Vd), a = 0.4, b = −0.16 and
 c = 2/45. The inverse, implemented in gadmora/inversion.py, is
 
     C1 + C2 = (T1/2 − T2)/R7        C1 = (K1·(C1 + C2) − T1/(2·R7))/(K1 + 1)
+
+As a worked example, the transfer bench of the model run at tt (C1 = C2 =
+10 pF, section 12) measures T1 = 10.2073 us and T2 = 3.8312 us. With
+R7 = 64.16 kOhm and K1 = 9.0011 the inverse gives C1 + C2 = (5.1037 − 3.8312)
+us / 64.16 kOhm = 19.83 pF, C1 = 9.897 pF, C2 = 9.937 pF and a ratio of
+−0.0021, a zero error of −0.21 %FS. The sum is 0.8 % low because the
+transistors' ramp resistance is not exactly R7; the ratio does not depend on
+it.
 
 T1 and T2 are averaged over an even number of VMIX periods, so the offsets of
 both comparators and of the integrator cancel to first order. Nominal timing
@@ -166,12 +189,33 @@ is that of the worst corner.
      - 41.4 / 42.1
      - 44.9
    * - Model against transistors (%)
-     - T2/T1, tt
+     - largest difference of T2/T1 at C1 = 5, 10, 15 pF; tt binds
      - ≤ 0.5
-     - not built
-     - –
-     - –
+     - 1.01 (model)
+     - 2.44 (model)
+     - 0.18 (model)
      - open
+   * - Failures of the logic bench
+     - Icarus, model's T1 and T2 at C1 = 5, 10, 15 pF, EN toggled
+     - 0
+     - 0
+     - –
+     - –
+     - met
+   * - Worst slack of the routed mixer (ns)
+     - sky130hd, ss_n40C_1v60 and ff_100C_1v95, 5 % derate
+     - ≥ 0
+     - 8.34
+     - –
+     - –
+     - 8.34
+   * - Routing and DRC violations of the routed mixer
+     - OpenROAD detailed route, antenna, KLayout DRC
+     - 0
+     - 0
+     - –
+     - –
+     - met
    * - Zero drift, stretch (%FS)
      - C1 = C2, −20 against 85 C
      - ≤ 0.5
@@ -182,9 +226,20 @@ is that of the worst corner.
 
 .. image:: transfer.png
 
+.. image:: ratio_error.png
+
 The figure shows T1 and T2 at tt against the closed forms, and the signed
 ratio error at the three corners with the core extracted (transfer bench of the
-sign-off run, drawn by doc/plots.py).
+sign-off run, drawn by doc/plots.py). The second figure sets the model's
+ratio error from 5 to 15 pF against the transistors' at 5, 10 and 15 pF, both
+from the model bench at each corner, whose transfer settles for eight loop
+periods rather than two (``make linearity``, drawn by doc/linearity.py).
+
+.. image:: zero_histogram.png
+
+The histogram holds the zero error of the 30 mismatch samples at tt
+(``make plots-zero``, drawn by doc/zero_histogram.py): mean −0.206 %FS,
+σ 0.178 %FS, mean − 3σ −0.739 %FS and mean + 3σ +0.327 %FS.
 
 With comparator B's offset held at +3σ and −3σ of its spread (±2.43 mV, a DC
 source in series with its negative input in the transfer_vos bench), the ratio
@@ -285,6 +340,13 @@ Currents are static currents of the block alone.
      -
      - 14.7 / 12.1 / 17.9 uA
 
+.. image:: int_bode.png
+
+The Bode plot gives the integrator's differential and common-mode loop gain at
+C1 = 5 pF and tt with the core extracted (stability bench, ``make
+plots-bode``, drawn by doc/bode.py): 35.2 MHz and 75.0° differential, 14.9 MHz
+and 64.9° common mode.
+
 The drive buffer's gain error is measured with SNS_OUT held at VDD/2. In the
 loop, comparator B decides where SNS_OUT equals SNS_DRV, so that network
 carries no current at the decision.
@@ -338,18 +400,104 @@ bias settles within 10 us and VMIX shows its first settled period within
 at every corner). The power_down bench at tt measures 43.4 uA from VDD once
 EN has been low for 40 us. That current flows in the rail dividers of the
 reference network and in the comparators' output stages, whose inputs then
-drift. VMIX sits at VDD (1.80 V) while EN is low. A full power-down and a
-defined VMIX with EN low are later work.
+drift. VMIX is held low while EN is low: the power_down bench reads at most
+4.4 uV on it at tt. A power-down of the reference network's rail dividers is
+later work.
 
-8. Verification
+8. Digital edge
 ---------------
+
+The mixer is the XNOR of the comparator outputs VA and VB, gated by EN
+(rtl/gadmora_mixer.sv). The transistor netlist builds it from the kit's
+sky130_fd_sc_hd__xnor2_1 into sky130_fd_sc_hd__and2_1, the cells that the
+flow's synthesis picks, and an Icarus check of the RTL against the routed gate
+netlist finds no difference over all eight input combinations. VMIX has no
+clock and comes straight from the comparators, so it is asynchronous to any
+clock of the user. A user who samples it must pass it through a two-flop
+synchroniser in the clock domain of the user and time T1 and T2 from the synchronised
+edges, whose error is at most one clock period per edge and averages out over
+many periods. The first VMIX periods after EN rises are start-up, so VMIX must
+be ignored for 100 us after EN rises or after power-up with EN high.
+
+The logic bench (``make logic``) drives VA, VB and EN in Icarus from the
+model's T1 and T2 at C1 = 5, 10 and 15 pF, with EN-low stretches and toggles,
+and checks VMIX at every step, its periods and its high times; during reset
+and every EN-low stretch VA and VB are unknown and any X or Z on VMIX counts
+as a failure. The flow (``make flow``) takes the RTL through the stock
+OpenROAD flow on sky130hd with a 20 ns virtual clock (the comparators' delay
+limit) and input and output delays of a fifth of it, and times the routed
+mixer at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate.
+
+9. Timing model
+---------------
+
+gadmora/model.py computes T1 and T2 as the closed forms of section 3 plus one
+function per error term, each a time added to T1 and T2: comparator A's delay
+and the lead network at its input (A-type, adding 2t to T1 and t to T2),
+SNS_DRV's settling and level, the lead network at comparator B's inputs and
+B's delay (B-type, adding to T2), the integrator's lag 2·τ on both with
+τ = (C1 + C2 + Cin)/(C2·ωu), the ramp current lost to the virtual ground's
+swing and the finite DC gain. Comparator offsets move the two halves of the
+loop in opposite directions and cancel in the averages.
+
+The model bench (a command in signoff/gadmora.toml) takes the parameters of
+one corner from block simulations of the same netlists: ωu, A0 and the input
+capacitance from the integrator's AC bench, and the comparator delays and the
+lead and drive times at C1 = 5, 10 and 15 pF from a front-end bench, in which
+the comparators, the reference network and the drive buffer run the loop
+around an ideal integrator. It then runs the converter's transfer at the same
+C1 and prints the largest difference of the model's T2/T1 from the
+transistors'. At tt the parameters are ωu = 2.25·10^8 rad/s, A0 = 90.6 dB,
+Cin = 0.13 pF, comparator A's delay 25.1 / 21.8 / 22.8 ns and B's 16.1 / 14.5 /
+13.1 ns at 5 / 10 / 15 pF. The model agrees within 0.02 % at 5 pF and 0.05 %
+at 10 pF and is 1.01 % short at 15 pF, so the row is open (design failures,
+section 28).
+
+.. image:: linearity.png
+
+``make linearity`` runs the model bench at the three corners and writes the
+model's linearity over C1 = 5 to 15 pF in 0.1 pF steps and its zero-error
+spread to the Model linearity and zero-error spread record in doc/. The largest
+ratio error is 0.145 / 0.804 / 0.486 %FS at tt / ss_cold / ff_hot, and its
+distance from a straight line at most 0.157 %FS. With σ(K1) = 0.14 % the model
+gives a zero-error σ of 0.128 %FS, against 0.178 %FS of the transistors' 30
+samples, which also hold the comparators' delay mismatch.
+
+10. Noise and resolution
+------------------------
+
+ngspice devices are silent in a transient run, so the jitter is an estimate
+from .noise at the operating point (jitter_noise bench, ``make resolution``,
+gadmora/noise.py), not a transient noise simulation. The integrator's noise at
+SNS_OUT and each comparator's input-referred noise are integrated above the
+loop frequency and divided by the ramp slope. At tt the edge jitter of
+comparator B is 10.7 to 15.6 ns at C1 = 5 pF and 4.7 to 6.1 ns at 15 pF, the
+two figures being the first stage's noise bandwidth and a 25 MHz cut. Averaged
+over 256 loop periods, the ratio's noise is 0.070 to 0.112 %FS at 5 pF, 0.030
+to 0.046 %FS at 10 pF (6.0 to 9.3 fF of C1 − C2) and 0.007 to 0.010 %FS at
+15 pF; it falls as the square root of the count of periods. The resolution
+record in doc/ gives every case.
+
+11. Supply and temperature
+--------------------------
+
+Every level is a res_high_po ratio of VDD, so T2/T1 follows the supply only
+through the comparators' delays and the drivers of the dividers: from 1.62 to
+1.98 V it moves by 0.141 % at −20 C and 0.104 % at 85 C (supply row). The loop
+frequency moves with the passives and the corner, from 45.05 kHz at ss_cold to
+54.18 kHz at ff_hot. The zero error changes by 0.136 %FS from −20 to 85 C
+(drift bench), and the ratio error stays within 0.26 / 0.40 / 0.56 %FS at the
+three corners.
+
+12. Verification
+----------------
 
 Each row of the specification has its own ngspice deck in benches/, run by
 ``signoff run signoff/gadmora.toml`` at the corners of the locked limits, with
 gadmora_int taken as Magic's C-only extraction of the drawn core (the
 cells.spice of each run holds it). The converter is simulated whole, every
-block as transistors and the mixer as the kit's sky130_fd_sc_hd__xnor2_1
-netlist. The sensor, its parasitics, the supply source resistance and the VMIX
+block as transistors and the mixer as the kit's sky130_fd_sc_hd__xnor2_1 and
+sky130_fd_sc_hd__and2_1 netlists. The sensor, its parasitics, the supply source resistance and the VMIX
 load (a kit buffer) are bench parts. Each loop bench ramps the supply in 2 us,
 lets the loop settle for two loop periods and averages T1 and T2 over two
 more, at reltol = 1e-5. Python post-processing (gadmora/bench.py) reads the
@@ -362,8 +510,11 @@ separately contacted runs (gadmora_poly_line), because the kit's model puts a
 resistor's poly capacitance at its two ends. The stability bench feeds SNS_DRV
 from the drive buffer and measures loop gain by voltage and current injection.
 Planted faults are caught by sign-off: the bias start-up kick wired to the
-wrong node fails the row bias_ib_int, and two swapped gates in the drawn input
-quad fail LVS.
+wrong node fails the row bias_ib_int, comparator B's lead capacitors drawn at a
+tenth of their area fail the row ratio_error (2.37 %FS at 5 pF and tt, a
+figure that the model's lead term also computes), XOR in place of XNOR in the
+RTL fails the logic bench, and two swapped gates in the drawn input quad fail
+LVS.
 
 The crossings of the specification's ranges are run outside CI by ``make
 crossings``, which writes the Crossings table in doc/. Comparator A's delay misses there
@@ -385,16 +536,20 @@ The figures of this datasheet come from these runs, all of 2026-12-24:
   of power_down at tt and of transfer_vos at tt on the same circuits, after
   the refnet bench was corrected to tie the new DRV port to its SNS_OUT source
   (commit c04197a);
-- ``make crossings`` on the design of commit c04197a, the Crossings table.
+- ``make crossings`` on the design of commit c04197a, the Crossings table;
+- ``make linearity`` (the model bench at the three corners) and ``make
+  plots-bode``, ``make plots-zero`` and ``make resolution`` on the design of
+  commit cb1b42b, the model, plot, noise and resolution figures;
+- the logic and flow benches, single runs on the design of commit cb1b42b
+  (failures 0, slack 8.34 ns, violations 0), and power_down at tt after the
+  mixer was gated.
 
-9. Open items
--------------
+13. Open items
+--------------
 
 The items below stand in signoff/pending:
 
-- the Python model of the delay, offset and noise errors, and its comparison
-  with the transistors;
-- the mixer as SystemVerilog gated by EN, its self-checking bench and its
-  OpenROAD flow, and the faults that come with the model and the logic;
+- the model's agreement with the transistors, 1.01 % at C1 = 15 pF and tt
+  after one attempt;
 - comparator A's delay, open after three recorded attempts;
-- the two crossing misses of section 8.
+- the two crossing misses of section 12.

@@ -26,7 +26,7 @@ netlist on the kit's devices.
                     v                          v                  v              v
              gadmora_int (FD, CMFB) --SNS_OUT--+--> BP, BN -> gadmora_compb ------> VB, VBB
                                                +--> R1 -> AP -> gadmora_compa ---> VA, VAB
-             gadmora_drvbuf: DREF -> SNS_DRV                     XNOR2 (kit cell) -> VMIX
+             gadmora_drvbuf: DREF -> SNS_DRV          XNOR2 AND EN (kit cells) -> VMIX
              gadmora_bias: constant-gm, start-up, EN -> every block
 ```
 
@@ -43,31 +43,37 @@ The extracted column comes from `signoff run signoff/gadmora.toml` of
 2026-12-24 on the design of commit 5c723be. The schematic column comes from
 `signoff sim signoff/gadmora.toml transfer zero parasitics supply stability
 current baseline startup drift --schematic` on the same design. Rows whose
-benches hold no part of the core read the same in both. No figure comes from
-the model, which is not built yet.
+benches hold no part of the core read the same in both. The model column
+comes from the timing model (gadmora/model.py) with the parameters of the
+model bench at each corner (`make linearity` on the design of commit cb1b42b):
+its ratio error over C1 = 5 to 15 pF in 0.1 pF steps, and its zero-error
+spread from σ(K1) = 0.14 %. The logic rows come from single runs of the logic
+and flow benches on the same design.
 
-| Row | Limit | tt, extracted / schematic | ss_cold, extracted / schematic | ff_hot, extracted / schematic | Status |
-|---|---|---|---|---|---|
-| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.26 / 0.24 | 0.40 / 0.44 | 0.56 / 0.56 | met |
-| Zero error, mean − 3σ and mean + 3σ of 30 samples (%FS) | ±1.5 | −0.74, +0.33 / −0.73, +0.37 | – | – | met |
-| Parasitic shift of T1, T2 at −20 / 85 C (%) | ≤ 0.5 | 0.249, 0.205 / 0.245, 0.202 | – | – | met |
-| Supply shift of T2/T1 at −20 / 85 C (%) | ≤ 0.2 | 0.141, 0.104 / 0.141, 0.103 | – | – | met |
-| Differential phase margin, C1 = 5 / 15 pF (°) | ≥ 55 | 75.0, 81.5 / 83.9, 90.1 | 79.8, 89.6 / 87.8, 96.5 | 67.6, 72.9 / 77.4, 82.5 | met |
-| CMFB phase margin, C1 = 5 / 15 pF (°) | ≥ 55 | 64.9, 65.0 / 75.3, 75.8 | 68.9, 68.6 / 76.8, 77.1 | 60.2, 60.8 / 72.9, 73.5 | met |
-| Supply current (µA) | ≤ 200 | 197.1 / 197.1 | – | – | met |
-| Loop frequency, typical (kHz) | 45 to 55 | 48.98 / 48.99 | – | – | met |
-| Loop frequency, corners (kHz) | 40 to 60 | 48.98 / 48.99 | 45.05 / 45.06 | 54.18 / 54.18 | met |
-| Start-up from a 10 µs ramp (µs) | ≤ 100 | 48.4 / 48.5 | 55.1 / 54.9 | 41.4 / 42.1 | met |
-| Zero drift, stretch (%FS) | ≤ 0.5 | 0.136 / 0.134 | – | – | met |
-| Model against transistors (%) | ≤ 0.5 | model not built | – | – | open |
-| Logic bench, slack, violations | 0, ≥ 0 ns, 0 | logic not built | – | – | open |
+| Row | Limit | tt, extracted / schematic | ss_cold, extracted / schematic | ff_hot, extracted / schematic | Model, tt / ss_cold / ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.26 / 0.24 | 0.40 / 0.44 | 0.56 / 0.56 | 0.145 / 0.804 / 0.486 | met |
+| Zero error, mean − 3σ and mean + 3σ of 30 samples (%FS) | ±1.5 | −0.74, +0.33 / −0.73, +0.37 | – | – | −0.47, +0.30 | met |
+| Parasitic shift of T1, T2 at −20 / 85 C (%) | ≤ 0.5 | 0.249, 0.205 / 0.245, 0.202 | – | – | – | met |
+| Supply shift of T2/T1 at −20 / 85 C (%) | ≤ 0.2 | 0.141, 0.104 / 0.141, 0.103 | – | – | – | met |
+| Differential phase margin, C1 = 5 / 15 pF (°) | ≥ 55 | 75.0, 81.5 / 83.9, 90.1 | 79.8, 89.6 / 87.8, 96.5 | 67.6, 72.9 / 77.4, 82.5 | – | met |
+| CMFB phase margin, C1 = 5 / 15 pF (°) | ≥ 55 | 64.9, 65.0 / 75.3, 75.8 | 68.9, 68.6 / 76.8, 77.1 | 60.2, 60.8 / 72.9, 73.5 | – | met |
+| Supply current (µA) | ≤ 200 | 197.1 / 197.1 | – | – | – | met |
+| Loop frequency, typical (kHz) | 45 to 55 | 48.98 / 48.99 | – | – | – | met |
+| Loop frequency, corners (kHz) | 40 to 60 | 48.98 / 48.99 | 45.05 / 45.06 | 54.18 / 54.18 | – | met |
+| Start-up from a 10 µs ramp (µs) | ≤ 100 | 48.4 / 48.5 | 55.1 / 54.9 | 41.4 / 42.1 | – | met |
+| Zero drift, stretch (%FS) | ≤ 0.5 | 0.136 / 0.134 | – | – | – | met |
+| Model against transistors, T2/T1 (%) | ≤ 0.5 | – | – | – | 1.01 / 2.44 / 0.18 | open |
+| Logic bench failures, routed slack (ns), violations | 0, ≥ 0, 0 | 0, 8.34, 0 | – | – | – | met |
 
 A dash marks a corner that the specification does not name for that row.
 The design's own rows (bias currents, comparator delays and offsets, drive
 settling, comparator B's single edge, the core's unity-gain frequency) are in
 the datasheet, section 5. All are met except comparator A's delay, 27.6 to
 34.0 ns against 20 ns, which stands open in signoff/pending with three
-recorded attempts.
+recorded attempts. The model agrees with the transistors within 0.05 % at
+C1 = 5 and 10 pF but misses by 1.01 % at 15 pF and tt; its row stands open in
+signoff/pending after one attempt.
 
 The CI run `.ci/run` of 2026-12-24 on a clean clone of commit 3cd4bdf, with an
 empty HOME, took 6 min 46 s on 8 cores and exited 0: 48 tests passed, `signoff run
@@ -76,6 +82,8 @@ signoff/pending, and `signoff run signoff/gadmora_int.toml` ended SIGNOFF
 PASS.
 
 ![Transfer](doc/transfer.png)
+
+![Ratio error, model and transistors](doc/ratio_error.png)
 
 ![Integrator core](doc/gadmora_int_layout.png)
 
@@ -93,7 +101,12 @@ T1, T2 and the recovered ratio. The second runs the tests.
 blocks` runs the block benches at the three corners, `make layout` draws the
 integrator core into build/gds/, and `make crossings` runs the block benches
 and the transfer at the crossings of the supply, temperature and process
-ranges (outside CI; it writes the Crossings table in doc/).
+ranges (outside CI; it writes the Crossings table in doc/). `make model` runs
+the model against the transistors at tt, `make linearity` runs it at the three
+corners and writes the model's linearity and zero-error spread to doc/, `make
+resolution` writes the noise estimate, `make plots` draws the Bode plot and the
+zero-error histogram, `make logic` runs the mixer's Icarus bench and `make
+flow` takes the mixer through the OpenROAD flow.
 
 ## Sign-off
 
@@ -106,7 +119,8 @@ signoff/gadmora.limits.toml is the locked copy of the specification's limits.
 ## Tools
 
 ngspice 45, the sky130A kit under $PDK_ROOT, Magic, Netgen and KLayout (for the
-core's sign-off), signoff, GNU make and Python 3 with numpy, scipy, pytest,
+core's sign-off), Icarus Verilog, Yosys and OpenROAD with the
+OpenROAD-flow-scripts under $FLOW_HOME (for the mixer), signoff, GNU make and Python 3 with numpy, scipy, pytest,
 matplotlib and gdstk (`make setup` installs the Python
 packages from requirements.txt). `.ci/run` runs the tests and then
 `signoff run` on each configuration; it fails on SIGNOFF FAIL.
@@ -118,7 +132,9 @@ packages from requirements.txt). `.ci/run` runs the tests and then
 | spice/ | one block a file, and the top cell gadmora.sp |
 | layout/ | the gdstk script of the drawn integrator core and its picture script |
 | benches/ | ngspice decks, one a specification row or block measurement |
-| gadmora/ | Python: design values, the inversion of T1 and T2, bench figures |
+| rtl/ | the mixer in SystemVerilog |
+| flow/ | the mixer's OpenROAD flow script, constraints and timing script |
+| gadmora/ | Python: design values, the inversion of T1 and T2, bench figures, the timing model, the noise estimate, the logic bench |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ inputs written for them, tests/fixtures/ figures from the reference, tests/faults/ planted faults |
 | doc/ | datasheet, design review and design failures |
