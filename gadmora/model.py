@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .design import K1, R7, VD_PER_VDD, X_OPEN, X_THEVENIN, R7_DRAWN
+from .design import A, K1, R7, VD_PER_VDD, X_OPEN, X_THEVENIN, R7_DRAWN
 
 C_TOTAL = 20e-12
 SNS_COM_WIRING = 30e-15   # estimated wire load of SNS_COM in the top cell
@@ -238,7 +238,7 @@ def offsets(c1, c2, p=IDEAL):
     so they cancel in T2 averaged over whole loop periods.
     """
     slope = p.vd / (p.r7 * c2)
-    shift = (p.vos_a / (1 - 0.4) - 3 * p.vos_b) / slope
+    shift = (p.vos_a / (1 - A) - 3 * p.vos_b) / slope
     return shift, -shift
 
 

@@ -11,7 +11,6 @@ being t2t1_error_pct, the largest difference of the model's T2/T1 from the
 transistors' in percent.
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -21,9 +20,9 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .bench import BenchError, environment, measure, number
-from .design import K1, VD_PER_VDD
-from .waveform import WaveformError, crossings, read_wrdata
+from .bench import BenchError, emit, environment, measure, number
+from .design import K1, VD_PER_VDD, X_OPEN
+from .waveform import WaveformError, crossings, edges, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 C1_POINTS = (5e-12, 10e-12, 15e-12)
@@ -118,10 +117,8 @@ def frontend_terms(wave, c1, vdd, k1=K1):
     time = wave["time"]
     middle = vdd / 2
     design_level = VD_PER_VDD * vdd
-    a_edges = np.sort(np.concatenate([crossings(time, wave["va"], middle, True),
-                                      crossings(time, wave["va"], middle, False)]))
-    b_edges = np.sort(np.concatenate([crossings(time, wave["vb"], middle, True),
-                                      crossings(time, wave["vb"], middle, False)]))
+    a_edges = edges(time, wave["va"], middle)
+    b_edges = edges(time, wave["vb"], middle)
     if len(a_edges) < 5:
         raise BenchError(f"comparator A switched {len(a_edges)} times; the front end did not run two loop periods")
     outp = wave["outp"] - middle
@@ -169,11 +166,6 @@ def split(terms, c1, r7, vd, k1=K1):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def emit(**figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 def pf_name(c1):
     return f"{round(c1 * 1e12):d}pf"
 
@@ -210,7 +202,7 @@ def main():
         k1=K1,
         r7=r7,
         vd=VD_PER_VDD * vdd,
-        vx=model.Parameters().vx * vdd / 1.8,
+        vx=X_OPEN * vdd / 2,
         wu=integrator["wu_radps"],
         a0=10 ** (a0_db / 20),
         cin=integrator["cin_pf"] * 1e-12 + model.SNS_COM_WIRING,

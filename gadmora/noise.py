@@ -43,6 +43,7 @@ import numpy as np
 
 from .design import R7, VD_PER_VDD
 from .inversion import ratio, timings
+from .waveform import WaveformError, parse_columns
 
 C_TOTAL = 20e-12
 
@@ -63,23 +64,18 @@ def read_spectrum(path, names):
     expected = ["frequency", *names]
     if header != expected:
         raise NoiseError(f"{path}: columns {header}, expected {expected}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise NoiseError(f"{path}:{number}: {len(fields)} fields where {len(header)} columns are named")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise NoiseError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-    data = np.array(rows)
+    try:
+        columns = parse_columns(path, lines, "frequency")
+    except WaveformError as error:
+        raise NoiseError(str(error)) from None
+    data = np.column_stack(list(columns.values()))
     if len(data) < 10:
         raise NoiseError(f"{path}: {len(data)} frequencies, at least 10 needed")
     if not np.all(np.isfinite(data)) or np.any(data < 0):
         raise NoiseError(f"{path}: holds a value that is negative or not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise NoiseError(f"{path}: frequency does not rise")
-    return {name: data[:, index] for index, name in enumerate(header)}
+    return columns
 
 
 def ramp_slope(c2, vdd=1.8, r7=R7):

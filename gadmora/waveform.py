@@ -40,9 +40,22 @@ def read_wrdata(path):
     lines = path.read_text().splitlines()
     if not lines:
         raise WaveformError(f"{path}: empty")
+    columns = parse_columns(path, lines, "time")
+    data = np.column_stack(list(columns.values()))
+    if len(data) < 2:
+        raise WaveformError(f"{path}: fewer than two samples")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    return columns
+
+
+def parse_columns(path, lines, first):
+    """Named columns of wrdata lines: the names on the first line, numbers below."""
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise WaveformError(f"{path}: first line must name the columns, starting with time")
+    if not names or names[0] != first:
+        raise WaveformError(f"{path}: first line must name the columns, starting with {first}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -52,13 +65,7 @@ def read_wrdata(path):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise WaveformError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-    data = np.array(rows)
-    if len(data) < 2:
-        raise WaveformError(f"{path}: fewer than two samples")
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveformError(f"{path}: time runs backwards")
+    data = np.array(rows).reshape(len(rows), len(names))
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -77,6 +84,11 @@ def crossings(time, signal, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def edges(time, signal, level):
+    """Times of every crossing of level, rising and falling, in order."""
+    return np.sort(np.concatenate([crossings(time, signal, level, True), crossings(time, signal, level, False)]))
+
+
 def loop_timing(time, vmix, va, level, loops=2):
     """T1 and T2 averaged over the last `loops` whole loop periods."""
     rises = crossings(time, vmix, level, rising=True)
@@ -92,7 +104,7 @@ def loop_timing(time, vmix, va, level, loops=2):
             raise WaveformError(f"VMIX falls {len(fall)} times between rising edges at {start:.6g} s and {end:.6g} s")
         highs.append(fall[0] - start)
     # A switches at the rising edges of VMIX, so count its edges from falling edges on
-    a_edges = np.sort(np.concatenate([crossings(time, va, level, True), crossings(time, va, level, False)]))
+    a_edges = edges(time, va, level)
     per_loop = []
     for k in range(loops):
         start = window[2 * k] + highs[2 * k]
