@@ -14,10 +14,10 @@ from pathlib import Path
 
 import numpy as np
 
+from .design import C_TOTAL
 from .inversion import TimingError, ratio, ratio_error_pct
 from .waveform import WaveformError, crossings, loop_timing, read_wrdata, window_mean
 
-C_TOTAL = 20e-12
 
 
 class BenchError(RuntimeError):

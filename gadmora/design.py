@@ -12,6 +12,9 @@ R7_DRAWN. Its level only scales T1 and T2: the R7 of the closed forms is the
 resistance that would carry the same current from the drive level Vd.
 """
 
+# sensor: C1 + C2 (farad)
+C_TOTAL = 20e-12
+
 # ratio resistors (ohm)
 R1 = 400e3
 R2 = 600e3

@@ -22,11 +22,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import model
+from .design import C_TOTAL
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "gadmora_mixer.sv"
 BENCH = ROOT / "benches" / "logic_tb.sv"
-C_TOTAL = 20e-12
 C1_VALUES = (5e-12, 10e-12, 15e-12)
 PS = 1e-12
 SETTLE_PS = 1_000_000       # EN-low stretch steps and lead-in (1 us)

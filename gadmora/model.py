@@ -23,9 +23,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .design import A, K1, R7, VD_PER_VDD, X_OPEN, X_THEVENIN, R7_DRAWN
+from .design import A, C_TOTAL, K1, R7, VD_PER_VDD, X_OPEN, X_THEVENIN, R7_DRAWN
 
-C_TOTAL = 20e-12
 SNS_COM_WIRING = 30e-15   # estimated wire load of SNS_COM in the top cell
 
 

@@ -41,11 +41,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .design import R7, VD_PER_VDD
+from .design import C_TOTAL, R7, VD_PER_VDD
 from .inversion import ratio, timings
 from .waveform import WaveformError, parse_columns
 
-C_TOTAL = 20e-12
 
 
 class NoiseError(ValueError):
