@@ -543,8 +543,8 @@ The figures of this datasheet come from these runs, all of 2026-12-24:
 - the logic and flow benches, single runs on the design of commit cb1b42b
   (failures 0, slack 8.34 ns, violations 0), and power_down at tt after the
   mixer was gated;
-- ``.ci/run`` on a clean clone of commit cb1b42b, whose ``signoff run
-  signoff/gadmora.toml`` read the same model, logic and flow figures (model
+- ``.ci/run`` on clean clones of commits cb1b42b and 89b17c0, whose ``signoff
+  run signoff/gadmora.toml`` read the same model, logic and flow figures (model
   agreement 1.01 %, failures 0, slack 8.34 ns, violations 0) and caught the
   three planted faults.
 

@@ -358,5 +358,11 @@ lag holds and the missing time lies elsewhere, most likely in the integrator's
 answer to comparator A's edges through XCK and the lead capacitors, which the
 front end's ideal integrator does not see. The transistor transfer at 15 pF
 also rings for about four loop periods after its DC start, so the model bench
-settles it for eight (3.797 µs against the transfer bench's 3.811 µs). Open
-after this first attempt.
+settles it for eight (3.797 µs against the transfer bench's 3.811 µs). The
+first split of the front-end times took SNS_DRV's level late in each half as
+the reference and left up to 135 ns of T1 unexplained, because SNS_DRV still
+drifts within the half; the lead and drive terms are now defined so that the
+front end's own T1 and T2 are exact. A bench that runs the transistor
+integrator beside an ideal one under the same comparator edges was started
+and not finished, so it is not counted as an attempt. Open after this first
+attempt.

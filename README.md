@@ -75,13 +75,14 @@ recorded attempts. The model agrees with the transistors within 0.05 % at
 C1 = 5 and 10 pF but misses by 1.01 % at 15 pF and tt; its row stands open in
 signoff/pending after one attempt.
 
-The CI run `.ci/run` of 2026-12-24 on a clean clone of commit cb1b42b, with an
-empty HOME, took 11 min 46 s on 8 cores and exited 0: 100 tests passed, `signoff
+The CI run `.ci/run` of 2026-12-24 on a clean clone of commit 89b17c0, with an
+empty HOME, took 14 min 56 s on 8 cores and exited 0: 100 tests passed, `signoff
 run signoff/gadmora.toml` ended SIGNOFF OPEN with the rows model_agreement and
 compa_delay open, both listed in signoff/pending, and caught its three planted
 faults, and `signoff run signoff/gadmora_int.toml` ended SIGNOFF PASS. That run
 read 1.01 % for the model's agreement, 0 logic-bench failures, 8.34 ns of slack
-and 0 violations. The later commits change only the README and the datasheet.
+and 0 violations. The later commit changes only the README, the datasheet and
+the design failures.
 
 ![Transfer](doc/transfer.png)
 
