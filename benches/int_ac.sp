@@ -6,6 +6,12 @@ int_ac: open-loop gain, unity-gain frequency and supply current of gadmora_int
 .param c1=5e-12
 .param rfb=1e9
 * Iinj of 0.4 nA through rfb moves OUTP by 0.4 V
+* bias currents: the design values; the model bench passes the bias cell's
+* own currents at the corner, which set the integrator's gm in the converter
+.param ib_int=2u
+.param ib_ca=1u
+.param ib_cb=1u
+.param ib_drv=1u
 .csparam vddval={vdd}
 .include $ROOT/spice/gadmora_int.sp
 .include $ROOT/spice/gadmora_refnet.sp
@@ -16,10 +22,10 @@ int_ac: open-loop gain, unity-gain frequency and supply current of gadmora_int
 * supply, bias currents, mid-supply reference
 Vsup     vdd    0      {vddp}
 Vmeas    vdd    vddi   0
-Iib      vdd    ib     2u
-Iibca    vdd    ibca   1u
-Iibcb    vdd    ibcb   1u
-Iibd     vdd    ibd    1u
+Iib      vdd    ib     {ib_int}
+Iibca    vdd    ibca   {ib_ca}
+Iibcb    vdd    ibcb   {ib_cb}
+Iibd     vdd    ibd    {ib_drv}
 Vmid     vmid   0      {vddp/2}
 
 * device under test, CMS and CMG joined as in the converter

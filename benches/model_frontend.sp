@@ -11,6 +11,9 @@ model_frontend: comparators, lead networks and sensor drive around an ideal inte
 .param c2={20p - c1}
 .param tloop={4*62.5k*(9*(20p - c1) - c1)}
 .csparam tstop={3.5*tloop + 25u}
+* tight as in the transfer bench: at the default reltol each half period
+* of the front end wandered by a few ns from one loop to the next
+.options reltol=1e-5
 
 * supply through its source resistance
 Vsup     vsup   0      {vdd}

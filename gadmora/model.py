@@ -10,8 +10,9 @@ drive level Vd that SNS_DRV really reaches and the ramp resistance R7 that
 the ramp really shows, so that the terms below hold what is left.
 
 The parameters of one corner come from block simulations at that corner
-(python3 -m gadmora.model_bench): the integrator's bench gives ωu, A0 and its
-input capacitance, and the front-end bench (comparators, reference network
+(python3 -m gadmora.model_bench): the integrator's bench, on the currents
+that the bias cell gives at the corner, gives ωu, A0 and its input
+capacitance, and the front-end bench (comparators, reference network
 and drive buffer around an ideal integrator) gives the comparator delays and
 the lead and drive times at C1 = 5, 10 and 15 pF.
 """
@@ -185,17 +186,27 @@ def integrator_lag(c1, c2, p=IDEAL):
     return first[0] + second[0], first[1] + second[1]
 
 
-def virtual_ground(c1, c2, t1, t2, p=IDEAL):
-    """Ramp current lost to the virtual ground's swing, a scale of both times.
+def virtual_ground(c1, c2, p=IDEAL):
+    """Finite ωu against the virtual ground's conductance: a scale of the ramp and of the jump.
 
-    On a ramp of slope s the finite ωu holds SNS_COM at s/ωu against the
-    ramp, so the current from X falls by that share of Vx:
+    Closed around the sensor, with Rx from X's source to SNS_COM, the
+    integrator gives
 
-        ΔT = T·ε/(1 − ε),  ε = s/(ωu·Vx),  s = Vd/(R7·C2)
+        OUTP = −(X/Rx + s·C1·SNS_DRV) / (s·C2·(1 + ε + s·τ)),  ε = 1/(Rx·C2·ωu)
+
+    so the ramp slope and the charge jump J = 2·Vd·C1/C2 both fall by
+    1/(1 + ε): SNS_COM stands against the ramp by s/ωu, and its swing while
+    the jump settles takes charge from the ramp resistor. A ramp from the
+    jumped level to a fixed level then takes
+
+        ΔT1 = ε·(T1cf + 2·R7·C1)        ΔT2 = ε·(T2cf + 2·R7·C1)
+
+    where 2·R7·C1 = J/s is the jump's length on the ramp.
     """
-    slope = p.vd / (p.r7 * c2)
-    share = slope / (p.wu * p.vx)
-    return t1 * share / (1 - share), t2 * share / (1 - share)
+    share = 1 / (p.rx * c2 * p.wu)
+    t1, t2 = closed_forms(c1, c2, p)
+    jump_time = 2 * p.r7 * c1
+    return share * (t1 + jump_time), share * (t2 + jump_time)
 
 
 def dc_gain(c1, c2, p=IDEAL):
@@ -207,18 +218,21 @@ def dc_gain(c1, c2, p=IDEAL):
         t = Rx·C2·A0·ln((Vx + v1/A0)/(Vx + v2/A0))
 
     in place of Rx·C2·(v1 − v2)/Vx. The rising half is the mirror image.
-    With VthA = K1·Vd and J = 2·Vd·C1/C2 the levels are VthA − J, −VthA
-    (T1) and +Vd (T2). The term is the difference of the two forms, scaled
-    by R7·Vd/(Rx·Vx) to the ramp of the closed forms.
+    With VthA = K1·Vd the levels are VthA − J, −VthA (T1) and +Vd (T2),
+    where the jump falls to J = (2·Vd·C1/C2)/(1 + (C1 + C2 + Cin)/(A0·C2))
+    as SNS_COM keeps −J/A0 of it. The term is the difference from the
+    linear ramp with the whole jump, scaled by R7·Vd/(Rx·Vx) to the ramp of
+    the closed forms.
     """
     if math.isinf(p.a0):
         return 0.0, 0.0
     vth = p.k1 * p.vd
     jump = 2 * p.vd * c1 / c2
+    kept = jump / (1 + (c1 + c2 + p.cin) / (p.a0 * c2))
     scale = p.r7 * p.vd / (p.rx * p.vx)
 
     def ramp(high, low):
-        exact = p.rx * c2 * p.a0 * math.log((p.vx + high / p.a0) / (p.vx + low / p.a0))
+        exact = p.rx * c2 * p.a0 * math.log((p.vx + (high + jump - kept) / p.a0) / (p.vx + low / p.a0))
         linear = p.rx * c2 * (high - low) / p.vx
         return (exact - linear) * scale
 
@@ -241,21 +255,17 @@ def offsets(c1, c2, p=IDEAL):
     return shift, -shift
 
 
-ADDED = (comparator_a_delay, lead_a, drive_settling, lead_b, comparator_b_delay, integrator_lag, dc_gain)
+ADDED = (comparator_a_delay, lead_a, drive_settling, lead_b, comparator_b_delay, integrator_lag,
+         virtual_ground, dc_gain)
 
 
 # ----------------------------------------------------------------------------
 # Timings
 # ----------------------------------------------------------------------------
 def terms(c1, c2, p=IDEAL):
-    """Each term's (ΔT1, ΔT2) by name, the scale of the virtual ground last."""
+    """Each term's (ΔT1, ΔT2) by name."""
     _check_sensor(c1, c2)
-    added = {term.__name__: term(c1, c2, p) for term in ADDED}
-    t1, t2 = closed_forms(c1, c2, p)
-    t1 += sum(d[0] for d in added.values())
-    t2 += sum(d[1] for d in added.values())
-    added["virtual_ground"] = virtual_ground(c1, c2, t1, t2, p)
-    return added
+    return {term.__name__: term(c1, c2, p) for term in ADDED}
 
 
 def timings(c1, c2, parameters=IDEAL):

@@ -3,7 +3,8 @@
 # ============================================================================
 """The model bench, run by signoff as a command at one corner.
 
-It simulates the integrator (benches/int_ac.sp) and the front end
+It simulates the bias cell (benches/bias_startup.sp), the integrator on the
+bias cell's currents (benches/int_ac.sp) and the front end
 (benches/model_frontend.sp) at C1 = 5, 10 and 15 pF with the corner's header
 and netlist, writes the model's parameters to model_parameters.json, runs the
 converter's transfer bench at the same C1 and prints the figures, the last
@@ -29,6 +30,8 @@ C1_POINTS = (5e-12, 10e-12, 15e-12)
 WORKERS = 3
 # the loop at C1 = 15 pF rings for about four loop periods after a DC start
 SETTLE_LOOPS = 8
+# bias cell outputs, as bias_startup.sp prints them and int_ac.sp takes them
+BIAS_CURRENTS = ("ib_int", "ib_ca", "ib_cb", "ib_drv")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -177,16 +180,28 @@ def main():
     vdd = number("SIGNOFF_VDD")
     corner = environment("SIGNOFF_CORNER")
 
-    jobs = {"int_ac": (ROOT / "benches" / "int_ac.sp", {})}
+    def integrator_run():
+        """The integrator's AC on the currents that the bias cell gives at this corner."""
+        bias = run_deck(folder / "bias", compose(ROOT / "benches" / "bias_startup.sp", header, netlist, {}))
+        currents = {}
+        for name in BIAS_CURRENTS:
+            if f"{name}_ua" not in bias:
+                raise BenchError(f"the bias run printed no {name}_ua")
+            currents[name] = f"{bias[f'{name}_ua']:.6g}u"
+        figures = run_deck(folder / "int_ac", compose(ROOT / "benches" / "int_ac.sp", header, netlist, currents))
+        return {**figures, **{f"{name}_ua": bias[f"{name}_ua"] for name in BIAS_CURRENTS}}
+
+    jobs = {}
     for c1 in C1_POINTS:
         jobs[f"transfer_{pf_name(c1)}"] = (ROOT / "benches" / "transfer.sp", {"c1": c1, "settle_loops": SETTLE_LOOPS})
         jobs[f"frontend_{pf_name(c1)}"] = (ROOT / "benches" / "model_frontend.sp", {"c1": c1})
     with ThreadPoolExecutor(WORKERS) as pool:
+        integrating = pool.submit(integrator_run)
         futures = {name: pool.submit(run_deck, folder / name, compose(deck, header, netlist, params))
                    for name, (deck, params) in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
+        integrator = integrating.result()
 
-    integrator = results["int_ac"]
     for name in ("wu_radps", "a0_low_db", "a0_high_db", "cin_pf"):
         if name not in integrator:
             raise BenchError(f"the integrator run printed no {name}")
@@ -208,11 +223,12 @@ def main():
         cin=integrator["cin_pf"] * 1e-12 + model.SNS_COM_WIRING,
         c1_points=C1_POINTS,
         **{name: tuple(front[c1][name] for c1 in C1_POINTS) for name in model.TABLES},
-        source={"corner": corner, "integrator": "benches/int_ac.sp", "front_end": "benches/model_frontend.sp"},
+        source={"corner": corner, "bias": "benches/bias_startup.sp", "integrator": "benches/int_ac.sp",
+                "front_end": "benches/model_frontend.sp"},
     )
     model.save(parameters, folder / "model_parameters.json")
 
-    figures = dict(wu_radps=parameters.wu, a0_db=a0_db, cin_pf=parameters.cin * 1e12,
+    figures = dict(ib_int_ua=integrator["ib_int_ua"], wu_radps=parameters.wu, a0_db=a0_db, cin_pf=parameters.cin * 1e12,
                    r7_kohm=parameters.r7 * 1e-3, vdrv_mv=np.mean([front[c1]["vdrv"] for c1 in C1_POINTS]) * 1e3)
     worst = 0.0
     for c1 in C1_POINTS:

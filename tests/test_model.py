@@ -48,12 +48,16 @@ def test_integrator_lag_known_answer():
     assert model.integrator_lag(10e-12, 10e-12, parameters) == pytest.approx((40e-9, 40e-9))
 
 
-def test_virtual_ground_scales_both_times_alike():
+def test_virtual_ground_scales_the_ramp_from_level_to_level():
+    # the slope and the jump both fall by 1/(1 + eps), so each ramp takes
+    # (1 + eps) times its travel between fixed levels over the ideal slope:
+    # 2*K1*Vd for T1 and (K1 - 1)*Vd for T2, over s = Vd/(R7*C2)
     parameters = Parameters(wu=1e8)
-    t1, t2 = model.timings(C1, C2, parameters)
-    d1, d2 = model.virtual_ground(C1, C2, t1, t2, parameters)
-    assert d1 / t1 == pytest.approx(d2 / t2)
-    assert d1 > 0
+    share = 1 / (parameters.rx * C2 * parameters.wu)
+    d1, d2 = model.virtual_ground(C1, C2, parameters)
+    assert d1 == pytest.approx(share * 2 * parameters.k1 * parameters.r7 * C2, rel=1e-12)
+    assert d2 == pytest.approx(share * (parameters.k1 - 1) * parameters.r7 * C2, rel=1e-12)
+    assert model.virtual_ground(C1, C2, IDEAL) == (0.0, 0.0)
 
 
 def test_dc_gain_vanishes_at_high_gain_and_lengthens_at_low():
