@@ -191,10 +191,10 @@ is that of the worst corner.
    * - Model against transistors (%)
      - largest difference of T2/T1 at C1 = 5, 10, 15 pF; tt binds
      - ≤ 0.5
-     - 1.01 (model)
-     - 2.44 (model)
-     - 0.18 (model)
-     - open
+     - 0.082 (model)
+     - 0.239 (model)
+     - 0.088 (model)
+     - 0.42
    * - Failures of the logic bench
      - Icarus, model's T1 and T2 at C1 = 5, 10, 15 pF, EN toggled
      - 0
@@ -436,32 +436,40 @@ function per error term, each a time added to T1 and T2: comparator A's delay
 and the lead network at its input (A-type, adding 2t to T1 and t to T2),
 SNS_DRV's settling and level, the lead network at comparator B's inputs and
 B's delay (B-type, adding to T2), the integrator's lag 2·τ on both with
-τ = (C1 + C2 + Cin)/(C2·ωu), the ramp current lost to the virtual ground's
-swing and the finite DC gain. Comparator offsets move the two halves of the
+τ = (C1 + C2 + Cin)/(C2·ωu), the share ε = 1/(Rx·C2·ωu) of the ramp and of
+the charge jump that the virtual ground's swing holds back (Rx being the
+resistance from the ramp drive's source to SNS_COM), and the finite DC gain. Comparator offsets move the two halves of the
 loop in opposite directions and cancel in the averages.
 
 The model bench (a command in signoff/gadmora.toml) takes the parameters of
-one corner from block simulations of the same netlists: ωu, A0 and the input
-capacitance from the integrator's AC bench, and the comparator delays and the
+one corner from block simulations of the same netlists: the bias cell's
+currents from its start-up bench, ωu, A0 and the input capacitance from the
+integrator's AC bench run on those currents, and the comparator delays and the
 lead and drive times at C1 = 5, 10 and 15 pF from a front-end bench, in which
 the comparators, the reference network and the drive buffer run the loop
 around an ideal integrator. It then runs the converter's transfer at the same
 C1 and prints the largest difference of the model's T2/T1 from the
-transistors'. At tt the parameters are ωu = 2.25·10^8 rad/s, A0 = 90.6 dB,
-Cin = 0.13 pF, comparator A's delay 25.1 / 21.8 / 22.8 ns and B's 16.1 / 14.5 /
-13.1 ns at 5 / 10 / 15 pF. The model agrees within 0.02 % at 5 pF and 0.05 %
-at 10 pF and is 1.01 % short at 15 pF, so the row is open (design failures,
-section 28).
+transistors'. At tt the parameters are IB_INT = 2.03 uA, ωu = 2.28·10^8
+rad/s, A0 = 90.8 dB, Cin = 0.13 pF, comparator A's delay 26.4 / 25.0 / 23.1 ns
+and B's 17.4 / 16.3 / 14.9 ns at 5 / 10 / 15 pF. The model agrees with the
+transistors within 0.082 % at tt, 0.239 % at ss_cold and 0.088 % at ff_hot,
+the largest difference being at 15 pF each time (the model bench at each
+corner, commit 2ea4fe8). The bias cell gives the integrator 1.57 uA at ss_cold
+and 2.67 uA at ff_hot, which moves ωu by −20 % and +31 % from its figure on
+the design's 2 uA; the first model, which took ωu on 2 uA and scaled the ramp
+but not the jump, was 1.01 % short at 15 pF and tt (design failures, section
+28).
 
 .. image:: linearity.png
 
 ``make linearity`` runs the model bench at the three corners and writes the
 model's linearity over C1 = 5 to 15 pF in 0.1 pF steps and its zero-error
 spread to the Model linearity and zero-error spread record in doc/. The largest
-ratio error is 0.145 / 0.804 / 0.486 %FS at tt / ss_cold / ff_hot, and its
-distance from a straight line at most 0.157 %FS. With σ(K1) = 0.14 % the model
-gives a zero-error σ of 0.128 %FS, against 0.178 %FS of the transistors' 30
-samples, which also hold the comparators' delay mismatch.
+ratio error is 0.215 / 0.499 / 0.530 %FS at tt / ss_cold / ff_hot, and its
+distance from a straight line at most 0.247 %FS. With σ(K1) = 0.14 % the model
+gives a zero-error mean of −0.209 %FS and σ of 0.128 %FS, against −0.206 and
+0.178 %FS of the transistors' 30 samples, which also hold the comparators'
+delay mismatch.
 
 10. Noise and resolution
 ------------------------
@@ -537,9 +545,12 @@ The figures of this datasheet come from these runs, all of 2026-12-24:
   the refnet bench was corrected to tie the new DRV port to its SNS_OUT source
   (commit c04197a);
 - ``make crossings`` on the design of commit c04197a, the Crossings table;
-- ``make linearity`` (the model bench at the three corners) and ``make
-  plots-bode``, ``make plots-zero`` and ``make resolution`` on the design of
-  commit cb1b42b, the model, plot, noise and resolution figures;
+- the model bench at the three corners (``signoff sim signoff/gadmora.toml
+  model --corner CORNER --out build/model/CORNER``) and doc/linearity.py, the
+  two steps of ``make linearity``, on commit 2ea4fe8, the model and linearity
+  figures;
+- ``make plots-bode``, ``make plots-zero`` and ``make resolution`` on the
+  design of commit cb1b42b, the plot, noise and resolution figures;
 - the logic and flow benches, single runs on the design of commit cb1b42b
   (failures 0, slack 8.34 ns, violations 0), and power_down at tt after the
   mixer was gated;
@@ -553,7 +564,5 @@ The figures of this datasheet come from these runs, all of 2026-12-24:
 
 The items below stand in signoff/pending:
 
-- the model's agreement with the transistors, 1.01 % at C1 = 15 pF and tt
-  after one attempt;
 - comparator A's delay, open after three recorded attempts;
 - the two crossing misses of section 12.

@@ -366,3 +366,27 @@ front end's own T1 and T2 are exact. A bench that runs the transistor
 integrator beside an ideal one under the same comparator edges was started
 and not finished, so it is not counted as an attempt. Open after this first
 attempt.
+
+Second attempt, met. The transistor transfer at 15 pF and tt was rerun with
+SNS_COM, VCMI, OUTP and SNS_DRV saved, and the front end at 15 pF for ten loop
+periods. Three causes showed:
+
+- At the default reltol the front end's half periods wandered by 2 to 5 ns
+  from one loop to the next, so its lead and drive times carried that noise.
+  With reltol = 1e-5, as in the transfer bench, they repeat to 0.02 ns.
+- After each edge of comparator A, SNS_COM swings by up to 66 mV while the
+  charge jump settles, and the area under the swing, 1.0 V·ns, takes 3.7 ns
+  of charge from the ramp resistor. This is the finite ωu against the virtual
+  ground's conductance 1/Rx: the closed loop scales the jump by
+  1/(1 + 1/(Rx·C2·ωu)) just as it scales the ramp, and the first model scaled
+  the ramp alone. The virtual_ground term now scales both (4.0 ns on T1 and
+  T2 at 15 pF).
+- The integrator bench ran on an ideal 2 µA, while the bias cell gives
+  1.57 µA at ss_cold and 2.67 µA at ff_hot; ωu on the bias cell's current is
+  1.72·10^8 and 2.99·10^8 rad/s against 2.13·10^8 and 2.31·10^8 on 2 µA. The
+  model bench now runs the bias cell's bench first and passes its currents
+  to the integrator bench.
+
+With these the model bench read 0.082 % at tt, 0.239 % at ss_cold and 0.088 %
+at ff_hot (signoff sim signoff/gadmora.toml model at each corner,
+2026-12-24, commit 2ea4fe8).

@@ -45,15 +45,15 @@ The extracted column comes from `signoff run signoff/gadmora.toml` of
 current baseline startup drift --schematic` on the same design. Rows whose
 benches hold no part of the core read the same in both. The model column
 comes from the timing model (gadmora/model.py) with the parameters of the
-model bench at each corner (`make linearity` on the design of commit cb1b42b):
+model bench at each corner (the two steps of `make linearity` on commit 2ea4fe8):
 its ratio error over C1 = 5 to 15 pF in 0.1 pF steps, and its zero-error
 spread from σ(K1) = 0.14 %. The logic rows come from single runs of the logic
 and flow benches on the same design.
 
 | Row | Limit | tt, extracted / schematic | ss_cold, extracted / schematic | ff_hot, extracted / schematic | Model, tt / ss_cold / ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.26 / 0.24 | 0.40 / 0.44 | 0.56 / 0.56 | 0.145 / 0.804 / 0.486 | met |
-| Zero error, mean − 3σ and mean + 3σ of 30 samples (%FS) | ±1.5 | −0.74, +0.33 / −0.73, +0.37 | – | – | −0.47, +0.30 | met |
+| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.26 / 0.24 | 0.40 / 0.44 | 0.56 / 0.56 | 0.215 / 0.499 / 0.530 | met |
+| Zero error, mean − 3σ and mean + 3σ of 30 samples (%FS) | ±1.5 | −0.74, +0.33 / −0.73, +0.37 | – | – | −0.59, +0.18 | met |
 | Parasitic shift of T1, T2 at −20 / 85 C (%) | ≤ 0.5 | 0.249, 0.205 / 0.245, 0.202 | – | – | – | met |
 | Supply shift of T2/T1 at −20 / 85 C (%) | ≤ 0.2 | 0.141, 0.104 / 0.141, 0.103 | – | – | – | met |
 | Differential phase margin, C1 = 5 / 15 pF (°) | ≥ 55 | 75.0, 81.5 / 83.9, 90.1 | 79.8, 89.6 / 87.8, 96.5 | 67.6, 72.9 / 77.4, 82.5 | – | met |
@@ -63,7 +63,7 @@ and flow benches on the same design.
 | Loop frequency, corners (kHz) | 40 to 60 | 48.98 / 48.99 | 45.05 / 45.06 | 54.18 / 54.18 | – | met |
 | Start-up from a 10 µs ramp (µs) | ≤ 100 | 48.4 / 48.5 | 55.1 / 54.9 | 41.4 / 42.1 | – | met |
 | Zero drift, stretch (%FS) | ≤ 0.5 | 0.136 / 0.134 | – | – | – | met |
-| Model against transistors, T2/T1 (%) | ≤ 0.5 | – | – | – | 1.01 / 2.44 / 0.18 | open |
+| Model against transistors, T2/T1 (%) | ≤ 0.5 | – | – | – | 0.082 / 0.239 / 0.088 | met |
 | Logic bench failures, routed slack (ns), violations | 0, ≥ 0, 0 | 0, 8.34, 0 | – | – | – | met |
 
 A dash marks a corner that the specification does not name for that row.
@@ -71,9 +71,9 @@ The design's own rows (bias currents, comparator delays and offsets, drive
 settling, comparator B's single edge, the core's unity-gain frequency) are in
 the datasheet, section 5. All are met except comparator A's delay, 27.6 to
 34.0 ns against 20 ns, which stands open in signoff/pending with three
-recorded attempts. The model agrees with the transistors within 0.05 % at
-C1 = 5 and 10 pF but misses by 1.01 % at 15 pF and tt; its row stands open in
-signoff/pending after one attempt.
+recorded attempts. The model agrees with the transistors within 0.082 % at tt
+(0.239 % at ss_cold, 0.088 % at ff_hot), the largest difference being at
+C1 = 15 pF.
 
 The CI run `.ci/run` of 2026-12-24 on a clean clone of commit 89b17c0, with an
 empty HOME, took 14 min 56 s on 8 cores and exited 0: 100 tests passed, `signoff
