@@ -554,10 +554,12 @@ The figures of this datasheet come from these runs, all of 2026-12-24:
 - the logic and flow benches, single runs on the design of commit cb1b42b
   (failures 0, slack 8.34 ns, violations 0), and power_down at tt after the
   mixer was gated;
-- ``.ci/run`` on clean clones of commits cb1b42b and 89b17c0, whose ``signoff
-  run signoff/gadmora.toml`` read the same model, logic and flow figures (model
-  agreement 1.01 %, failures 0, slack 8.34 ns, violations 0) and caught the
-  three planted faults.
+- ``.ci/run`` on a clean clone of commit 6e39a71 with an empty HOME (14 min
+  12 s, exit 0, 100 tests passed), whose ``signoff run
+  signoff/gadmora.toml`` read the same model, logic and flow figures (model
+  agreement 0.082 % at tt, failures 0, slack 8.34 ns, violations 0), left
+  compa_delay alone open and caught the three planted faults, and whose
+  ``signoff run signoff/gadmora_int.toml`` ended SIGNOFF PASS.
 
 13. Open items
 --------------
