@@ -11,7 +11,6 @@ made by `make plots-bode`, that is
 Usage: python3 doc/bode.py [RUN_FOLDER]
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -22,6 +21,7 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from gadmora.bench import read_figures  # noqa: E402
 from gadmora.waveform import WaveformError  # noqa: E402
 
 RUN = ROOT / "build" / "plots" / "stability" / "spec" / "stability" / "tt_c1_5e-12"
@@ -40,11 +40,6 @@ def columns(path):
     if len(rows) < 10 or any(len(row) != len(names) for row in rows):
         raise WaveformError(f"{path}: rows do not match the {len(names)} named columns")
     return {name: [float(row[index]) for row in rows] for index, name in enumerate(names)}
-
-
-def figures(log):
-    values = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M))
-    return {name: float(value) for name, value in values.items()}
 
 
 def panel(gain, phase, curve, magnitude, angle, ugf, margin, label, colour, row):
@@ -67,7 +62,7 @@ def main(argv=None):
     except WaveformError as error:
         print(f"bode: {error}", file=sys.stderr)
         return 1
-    printed = figures(run / "run.log")
+    printed = read_figures(run / "run.log")
 
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     panel(gain, phase, dm, "tdm_db", "tdm_ph", printed["ugf_dm_hz"], printed["pm_dm_deg"],

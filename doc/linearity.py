@@ -12,7 +12,6 @@ and the transistors' T1 and T2 at C1 = 5, 10 and 15 pF (command.log).
 Usage: python3 doc/linearity.py [MODEL_FOLDER]
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -26,6 +25,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from gadmora import model  # noqa: E402
+from gadmora.bench import read_figures  # noqa: E402
 from gadmora.inversion import ratio_error_pct  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -33,7 +33,6 @@ STEPS = np.round(np.arange(5.0, 15.0001, 0.1), 1) * 1e-12
 SIGMA_K1 = 0.0014         # relative, refnet bench, 30 samples at tt
 SAMPLES = 100000
 SEED = 1
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class LinearityError(RuntimeError):
@@ -46,11 +45,7 @@ def read_corner(folder, corner):
     log = run / "command.log"
     if not log.is_file():
         raise LinearityError(f"{log}: no such file")
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = read_figures(log)
     transistors = {}
     for c1 in parameters.c1_points:
         tag = f"{round(c1 * 1e12):d}pf"

@@ -18,15 +18,11 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from gadmora.bench import read_figures  # noqa: E402
 from gadmora.inversion import timings  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "gadmora" / "spec" / "transfer"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-
-
-def figures(log):
-    values = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M))
-    return {name: float(value) for name, value in values.items()}
 
 
 def collect():
@@ -35,7 +31,7 @@ def collect():
         corner, c1 = re.fullmatch(r"(\w+?)_c1_(\S+)", folder.name).groups()
         log = folder / "post.log"
         if corner in points and log.is_file():
-            points[corner].append((float(c1), figures(log)))
+            points[corner].append((float(c1), read_figures(log)))
     for corner in CORNERS:
         if len(points[corner]) != 5:
             sys.exit(f"plots: {len(points[corner])} transfer runs at {corner}, 5 expected; run signoff first")

@@ -9,6 +9,7 @@ comes from $SIGNOFF_C1 and the supply from $SIGNOFF_VDD.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -61,6 +62,12 @@ def supply_current_ua(wave, timing):
 def emit(**figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def read_figures(path):
+    """The `name = value` lines of a run's log, as emit prints them, by name."""
+    found = re.findall(r"^(\w+) = (\S+)$", Path(path).read_text(), re.M)
+    return {name: float(value) for name, value in found}
 
 
 def loop_figures(timing):
