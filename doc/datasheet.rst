@@ -554,8 +554,8 @@ The figures of this datasheet come from these runs, all of 2026-12-24:
 - the logic and flow benches, single runs on the design of commit cb1b42b
   (failures 0, slack 8.34 ns, violations 0), and power_down at tt after the
   mixer was gated;
-- ``.ci/run`` on a clean clone of commit 6e39a71 with an empty HOME (14 min
-  12 s, exit 0, 100 tests passed), whose ``signoff run
+- ``.ci/run`` on clean clones of commits 6e39a71 and 822df78 with an empty
+  HOME (14 min 12 s and 14 min 21 s, exit 0, 100 tests passed), whose ``signoff run
   signoff/gadmora.toml`` read the same model, logic and flow figures (model
   agreement 0.082 % at tt, failures 0, slack 8.34 ns, violations 0), left
   compa_delay alone open and caught the three planted faults, and whose

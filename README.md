@@ -75,14 +75,14 @@ recorded attempts. The model agrees with the transistors within 0.082 % at tt
 (0.239 % at ss_cold, 0.088 % at ff_hot), the largest difference being at
 C1 = 15 pF.
 
-The CI run `.ci/run` of 2026-12-24 on a clean clone of commit 6e39a71, with an
-empty HOME, took 14 min 12 s on 8 cores and exited 0: 100 tests passed, `signoff
+The CI run `.ci/run` of 2026-12-24 on a clean clone of commit 822df78, with an
+empty HOME, took 14 min 21 s on 8 cores and exited 0: 100 tests passed, `signoff
 run signoff/gadmora.toml` ended SIGNOFF OPEN with the row compa_delay alone
 open, listed in signoff/pending, and caught its three planted faults, and
 `signoff run signoff/gadmora_int.toml` ended SIGNOFF PASS. That run read
 0.082 % for the model's agreement at tt, 0 logic-bench failures, 8.34 ns of
-slack and 0 violations. The later commit changes only the README and the
-datasheet.
+slack and 0 violations. An earlier run on commit 6e39a71 (14 min 12 s) read
+the same. The later commit changes only the README and the datasheet.
 
 ![Transfer](doc/transfer.png)
 
