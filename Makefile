@@ -5,15 +5,16 @@ PYTHON  ?= python3
 CONFIG  := signoff/gadmora.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup run test blocks layout crossings logic flow plots plots-bode plots-zero resolution model linearity signoff clean
+.PHONY: all setup run test blocks layout crossings logic flow plots plots-bode plots-zero plots-ringing resolution model linearity signoff clean
 
 all: test
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# typical transfer at C1 = C2 = 10 pF: T1, T2 and the recovered ratio
-run: setup
+# typical transfer at C1 = C2 = 10 pF: T1, T2 and the recovered ratio; the
+# converter benches read the core's GDS, so draw it first
+run: setup layout
 	signoff sim $(CONFIG) transfer --corner tt --at c1=10e-12
 
 test: setup
@@ -26,8 +27,9 @@ blocks: setup
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	  signoff sim $(CONFIG) drvbuf_step --corner $$corner --at c1=15e-12,25e-12 || exit 1; \
-	  signoff sim $(CONFIG) drvbuf_ac --corner $$corner --at c1=2e-12,30e-12 || exit 1; \
-	  signoff sim $(CONFIG) stability --corner $$corner --at c1=5e-12,15e-12 || exit 1; \
+	  signoff sim $(CONFIG) drvbuf_ac --corner $$corner --at c1=5e-12,15e-12 --at cpar=0,10e-12 || exit 1; \
+	  signoff sim $(CONFIG) stability --corner $$corner --at c1=5e-12,15e-12 --at cextout=0,10e-12 \
+	    --at cextinn=0,10e-12 --at cextdrv=0,10e-12 -j 8 || exit 1; \
 	done
 
 # integrator core GDS from its gdstk script
@@ -48,15 +50,33 @@ crossings: setup layout
 	$(PYTHON) doc/crossings.py
 
 # datasheet figures: plots-zero runs 30 mismatch samples, about 6 min on 3 cores
-plots: plots-bode plots-zero
+plots: plots-bode plots-zero plots-ringing
 
+# loop gain at tt and ff_hot, C1 = 5 pF, without and with 10 pF from SNS_DRV
+# and SNS_OUT to ground; every load is given, else sim runs the rows' whole grid.
+# The old runs are removed first and the leading - draws the plot even when sim
+# exits 1 on a missed row; bode.py fails if a run left no curve.
 plots-bode: setup layout
-	signoff sim $(CONFIG) stability --corner tt --at c1=5e-12 --out build/plots/stability
+	rm -rf build/plots/stability
+	-signoff sim $(CONFIG) stability --corner tt,ff_hot --at c1=5e-12 --at cextout=0 --at cextinn=0 --at cextdrv=0 \
+	  -j 2 --out build/plots/stability/bare
+	-signoff sim $(CONFIG) stability --corner tt,ff_hot --at c1=5e-12 --at cextout=10e-12 --at cextinn=0 \
+	  --at cextdrv=10e-12 -j 2 --out build/plots/stability/loaded
 	$(PYTHON) doc/bode.py
 
 plots-zero: setup layout
 	signoff sim $(CONFIG) zero --corner tt --samples 30 -j 3 --out build/plots/zero
 	$(PYTHON) doc/zero_histogram.py
+
+# SNS_COM and SNS_OUT around an edge of comparator A at ff_hot, C1 = 5 pF, with
+# 10 pF from SNS_DRV and SNS_OUT to ground: one transfer run of some minutes.
+# The old run is removed first and the leading - draws the plot even when the
+# run misses its row; ringing.py fails if the run wrote no ringing.txt.
+plots-ringing: setup layout
+	rm -rf build/plots/ringing
+	-signoff sim $(CONFIG) transfer --corner ff_hot --at c1=5e-12 --at cextout=10e-12 --at cextdrv=10e-12 \
+	  --at wave=1 --out build/plots/ringing
+	$(PYTHON) doc/ringing.py
 
 # ratio resolution from the noise spectra at tt: writes doc/resolution.rst
 resolution: setup layout

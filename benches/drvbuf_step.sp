@@ -6,12 +6,19 @@ drvbuf step
 .csparam vddval={vdd}
 .include $ROOT/spice/gadmora_refnet.sp
 .include $ROOT/spice/gadmora_drvbuf.sp
+.include $ROOT/spice/gadmora_bias.sp
 
 * supplies, each block on its own meter
 Vdd    vdd   0      {vdd}
 Vbuf   vdd   vddb   0
 Vref   vdd   vddr   0
-Ib     vdd   ib     1u
+Ren    vdd   en     10k
+* the bias cell gives IB_DRV; its other outputs into diode loads as the
+* blocks take them
+Xbias  vdd   0      en   ibi  ibca  ibcb  ib   gadmora_bias
+XLi    ibi   ibi    0    0    sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLa    ibca  ibca   0    0    sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLb    ibcb  ibcb   0    0    sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vcm    cm    0      {vdd/2}
 
 * comparator outputs: rail edges of 2 ns through the inverters' 150 ohm

@@ -6,27 +6,22 @@ int_ac: open-loop gain, unity-gain frequency and supply current of gadmora_int
 .param c1=5e-12
 .param rfb=1e9
 * Iinj of 0.4 nA through rfb moves OUTP by 0.4 V
-* bias currents: the design values; the model bench passes the bias cell's
-* own currents at the corner, which set the integrator's gm in the converter
-.param ib_int=2u
-.param ib_ca=1u
-.param ib_cb=1u
-.param ib_drv=1u
 .csparam vddval={vdd}
 .include $ROOT/spice/gadmora_int.sp
 .include $ROOT/spice/gadmora_refnet.sp
 .include $ROOT/spice/gadmora_compa.sp
 .include $ROOT/spice/gadmora_compb.sp
 .include $ROOT/spice/gadmora_drvbuf.sp
+.include $ROOT/spice/gadmora_bias.sp
 
-* supply, bias currents, mid-supply reference
+* supply, mid-supply reference and the bias cell that feeds every block as
+* in the converter; Vmib reads IB_INT, Vmeas the integrator's own current
 Vsup     vdd    0      {vddp}
 Vmeas    vdd    vddi   0
-Iib      vdd    ib     {ib_int}
-Iibca    vdd    ibca   {ib_ca}
-Iibcb    vdd    ibcb   {ib_cb}
-Iibd     vdd    ibd    {ib_drv}
 Vmid     vmid   0      {vddp/2}
+Ven      en     0      {vddp}
+Xbias    vdd    0      en     ibo    ibca   ibcb   ibd    gadmora_bias
+Vmib     ibo    ib     0
 
 * device under test, CMS and CMG joined as in the converter
 Xdut     vddi   0      ib     vcmi   inn    outp   outn   cms    cms    gadmora_int
@@ -55,6 +50,8 @@ Cw_drv   drv    0      50f
 op
 let vcm = v(vcmi)
 echo "vcmi_v = $&vcm"
+let ib_int_ua = 1e6*i(Vmib)
+echo "ib_int_ua = $&ib_int_ua"
 
 * OUTP at VCM - 0.4 V
 alter Iinj dc = 4e-10
@@ -87,6 +84,11 @@ let gabs = abs(v(outp)/v(inn))
 meas ac a1m find gabs at=1e6
 let wu_radps = 2*pi*1e6*a1m
 echo "wu_radps = $&wu_radps"
+* the same product at 100 kHz, below the lag network's doublet (1 and 2.9 MHz
+* at tt): the gain-bandwidth that a ramp of microseconds sees, the model's wu
+meas ac a100k find gabs at=1e5
+let wu_lf_radps = 2*pi*1e5*a100k
+echo "wu_lf_radps = $&wu_lf_radps"
 * input capacitance at INN, read on the drive current at 1 MHz
 let cin = abs(imag(i(Vac))/(2*pi*frequency*abs(v(inn))))
 meas ac cin1m find cin at=1e6
@@ -104,8 +106,8 @@ meas tran iavg avg i(Vmeas) from=1u to=2u
 let idd_ua = iavg*1e6
 echo "idd_ua = $&idd_ua"
 
-* supply current with IB = 0
-alter Iib dc = 0
+* supply current with EN low: the bias cell gives IB = 0
+alter Ven dc = 0
 tran 10n 2u
 meas tran iavg0 avg i(Vmeas) from=1u to=2u
 let idd_ib0_ua = iavg0*1e6

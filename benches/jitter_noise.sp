@@ -20,13 +20,12 @@ jitter_noise: noise of the integrator loop and of both comparators' first stages
 .include $ROOT/spice/gadmora_drvbuf.sp
 .include $ROOT/spice/gadmora_compa.sp
 .include $ROOT/spice/gadmora_compb.sp
+.include $ROOT/spice/gadmora_bias.sp
 
-* supply, bias currents, mid-supply reference
+* supply, the bias cell that feeds every block, mid-supply reference
 Vsup     vdd    0      {vddp}
-Iib      vdd    ib     2u
-Iibd     vdd    ibd    1u
-Iibca    vdd    ibca   1u
-Iibcb    vdd    ibcb   1u
+Ren      vdd    en     10k
+Xbias    vdd    0      en     ib     ibca   ibcb   ibd    gadmora_bias
 Vmid     vmid   0      dc {vddp/2} ac 1
 
 * integrator closed around the sensor, CMS and CMG joined

@@ -6,17 +6,22 @@ stability: differential and common-mode loop gain of gadmora_int in the sensor l
 .param c1=5e-12
 .param cextout=0
 .param cextinn=0
+.param cextdrv=0
 .csparam vddval={vdd}
 .csparam c1val={c1}
 .include $ROOT/spice/gadmora_int.sp
 .include $ROOT/spice/gadmora_refnet.sp
 .include $ROOT/spice/gadmora_drvbuf.sp
+.include $ROOT/spice/gadmora_compa.sp
+.include $ROOT/spice/gadmora_compb.sp
+.include $ROOT/spice/gadmora_bias.sp
 
-* supply, bias currents, mid-supply reference
+* supply, mid-supply reference, bias cell enabled
 Vsup     vdd    0      {vddp}
-Iib      vdd    ib     2u
-Iibd     vdd    ibd    1u
 Vmid     vmid   0      {vddp/2}
+Ren      vdd    en     10k
+Xbias    vdd    0      en     ibo    ibca   ibcb   ibd    gadmora_bias
+Vmib     ibo    ib     0
 
 * device under test, DM loop broken at OUTP (outpa is the amplifier side)
 * and CM loop broken between its CMS and CMG ports (cmg is the amplifier side)
@@ -42,13 +47,21 @@ Rdrv     drv    vmid   1e12
 * R7 and the X chain, comparator A's input network, the edge-cancelling
 * capacitor to VAB, DREF and the VCMI divider with its two filter sections
 XREF     vdd    0      vmid   vmid   vmid   outp   inn    dref   ap     an     vcmi   drv    bp     bn     gadmora_refnet
-* comparator input gates on AP, BP and BN
-Cgap     ap     0      250f
-Cgbp     bp     0      250f
-Cgbn     bn     0      250f
-* optional parasitics
+* both comparators on the bias cell, loading AP, AN, BP and BN
+Xca      vdd    0      ibca   ap     an     va     vab    gadmora_compa
+Xcb      vdd    0      ibcb   bp     bn     vb     vbb    gadmora_compb
+
+* estimated wire loads of the top cell
+Cw_out   outp   0      50f
+Cw_com   inn    0      30f
+Cw_drv   drv    0      50f
+Cw_outn  outn   0      20f
+Cw_vcmi  vcmi   0      20f
+
+* sensor parasitics, 0 or 10 pF from each sensor node to ground
 Cxout    outp   0      {cextout}
 Cxinn    inn    0      {cextinn}
+Cxdrv    drv    0      {cextdrv}
 
 .control
 set wr_singlescale
@@ -56,6 +69,8 @@ set wr_vecnames
 let c1_pf = c1val*1e12
 echo "c1_pf = $&c1_pf"
 op
+let ib_int_ua = 1e6*i(Vmib)
+echo "ib_int_ua = $&ib_int_ua"
 
 * DM loop, voltage then current injection
 alter @Vzd[acmag] = 1

@@ -13,7 +13,7 @@ wave. The sensor's C1 sits between SNS_DRV and the common plate SNS_COM, and C2
 between SNS_COM and SNS_OUT. VMIX has a period T1 and a high time T2 from which
 C1, C2 and the ratio (C1 − C2)/(C1 + C2) are recovered with the closed forms of
 section 3. The ratio depends on T2/T1 and the resistor ratio K1 only. The IP
-runs from one supply of 1.62 to 1.98 V between −20 and 85 C and draws 197 uA.
+runs from one supply of 1.62 to 1.98 V between −20 and 85 C and draws 194 uA.
 
 The integrator core gadmora_int is drawn and extracted (section 6). Every
 converter figure below comes from a simulation with that core extracted (C
@@ -128,73 +128,81 @@ is that of the worst corner.
    * - Ratio error, zero error included (%FS)
      - C1 = 5, 7.5, 10, 12.5, 15 pF, C1 + C2 = 20 pF, worst of five
      - ≤ 1
-     - 0.26 / 0.24
-     - 0.40 / 0.44
-     - 0.56 / 0.56
-     - 0.44
+     - 0.25 / 0.25
+     - 0.71 / 0.77
+     - 0.59 / 0.60
+     - 0.29
    * - Zero error with mismatch (%FS)
      - C1 = C2, 30 fixed-seed samples, mean − 3σ and mean + 3σ
      - ±1.5
-     - −0.74, +0.33 / −0.73, +0.37
+     - −0.43, +0.41 / −0.40, +0.45
      - –
      - –
-     - 0.76
+     - 1.05
    * - Shift of T1 or T2 with parasitics (%)
      - 10 pF to VSS on all three sensor nodes and on each alone, C1 = C2, −20 C and 85 C
      - ≤ 0.5
-     - 0.249, 0.205 / 0.245, 0.202
+     - 0.172, 0.164 / 0.169, 0.162
      - –
      - –
-     - 0.25
+     - 0.33
    * - Shift of T2/T1 with supply (%)
      - 1.62 against 1.98 V, C1 = C2, −20 C and 85 C
      - ≤ 0.2
-     - 0.141, 0.104 / 0.141, 0.103
+     - 0.130, 0.106 / 0.130, 0.106
      - –
      - –
-     - 0.059
+     - 0.070
    * - Differential loop phase margin (°)
-     - C1 = 5 and 15 pF, SNS_DRV from the drive buffer
+     - C1 = 5 and 15 pF, worst of 0 and 10 pF from each of SNS_OUT, SNS_COM
+       and SNS_DRV to ground in all 8 combinations, bias cell's currents
      - ≥ 55
-     - 75.0, 81.5 / 83.9, 90.1
-     - 79.8, 89.6 / 87.8, 96.5
-     - 67.6, 72.9 / 77.4, 82.5
-     - 12.6
+     - 43.2, 74.5 / 56.3, 74.9
+     - 48.1, 74.8 / 60.1, 76.7
+     - 50.6, 71.4 / 59.3, 71.7
+     - −11.8, open
    * - CMFB loop phase margin (°)
-     - C1 = 5 and 15 pF
+     - as above
      - ≥ 55
-     - 64.9, 65.0 / 75.3, 75.8
-     - 68.9, 68.6 / 76.8, 77.1
-     - 60.2, 60.8 / 72.9, 73.5
-     - 5.2
+     - 47.7, 53.3 / 68.3, 72.3
+     - 56.1, 59.0 / 74.3, 75.6
+     - 52.8, 58.0 / 67.9, 72.8
+     - −7.3, open
+   * - Drive buffer phase margin (°)
+     - C1 = 5 and 15 pF into a held SNS_COM, 0 and 10 pF on SNS_DRV, worst
+     - ≥ 55
+     - 72.1
+     - 69.8
+     - 71.8
+     - 14.8
    * - Supply current (uA)
      - C1 = C2, averaged over whole loop periods
      - ≤ 200
-     - 197.1 / 197.1
+     - 193.8 / 193.8
      - –
      - –
-     - 2.9
+     - 6.2
    * - Loop frequency (kHz)
      - C1 = C2
      - 45 to 55 at tt, 40 to 60
-     - 48.98 / 48.99
-     - 45.05 / 45.06
-     - 54.18 / 54.18
-     - 3.98
+     - 49.02 / 49.03
+     - 45.11 / 45.11
+     - 54.15 / 54.15
+     - 4.02
    * - Start-up (us)
      - 10 us supply ramp from 0 V, no initial condition
      - ≤ 100
-     - 48.4 / 48.5
-     - 55.1 / 54.9
-     - 41.4 / 42.1
-     - 44.9
+     - 46.0 / 46.9
+     - 54.0 / 52.3
+     - 41.1 / 41.5
+     - 46.0
    * - Model against transistors (%)
      - largest difference of T2/T1 at C1 = 5, 10, 15 pF; tt binds
      - ≤ 0.5
-     - 0.082 (model)
-     - 0.239 (model)
-     - 0.088 (model)
-     - 0.42
+     - 0.107 (model)
+     - 0.606 (model)
+     - 0.252 (model)
+     - 0.39
    * - Failures of the logic bench
      - Icarus, model's T1 and T2 at C1 = 5, 10, 15 pF, EN toggled
      - 0
@@ -219,10 +227,10 @@ is that of the worst corner.
    * - Zero drift, stretch (%FS)
      - C1 = C2, −20 against 85 C
      - ≤ 0.5
-     - 0.136 / 0.134
+     - 0.019 / 0.020
      - –
      - –
-     - 0.36
+     - 0.48
 
 .. image:: transfer.png
 
@@ -238,13 +246,13 @@ periods rather than two (``make linearity``, drawn by doc/linearity.py).
 .. image:: zero_histogram.png
 
 The histogram holds the zero error of the 30 mismatch samples at tt
-(``make plots-zero``, drawn by doc/zero_histogram.py): mean −0.206 %FS,
-σ 0.178 %FS, mean − 3σ −0.739 %FS and mean + 3σ +0.327 %FS.
+(``make plots-zero``, drawn by doc/zero_histogram.py): mean −0.006 %FS,
+σ 0.140 %FS, mean − 3σ −0.425 %FS and mean + 3σ +0.414 %FS.
 
 With comparator B's offset held at +3σ and −3σ of its spread (±2.43 mV, a DC
 source in series with its negative input in the transfer_vos bench), the ratio
-error at C1 = 15 pF and tt reads −0.012 and +0.022 %FS, against 0.005 %FS in
-magnitude without it.
+error at C1 = 15 pF and tt reads +0.259 and +0.209 %FS, against +0.246 %FS
+without it (transfer_vos, this design).
 
 5. Blocks
 ---------
@@ -275,17 +283,22 @@ Currents are static currents of the block alone.
      - ≤ 30 us
      - 10.0 / 8.7 / 8.8 us
    * - int
-     - supply current (int_ac, extracted)
+     - supply current on the bias cell's IB_INT (int_ac, extracted)
      -
-     - 106.5 / 94.8 / 113.4 uA
+     - 103.7 / 63.2 / 165.1 uA
    * - int
-     - ωu from SNS_COM to OUTP in the converter's loads (int_wu, extracted)
+     - ωu from SNS_COM to OUTP in the converter's loads, read at 1 MHz, on
+       the bias cell's IB_INT (int_wu, extracted)
      - ≥ 2·10^8 rad/s
-     - 2.25 / 2.13 / 2.31 ·10^8 rad/s
+     - 2.77 / 2.11 / 2.64 ·10^8 rad/s
+   * - int
+     - the same read at 100 kHz, below the lag network (int_ac, extracted)
+     -
+     - 3.35 / 2.79 / 2.91 ·10^8 rad/s (model bench)
    * - int
      - DC gain, OUTP at VCM − 0.4 V and + 0.4 V (int_ac, extracted)
      -
-     - 90.6, 91.3 / 92.8, 93.5 / 81.7, 82.9 dB
+     - 83.1, 81.9 / 86.2, 86.0 / 71.0, 73.4 dB
    * - comp A
      - supply current (compa_delay)
      -
@@ -315,9 +328,10 @@ Currents are static currents of the block alone.
      - 1
      - 1 / 1 / 1
    * - drvbuf
-     - supply current; SNS_DRV settling to 0.1% with C1 = 15 pF (drv_settle)
+     - supply current; SNS_DRV settling to 0.1% with C1 = 15 pF, on the
+       bias cell's IB_DRV (drv_settle)
      - ≤ 400 ns
-     - 29.9 / 30.3 / 29.3 uA; 299 / 345 / 377 ns
+     - 30.4 / 24.0 / 39.0 uA; 294 / 386 / 292 ns
    * - drvbuf
      - gain error with the comparator-B network to VDD/2 on its output
        (drvbuf_step)
@@ -340,12 +354,38 @@ Currents are static currents of the block alone.
      -
      - 14.7 / 12.1 / 17.9 uA
 
+The converter draws 193.8 uA at tt (current bench, whole converter), within
+the 194 uA that the plan's section 8 leaves below the 200 uA row. The blocks'
+own benches read, at tt, integrator 103.7 uA (plan budget 100), comparator A
+13.1 (20), comparator B 29.0 (22), drive buffer 30.4 (25), reference network
+14.7 (14) and bias 7.3 (7); each runs alone with its own loads, so they need
+not add up to the whole. The integrator keeps 3.7 uA over its budget: its
+output stage holds 45 uA for the 13 pF that the sensor parasitics may put on
+SNS_OUT; the integrator as a whole draws 3.8 uA less than before (107.5 uA on
+the same bench), mostly from the smaller OUTN stage.
+Comparator B and the drive buffer keep their currents until comparator A is
+rebuilt, when current moves between the three (later work).
+
 .. image:: int_bode.png
 
 The Bode plot gives the integrator's differential and common-mode loop gain at
-C1 = 5 pF and tt with the core extracted (stability bench, ``make
-plots-bode``, drawn by doc/bode.py): 35.2 MHz and 75.0° differential, 14.9 MHz
-and 64.9° common mode.
+C1 = 5 pF, tt and ff_hot, with the core extracted, without sensor parasitics
+and with 10 pF from SNS_DRV and from SNS_OUT to ground (stability bench,
+``make plots-bode``, drawn by doc/bode.py): 78.5° and 85.4° differential and
+66.7° and 70.3° common mode without them, 43.2° and 50.6° differential and
+54.4° and 56.0° common mode with them. The lag network's doublet shows as the
+shelf between 1 and 3 MHz. With 10 pF on all three sensor nodes the
+common-mode margin is 47.7° at tt. Both loops miss the 55° rows with these
+parasitics; section 13 gives the reason.
+
+.. image:: ringing.png
+
+The transfer at ff_hot, C1 = 5 pF, with 10 pF from SNS_DRV and from SNS_OUT
+to ground, around a rising edge of comparator A (``make plots-ringing``,
+drawn by doc/ringing.py): SNS_COM takes the charge step, overshoots once by
+6 mV and settles within about 250 ns, and SNS_OUT follows without ringing.
+The run reads a ratio error of −0.39 %FS. Before this design the same run
+oscillated at about 35 MHz without end.
 
 The drive buffer's gain error is measured with SNS_OUT held at VDD/2. In the
 loop, comparator B decides where SNS_OUT equals SNS_DRV, so that network
@@ -363,10 +403,15 @@ layout/gadmora_int.py draws gadmora_int with gdstk (``make layout``). The
 rows, bottom to top, are the NMOS bias mirror folded into two rows, the CMFB
 sense pair as a common-centroid quad with dummies beside its tail and control
 sinks, the CMFB PMOS in its own well, the input pair as a common-centroid quad
-(four 8/1 devices a side) with dummies and its cascodes, the output NMOS, the
-PMOS cascodes with the class-AB pair and the output PMOS, the PMOS mirror with
-the folding sources interdigitated, the four MIM capacitors mirrored about the
-centre, and the resistor runs. Every row sits in its own tap ring inside an
+(eight 16/1 fingers a side) with dummies and its cascodes, the output NMOS,
+the PMOS cascodes with the class-AB pair and the output PMOS, the PMOS mirror
+with the folding sources interdigitated, the four small MIM capacitors
+mirrored about the centre, the two 40 × 160 um lag capacitors, and the
+resistor runs. In the two output rows every pin of the class AB gate nodes
+faces the one channel between them: the script contacts those devices' gates
+above their diffusion where needed, so GPP carries 16.9 fF of wiring and GNP
+9.7 fF (22.4 and 16.7 fF when the nodes crossed two channels; design
+failures, section 31). Every row sits in its own tap ring inside an
 outer substrate ring. Each net has one metal 2 track in the channel between
 rows, and OUTP, OUTN and INN run between VSS shield tracks. The nine ports are
 labelled on metal 3. The sense and compensation capacitors' top plates are thin
@@ -377,10 +422,10 @@ The table below gives the core's sign-off figures.
 =============================== =========================================
 Figure                          Value
 =============================== =========================================
-Size                            84.8 × 357.9 um (30,462 um² as signed off)
+Size                            118.0 × 533.2 um (63,079 um² as signed off)
 DRC, Magic full rules, KLayout  no violation
-LVS                             80 devices and 9 ports match
-Extracted wiring capacitance    1203 fF
+LVS                             84 devices and 9 ports match
+Extracted wiring capacitance    1734 fF
 Layout fault                    two gates of the input quad swapped, caught by LVS
 =============================== =========================================
 
@@ -401,8 +446,11 @@ at every corner). The power_down bench at tt measures 43.4 uA from VDD once
 EN has been low for 40 us. That current flows in the rail dividers of the
 reference network and in the comparators' output stages, whose inputs then
 drift. VMIX is held low while EN is low: the power_down bench reads at most
-4.4 uV on it at tt. A power-down of the reference network's rail dividers is
-later work.
+4.4 uV on it at tt. The integrator alone draws 0.10 / 6.17 / 3.67 uA with EN
+low (int_ac, extracted core, tt / ss_cold / ff_hot), up from 0.45 uA at
+ss_cold for the previous integrator on the same bench; the path has not been
+traced yet. A power-down of the reference network's rail dividers, the
+comparators' output stages and the integrator is later work.
 
 8. Digital edge
 ---------------
@@ -442,34 +490,34 @@ resistance from the ramp drive's source to SNS_COM), and the finite DC gain. Com
 loop in opposite directions and cancel in the averages.
 
 The model bench (a command in signoff/gadmora.toml) takes the parameters of
-one corner from block simulations of the same netlists: the bias cell's
-currents from its start-up bench, ωu, A0 and the input capacitance from the
-integrator's AC bench run on those currents, and the comparator delays and the
+one corner from block simulations of the same netlists: ωu, A0 and the input
+capacitance from the integrator's AC bench, which runs the integrator on the
+bias cell itself, with ωu read at 100 kHz below the lag network's doublet
+(design failures, section 32), and the comparator delays and the
 lead and drive times at C1 = 5, 10 and 15 pF from a front-end bench, in which
 the comparators, the reference network and the drive buffer run the loop
 around an ideal integrator. It then runs the converter's transfer at the same
 C1 and prints the largest difference of the model's T2/T1 from the
-transistors'. At tt the parameters are IB_INT = 2.03 uA, ωu = 2.28·10^8
-rad/s, A0 = 90.8 dB, Cin = 0.13 pF, comparator A's delay 26.4 / 25.0 / 23.1 ns
-and B's 17.4 / 16.3 / 14.9 ns at 5 / 10 / 15 pF. The model agrees with the
-transistors within 0.082 % at tt, 0.239 % at ss_cold and 0.088 % at ff_hot,
-the largest difference being at 15 pF each time (the model bench at each
-corner, commit 2ea4fe8). The bias cell gives the integrator 1.57 uA at ss_cold
-and 2.67 uA at ff_hot, which moves ωu by −20 % and +31 % from its figure on
-the design's 2 uA; the first model, which took ωu on 2 uA and scaled the ramp
-but not the jump, was 1.01 % short at 15 pF and tt (design failures, section
-28).
+transistors'. At tt the parameters are IB_INT = 2.02 uA, ωu = 3.35·10^8
+rad/s at 100 kHz (2.77·10^8 at 1 MHz), A0 = 81.9 dB, Cin = 0.39 pF,
+comparator A's delay 26.4 / 25.0 / 23.1 ns and B's 17.4 / 16.3 / 14.9 ns at
+5 / 10 / 15 pF. The model agrees with the transistors within 0.107 % at tt
+and 0.252 % at ff_hot; at ss_cold it is 0.606 % off at 15 pF, where the row
+does not apply, because the loop's crossover at that C1 falls near the lag
+network's doublet, whose slow settling the model's single τ leaves out (the
+model bench at each corner, this design; design failures, section 32). The
+model built from block benches alone is the next piece of work.
 
 .. image:: linearity.png
 
 ``make linearity`` runs the model bench at the three corners and writes the
 model's linearity over C1 = 5 to 15 pF in 0.1 pF steps and its zero-error
 spread to the Model linearity and zero-error spread record in doc/. The largest
-ratio error is 0.215 / 0.499 / 0.530 %FS at tt / ss_cold / ff_hot, and its
-distance from a straight line at most 0.247 %FS. With σ(K1) = 0.14 % the model
-gives a zero-error mean of −0.209 %FS and σ of 0.128 %FS, against −0.206 and
-0.178 %FS of the transistors' 30 samples, which also hold the comparators'
-delay mismatch.
+ratio error is 0.247 / 0.855 / 0.554 %FS at tt / ss_cold / ff_hot, and its
+distance from a straight line at most 0.247 %FS; at ss_cold the model is
+itself 0.606 % off at 15 pF. With σ(K1) = 0.14 % the model gives a zero-error
+mean of +0.023 %FS and σ of 0.128 %FS, against ZMEAN and ZSIGMA %FS of the
+transistors' 30 samples, which also hold the comparators' delay mismatch.
 
 10. Noise and resolution
 ------------------------
@@ -479,22 +527,27 @@ from .noise at the operating point (jitter_noise bench, ``make resolution``,
 gadmora/noise.py), not a transient noise simulation. The integrator's noise at
 SNS_OUT and each comparator's input-referred noise are integrated above the
 loop frequency and divided by the ramp slope. At tt the edge jitter of
-comparator B is 10.7 to 15.6 ns at C1 = 5 pF and 4.7 to 6.1 ns at 15 pF, the
-two figures being the first stage's noise bandwidth and a 25 MHz cut. Averaged
-over 256 loop periods, the ratio's noise is 0.070 to 0.112 %FS at 5 pF, 0.030
-to 0.046 %FS at 10 pF (6.0 to 9.3 fF of C1 − C2) and 0.007 to 0.010 %FS at
+comparator B is 36.3 to 43.6 ns at C1 = 5 pF and 14.2 to 16.2 ns at 15 pF, the
+two figures being a 25 MHz cut and the first stage's noise bandwidth. Averaged
+over 256 loop periods, the ratio's noise is 0.163 to 0.196 %FS at 5 pF, 0.069
+to 0.082 %FS at 10 pF (13.8 to 16.3 fF of C1 − C2) and 0.017 to 0.019 %FS at
 15 pF; it falls as the square root of the count of periods. The resolution
-record in doc/ gives every case.
+record in doc/ gives every case. These figures are 1.7 to 2.3 times those of
+the previous design, for two changes made at once: the bench now takes every
+block's current from the bias cell, whose noise then reaches the comparators
+and the integrator, and the integrator gained the lag network, whose 4.3 kΩ
+adds current noise at the folding nodes. Their shares have not been
+separated.
 
 11. Supply and temperature
 --------------------------
 
 Every level is a res_high_po ratio of VDD, so T2/T1 follows the supply only
 through the comparators' delays and the drivers of the dividers: from 1.62 to
-1.98 V it moves by 0.141 % at −20 C and 0.104 % at 85 C (supply row). The loop
-frequency moves with the passives and the corner, from 45.05 kHz at ss_cold to
-54.18 kHz at ff_hot. The zero error changes by 0.136 %FS from −20 to 85 C
-(drift bench), and the ratio error stays within 0.26 / 0.40 / 0.56 %FS at the
+1.98 V it moves by 0.130 % at −20 C and 0.106 % at 85 C (supply row). The loop
+frequency moves with the passives and the corner, from 45.11 kHz at ss_cold to
+54.15 kHz at ff_hot. The zero error changes by 0.019 %FS from −20 to 85 C
+(drift bench), and the ratio error stays within 0.25 / 0.71 / 0.59 %FS at the
 three corners.
 
 12. Verification
@@ -525,41 +578,57 @@ RTL fails the logic bench, and two swapped gates in the drawn input quad fail
 LVS.
 
 The crossings of the specification's ranges are run outside CI by ``make
-crossings``, which writes the Crossings table in doc/. Comparator A's delay misses there
-as at the corners. Two further misses stand in signoff/pending: the transfer
-at C1 = 5 pF reads −1.12 %FS at ss, 1.62 V, −20 C with the passives low, where
-the lead networks shrink while the comparators stay slow, and SNS_DRV settles
-in 435 ns at sf, 1.62 V, −20 C.
+crossings``, which writes the Crossings table in doc/. Comparator A's delay
+misses there as at the corners. With 10 pF on the sensor nodes the loops miss
+55° there too, down to 28.3° differential and 33.5° common mode at ss,
+1.62 V, −20 C with passives low, where 1/(R·C) puts ωu at 4.2·10^8 rad/s;
+their rows stand open already. SNS_DRV settles in 404.7 ns at ff, 1.62 V,
+85 C with passives high, against 400 ns, now that the drive buffer's step
+bench runs on the bias cell's current; it stands in signoff/pending. The
+transfer at ss, 1.62 V, −20 C with passives low, which read −1.12 %FS
+before, reads −0.82 %FS at C1 = 5 pF and is no longer open; the largest
+transfer error at the crossings is 0.99 %FS at ss, 1.98 V, −20 C with
+passives high and C1 = 15 pF, inside the 1 %FS row by 0.01. ωu read at
+1 MHz falls to 1.08·10^8 rad/s at ff, 1.62 V, 85 C with passives high, where
+the lag network's doublet sits lowest; int_wu is a row at the three sign-off
+corners only, and the transfer there reads 0.32 and −0.17 %FS.
 
-The figures of this datasheet come from these runs, all of 2026-12-24:
+Every bench that holds a feedback amplifier (the integrator or the drive
+buffer) takes its currents from gadmora_bias: stability, int_ac, drvbuf_ac,
+drvbuf_step, jitter_noise and the converter benches. The comparator offset
+benches still feed their comparator from an ideal 1 uA.
 
-- ``signoff run signoff/gadmora.toml`` on the design of commit 5c723be
-  (7 min 26 s with ``-j 7``), the extracted column and the block figures;
+The figures of this datasheet come from these runs, all of 2026-12-24, on
+the design of this change (the integrator with its lag network and redrawn
+output rows) unless named otherwise:
+
+- ``signoff run signoff/gadmora.toml`` (8 min 32 s of simulation), the
+  extracted column, the block figures and the plots of the transfer; its
+  model figure was taken before the model read ωu at 100 kHz, and its drive
+  settling before drvbuf_step took the bias cell's current, so both come from
+  the runs below;
 - ``signoff sim signoff/gadmora.toml transfer zero parasitics supply
-  stability current baseline startup drift --schematic`` on the same design,
-  the schematic column;
-- ``signoff run signoff/gadmora_int.toml`` on the same design (SIGNOFF PASS),
-  the layout and int figures;
-- ``signoff sim`` of the refnet bench at the three corners and with 30 samples,
-  of power_down at tt and of transfer_vos at tt on the same circuits, after
-  the refnet bench was corrected to tie the new DRV port to its SNS_OUT source
-  (commit c04197a);
-- ``make crossings`` on the design of commit c04197a, the Crossings table;
+  stability current baseline startup drift --schematic``, the schematic
+  column;
+- ``signoff run signoff/gadmora_int.toml`` (SIGNOFF PASS), the layout and
+  int figures;
+- ``signoff sim signoff/gadmora.toml drvbuf_step --corner CORNER --at
+  c1=15e-12`` at the three corners, the drive buffer's figures;
+- ``signoff sim signoff/gadmora.toml transfer_vos --corner tt --at
+  c1=15e-12 --at vos=-2.43e-3,0,2.43e-3``, the offset figures of section 4;
+- ``make crossings``, the Crossings table;
 - the model bench at the three corners (``signoff sim signoff/gadmora.toml
   model --corner CORNER --out build/model/CORNER``) and doc/linearity.py, the
-  two steps of ``make linearity``, on commit 2ea4fe8, the model and linearity
-  figures;
-- ``make plots-bode``, ``make plots-zero`` and ``make resolution`` on the
-  design of commit cb1b42b, the plot, noise and resolution figures;
-- the logic and flow benches, single runs on the design of commit cb1b42b
-  (failures 0, slack 8.34 ns, violations 0), and power_down at tt after the
-  mixer was gated;
-- ``.ci/run`` on clean clones of commits 6e39a71 and 822df78 with an empty
-  HOME (14 min 12 s and 14 min 21 s, exit 0, 100 tests passed), whose ``signoff run
-  signoff/gadmora.toml`` read the same model, logic and flow figures (model
-  agreement 0.082 % at tt, failures 0, slack 8.34 ns, violations 0), left
-  compa_delay alone open and caught the three planted faults, and whose
-  ``signoff run signoff/gadmora_int.toml`` ended SIGNOFF PASS.
+  steps of ``make linearity``, which stopped after ss_cold missed the row
+  that applies at tt alone, so that ff_hot and doc/linearity.py were run by
+  hand; the model and linearity figures;
+- ``make plots-bode``, ``make plots-ringing``, ``make plots-zero`` and
+  ``make resolution``, the plots, noise and resolution figures;
+- the refnet bench and power_down at tt, on commit c04197a, whose blocks this
+  change leaves alone; the logic and flow benches, single runs on commit
+  cb1b42b, whose figures the sign-off run above read again (failures 0,
+  slack 8.34 ns, violations 0);
+- CI_RUNS
 
 13. Open items
 --------------
@@ -567,4 +636,12 @@ The figures of this datasheet come from these runs, all of 2026-12-24:
 The items below stand in signoff/pending:
 
 - comparator A's delay, open after three recorded attempts;
-- the two crossing misses of section 12.
+- the differential and common-mode loop phase margins with 10 pF on the
+  sensor nodes (43.2° and 47.7° at tt against 55°), open after three
+  recorded attempts (design failures, sections 29 to 31). The crossover is
+  held up by the int_wu row at ss_cold and the 1/(R·C) spread of the bias
+  cell (ωu at 1 MHz from 2.11 to 2.77·10^8 rad/s over the corners, 1.1 to
+  4.2·10^8 at the crossings), and the output pole by the 45 uA that the
+  200 uA supply row leaves the output stage for 13 pF;
+- SNS_DRV's settling at the crossing ff, 1.62 V, 85 C with passives high
+  (section 12).

@@ -390,3 +390,99 @@ periods. Three causes showed:
 With these the model bench read 0.082 % at tt, 0.239 % at ss_cold and 0.088 %
 at ff_hot (signoff sim signoff/gadmora.toml model at each corner,
 2026-12-24, commit 2ea4fe8).
+
+29. Integrator loops with 10 pF on the sensor nodes: short-channel output stage
+-------------------------------------------------------------------------------
+
+With the specified 10 pF from SNS_OUT (and SNS_DRV) to ground, the
+differential margin of the drawn core fell to −3.1° at ff_hot, C1 = 5 pF, and
+the transfer oscillated at about 35 MHz (stability and transfer benches,
+extracted core, before this work). SNS_DRV is no AC ground at the crossover:
+the drive buffer's loop closes at 3 to 6 MHz (drvbuf_ac), so above that C1
+floats and β rises to about 1 at every C1. In the cascode (Ahuja)
+compensation the non-dominant poles lie at ωn² = gm2·gmc·Cc/(Cg·CL·(Cc+Cs)),
+where Cg is the class AB gate node, gmc the NMOS cascode into SA and Cs that
+node's own capacitance; with CL = 10 to 13 pF the pair sits near 50 MHz,
+against a 35 to 45 MHz crossover. Raising Cc with the input pair's gm at a
+fixed ωu leaves ωn unchanged, since ωn² does not depend on Cc when Cs is
+small.
+
+First attempt: the output devices at L = 0.15 (NMOS) and 0.35 µm (PMOS lvt)
+instead of 0.5, with their replicas, so that gm2/Cg, the devices' fT, rises
+about threefold at the same quiescent current; the input pair widened to
+128 µm (gm/ID 24) for int_wu. Cause of failure: the output pole rose but the
+crossover did not fall. Schematic runs of the stability bench at ff_hot,
+C1 = 5 pF, with this integrator netlist swapped in (scratch copies, not a
+project command) gave 5.3° with 10 pF on SNS_DRV and SNS_OUT (5.7° before)
+and ωu = 2.16·10^8 rad/s at ss_cold. Doubling the output current on top gave
+only 5° more. The short-channel stage was kept.
+
+30. Integrator loops with 10 pF on the sensor nodes: a resistor in the compensation branch
+-----------------------------------------------------------------------------------------
+
+Second attempt: a resistor Rz of 3, 8 and 15 kΩ in series with Cc, to bring
+the compensation's left-half-plane zero gmc/Cc down towards the crossover.
+Cause of failure: the resistor adds to the current buffer's 1/gmc, so the
+feedback through Cc turns resistive above 1/(Rz·Cc) and the pole splitting
+is lost. The same schematic runs at ff_hot, C1 = 5 pF, gave 16.2°, −2.3° and
+−14.4° with 10 pF on SNS_DRV and SNS_OUT, and the margin without parasitics
+fell to −30° at 15 kΩ. Removed. The plan's series resistor Rs between the
+output stage and SNS_OUT was analysed and not built: the feedback capacitor
+C2 and the 10 pF both hang on the pin side of Rs, so SNS_OUT/V(stage) =
+1/(1 + s·Rs·(Cx + C2')), a pole and no zero.
+
+31. Integrator loops with 10 pF on the sensor nodes: lag network, redrawn class AB nodes
+----------------------------------------------------------------------------------------
+
+Third attempt: a lag network (Rz = 4.3 kΩ and Cz = 13 pF in series from each
+folding node FA, FB to VSS) takes the loop gain down by 0.36 above 2.9 MHz
+while the gain at 1 MHz, which the int_wu row reads, loses about a quarter.
+The crossover falls to 7 to 17 MHz; the doublet costs about 7° there. The
+floating class AB pair went to L = 0.15 and 0.35 µm and the NMOS cascode to
+half its width, both to lighten the gate nodes; the CMFB-controlled sink
+carries 2 of the branch's 10 µA, halving the common-mode loop gain; Cc is
+0.25 pF. The schematic runs gave 56.3° worst over all 48 combinations at
+the three corners, and ωu = 2.16·10^8 rad/s at ss_cold.
+
+Cause of the remaining miss: the drawn core. The first redraw left 22 fF of
+wiring on GPP and 17 fF on GNP, because the class AB devices' drains leave
+their rows upwards and their gates downwards, so each gate node crossed two
+channels on a spine. A schematic run with 20 fF added on GPP alone lost 9°.
+The extracted core read 40.0° differential and 45.7° common mode (stability
+bench at tt, C1 = 5 pF, signoff sim signoff/gadmora.toml stability on the
+extracted core). The layout script can now contact a device's gates above
+its diffusion; the class AB devices face the one channel between the output
+rows, and GPP carries 16.9 fF, GNP 9.7 fF. The redrawn core reads 43.2°
+differential at tt with 10 pF on SNS_DRV and SNS_OUT, and 47.7° common mode
+at tt with 10 pF on all three nodes; the worst at ff_hot and ss_cold are
+50.6° and 48.1°. Before this work the same cases read 10.0°/−3.1°
+differential (tt, ff_hot) and −7.5° common mode (ff_hot).
+
+Steps that were tried on the schematic with the extracted wiring added as
+capacitors and not taken: a shorter PMOS cascode (+4°, but ωu at ss_cold
+about 2.03·10^8, under the row's margin once extracted), 20 % more output
+current (+3°, 10 µA more at tt, over the 194 µA budget), a larger Cz (+3°,
+ωu at ss_cold 1.87·10^8 with the two steps before). Together they reached
+54.5° on that estimate, which runs about 3° above the extracted core, with
+ωu under the row. The loops stay short of 55° after three attempts: the
+crossover that int_wu and the 1/(R·C) spread of the bias cell set, against
+the output pole that 45 µA can drive into 13 pF. The rows pm_differential
+and pm_common_mode stay open in signoff/pending with these best figures.
+
+32. Model agreement after the lag network
+-----------------------------------------
+
+With the lag network in the integrator, the sign-off run read 0.649 % for
+model_agreement at tt, all of it at C1 = 15 pF (0.02 % at 5 pF), against the
+row's 0.5 % (signoff run signoff/gadmora.toml, this design). Cause: the model
+took ωu from int_ac's gain at 1 MHz, where the lag network has already cut
+the gain by about a quarter, while the ramp's lag 1/(β·ωu) and the virtual
+ground's share 1/(Rx·C2·ωu) follow the gain below the doublet; both terms are
+largest where C2 is smallest. Fix: int_ac also prints the gain-bandwidth at
+100 kHz (wu_lf_radps, 3.35·10^8 rad/s at tt against 2.77·10^8 at 1 MHz), and
+the model bench takes that figure. The model bench then read 0.107 % at tt
+and 0.252 % at ff_hot; at ss_cold it reads 0.606 % at C1 = 15 pF, where the
+row does not apply (signoff sim signoff/gadmora.toml model at each corner).
+There the loop's crossover at β = 0.25 falls near the doublet, whose slow
+settling the model's single τ leaves out; the model built from block
+benches alone, the next piece of work, takes it up.

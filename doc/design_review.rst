@@ -11,7 +11,7 @@ Design review
 The plan was reviewed before design work by reviewers who worked concrete
 cases through it. The table below lists each finding with its failing case,
 its severity, the fix and the bench that now covers it, with the figure of the
-sign-off run named in section 4.
+sign-off run named in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,7 @@ short simulation or test.
 The first cut's netlists, benches and sign-off configuration were reviewed,
 with simulations of the as-built circuit beside the review. The table below
 gives each case, its fix and the run that now covers it. The figures come from
-the runs named in section 5.
+the runs named in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +211,90 @@ the runs named in section 5.
      - parasitic_shift row; tests/test_waveform.py
      - 0.249 % (−20 C), set by SNS_COM
 
-4. Findings of this design
+4. Cases of the review of the drawn converter
+---------------------------------------------
+
+The third review read the design with its core drawn, its model and its
+logic, and ran single benches on the extracted core. U1, U2 and U4 are
+answered by this design; U3, U5 and U6 are built by later work, named in
+their rows. The figures come from the runs of section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 14 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - U1
+     - With the 10 pF that the specification allows from each sensor node to
+       ground, the integrator's loops lost their margin: −3.1° differential
+       and −7.5° common mode at ff_hot, C1 = 5 pF, with 10 pF on SNS_DRV and
+       SNS_OUT, and the transfer oscillated at about 35 MHz
+     - blocking
+     - Output stage and floating class AB pair at short channel, a lag
+       network (4.3 kΩ and 13 pF from each folding node to VSS) that takes
+       the loop gain down above 2.9 MHz, half the CMFB loop gain, the class
+       AB gate nodes redrawn into one channel (design failures, sections 29
+       to 31). The rows now sweep 0 and 10 pF on SNS_OUT, SNS_COM and
+       SNS_DRV in every combination
+     - stability bench, 48 combinations at each corner (pm_differential,
+       pm_common_mode)
+     - open: 43.2° differential, 47.7° common mode, both at tt, extracted
+       core; 50.6° and 48.1° worst at ff_hot and ss_cold; rows stand in
+       signoff/pending after three attempts
+   * - U2
+     - The stability and integrator benches ran on ideal bias currents, and
+       int_wu failed on the bias cell's own 1.57 µA at ss_cold
+       (1.72·10^8 rad/s)
+     - serious
+     - int_ac, stability and drvbuf_ac instantiate gadmora_bias; the input
+       pair runs in deep weak inversion (128 µm, gm/ID 24) and Cc is
+       0.25 pF
+     - int_ac bench (int_wu, gadmora_int configuration)
+     - 2.77 / 2.11 / 2.64 ·10^8 rad/s (tt, ss_cold, ff_hot), extracted core,
+       on 2.02 / 1.56 / 2.66 µA from the bias cell
+   * - U3
+     - The model's agreement cannot fail on the comparator and drive terms,
+       which are residuals solved where agreement is judged
+     - serious
+     - Later work: the timing model built from block benches alone and
+       judged at the five C1 of the ratio row. This design only takes the
+       model's ωu at 100 kHz (wu_lf_radps of int_ac), below the lag network
+     - model bench
+     - not yet answered; model_agreement 0.107 % at tt
+   * - U4
+     - The drive buffer is a feedback amplifier with no stability row
+     - serious
+     - Locked row pm_drive_buffer; drvbuf_ac loads the buffer with C1 into
+       a held SNS_COM, comparator B's network from gadmora_refnet, both
+       comparators' gates, the wire load and cpar on SNS_DRV, on the bias
+       cell's current
+     - drvbuf_ac bench (pm_drive_buffer), C1 = 5 and 15 pF, cpar 0 and
+       10 pF
+     - 69.8° worst (ss_cold, 5 pF, cpar 0), up to 75.9°
+   * - U5
+     - Comparator A takes 27.6 to 34.0 ns against 20 ns, and the crossing
+       with passives low fails the main row; SNS_DRV settles in 435 ns at
+       sf, 1.62 V, −20 C
+     - serious
+     - Later work: a faster comparator A and the crossings mended
+     - compa_delay bench, make crossings
+     - open: compa_delay and crossing_ff_rc_high_lv_drv_settle (404.7 ns)
+       in signoff/pending; the transfer at ss, 1.62 V, −20 C, passives low
+       now reads −0.82 %FS and sf, 1.62 V, −20 C settles in 356.6 ns
+   * - U6
+     - EN low leaves 43.4 µA flowing
+     - serious for a sensor IP
+     - Later work: EN low cuts every static path, with rows for the
+       power-down current and the restart
+     - power_down bench
+     - not yet answered
+
+5. Findings of this design
 --------------------------
 
 Simulation of the first cut found further faults in the plan's circuits. Each
@@ -276,7 +359,7 @@ this table are those of the first cut, from the sign-off run on commit
      - transfer bench
      - 0.07 to 0.68 %FS at tt over C1 = 5 to 15 pF
 
-5. Runs
+6. Runs
 -------
 
 The figures of sections 1 and 3 come from the sign-off run ``signoff run
@@ -286,3 +369,11 @@ the same design, and from ``make test``. Those of section 2 and of the first
 table rows that were not rerun are named where they stand. The comparison
 without the hysteresis network (S1) was run once on the first comparator B,
 from a scratch copy outside the project.
+
+The figures of section 4 come from the runs of 2026-12-24 on the design of
+this change (the integrator with its lag network and redrawn output rows):
+``signoff run signoff/gadmora.toml`` (stability, drvbuf_ac and the other
+rows, core extracted), ``signoff run signoff/gadmora_int.toml`` (int_wu,
+SIGNOFF PASS) and ``signoff sim signoff/gadmora.toml model --corner tt``
+after the model took its ωu at 100 kHz. Sections 1 and 3 keep the figures
+of commit 5c723be; the datasheet holds those of this design.

@@ -3,8 +3,8 @@
 # ============================================================================
 """The model bench, run by signoff as a command at one corner.
 
-It simulates the bias cell (benches/bias_startup.sp), the integrator on the
-bias cell's currents (benches/int_ac.sp) and the front end
+It simulates the integrator on the bias cell's currents (benches/int_ac.sp,
+which holds the bias cell itself) and the front end
 (benches/model_frontend.sp) at C1 = 5, 10 and 15 pF with the corner's header
 and netlist, writes the model's parameters to model_parameters.json, runs the
 converter's transfer bench at the same C1 and prints the figures, the last
@@ -30,8 +30,6 @@ C1_POINTS = (5e-12, 10e-12, 15e-12)
 WORKERS = 3
 # the loop at C1 = 15 pF rings for about four loop periods after a DC start
 SETTLE_LOOPS = 8
-# bias cell outputs, as bias_startup.sp prints them and int_ac.sp takes them
-BIAS_CURRENTS = ("ib_int", "ib_ca", "ib_cb", "ib_drv")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -182,14 +180,7 @@ def main():
 
     def integrator_run():
         """The integrator's AC on the currents that the bias cell gives at this corner."""
-        bias = run_deck(folder / "bias", compose(ROOT / "benches" / "bias_startup.sp", header, netlist, {}))
-        currents = {}
-        for name in BIAS_CURRENTS:
-            if f"{name}_ua" not in bias:
-                raise BenchError(f"the bias run printed no {name}_ua")
-            currents[name] = f"{bias[f'{name}_ua']:.6g}u"
-        figures = run_deck(folder / "int_ac", compose(ROOT / "benches" / "int_ac.sp", header, netlist, currents))
-        return {**figures, **{f"{name}_ua": bias[f"{name}_ua"] for name in BIAS_CURRENTS}}
+        return run_deck(folder / "int_ac", compose(ROOT / "benches" / "int_ac.sp", header, netlist, {}))
 
     jobs = {}
     for c1 in C1_POINTS:
@@ -202,7 +193,7 @@ def main():
         results = {name: future.result() for name, future in futures.items()}
         integrator = integrating.result()
 
-    for name in ("wu_radps", "a0_low_db", "a0_high_db", "cin_pf"):
+    for name in ("ib_int_ua", "wu_radps", "wu_lf_radps", "a0_low_db", "a0_high_db", "cin_pf"):
         if name not in integrator:
             raise BenchError(f"the integrator run printed no {name}")
     a0_db = min(integrator["a0_low_db"], integrator["a0_high_db"])
@@ -218,17 +209,19 @@ def main():
         r7=r7,
         vd=VD_PER_VDD * vdd,
         vx=X_OPEN * vdd / 2,
-        wu=integrator["wu_radps"],
+        # the ramp and the jump's charge lie below 1 MHz, where the lag
+        # network has not yet taken the gain down: wu read at 100 kHz
+        wu=integrator["wu_lf_radps"],
         a0=10 ** (a0_db / 20),
         cin=integrator["cin_pf"] * 1e-12 + model.SNS_COM_WIRING,
         c1_points=C1_POINTS,
         **{name: tuple(front[c1][name] for c1 in C1_POINTS) for name in model.TABLES},
-        source={"corner": corner, "bias": "benches/bias_startup.sp", "integrator": "benches/int_ac.sp",
+        source={"corner": corner, "integrator": "benches/int_ac.sp (bias cell inside)",
                 "front_end": "benches/model_frontend.sp"},
     )
     model.save(parameters, folder / "model_parameters.json")
 
-    figures = dict(ib_int_ua=integrator["ib_int_ua"], wu_radps=parameters.wu, a0_db=a0_db, cin_pf=parameters.cin * 1e12,
+    figures = dict(ib_int_ua=integrator["ib_int_ua"], wu_radps=integrator["wu_radps"], wu_lf_radps=parameters.wu, a0_db=a0_db, cin_pf=parameters.cin * 1e12,
                    r7_kohm=parameters.r7 * 1e-3, vdrv_mv=np.mean([front[c1]["vdrv"] for c1 in C1_POINTS]) * 1e3)
     worst = 0.0
     for c1 in C1_POINTS:

@@ -43,8 +43,14 @@ def cuts(layer, x, y0, y1, size, pitch, margin):
 # ----------------------------------------------------------------------------
 # Devices; each returns its pins as (x, y, net, "up" or "down", metal)
 # ----------------------------------------------------------------------------
-def mos(x0, w, l, strips, gates):
-    """Fingers in one diffusion, bottom edge at y = 0, gates contacted below."""
+def mos(x0, w, l, strips, gates, flip=False):
+    """Fingers in one diffusion, bottom edge at y = 0, gates contacted below;
+    flipped, the gates are contacted above and the strips leave downwards."""
+    def r(layer, xa, ya, xb, yb):
+        if flip:
+            ya, yb = w - yb, w - ya
+        rect(layer, xa, ya, xb, yb)
+
     n = len(gates)
     pitch = SD + l
     x1 = x0 + (n + 1) * SD + n * l
@@ -56,18 +62,23 @@ def mos(x0, w, l, strips, gates):
         rect(LI, cx - 0.085, 0, cx + 0.085, w)
         cuts(MCON, cx, 0, w, 0.17, 0.36, 0.06)
         rect(MET1, cx - 0.13, 0, cx + 0.13, w)
-        pins.append((cx, w, net, "up", 1))
+        pins.append((cx, 0, net, "down", 1) if flip else (cx, w, net, "up", 1))
     for i, net in enumerate(gates):
         gx = x0 + SD + i * pitch
         cx = gx + l / 2
-        rect(POLY, gx, -0.51, gx + l, w + 0.13)
+        r(POLY, gx, -0.51, gx + l, w + 0.13)
         if l < 0.27:
-            rect(POLY, cx - 0.135, -0.51, cx + 0.135, -0.12)
-        rect(LICON, cx - 0.085, -0.43, cx + 0.085, -0.26)
-        rect(LI, cx - 0.175, -0.43, cx + 0.175, -0.26)
-        rect(MCON, cx - 0.085, -0.43, cx + 0.085, -0.26)
-        pins.append((cx, -0.2, net, "down", 1))
-    rect(NPC, x0, -0.53, x1, -0.16)
+            r(POLY, cx - 0.135, -0.51, cx + 0.135, -0.12)
+        r(LICON, cx - 0.085, -0.43, cx + 0.085, -0.26)
+        if l < 0.27:
+            # short gates sit 0.49 apart: li only as wide as the cut,
+            # enclosing it above and below instead
+            r(LI, cx - 0.085, -0.51, cx + 0.085, -0.18)
+        else:
+            r(LI, cx - 0.175, -0.43, cx + 0.175, -0.26)
+        r(MCON, cx - 0.085, -0.43, cx + 0.085, -0.26)
+        pins.append((cx, w + 0.2, net, "up", 1) if flip else (cx, -0.2, net, "down", 1))
+    r(NPC, x0, -0.53, x1, -0.16)
     return x1, pins
 
 
@@ -88,20 +99,21 @@ def resistor(x, l, w):
         rect(MET1, x - half, y0 - 0.05, x + half, y1 + 0.05)
 
 
-def mim(x0, size, top, bottom):
-    """cap_mim_m3_1: top plate on via3 to met4, bottom plate is met3."""
-    rect(CAPM, x0, 0, x0 + size, size)
-    rect(MET3, x0 - 0.2, -0.2, x0 + size + 0.2, size + 0.2)
+def mim(x0, size, height, top, bottom):
+    """cap_mim_m3_1, size wide and height tall: top plate on via3 to met4,
+    bottom plate is met3."""
+    rect(CAPM, x0, 0, x0 + size, height)
+    rect(MET3, x0 - 0.2, -0.2, x0 + size + 0.2, height + 0.2)
     # Magic counts met4 over met3 as well as the MIM itself, so the top
     # plate is met4 only on a centre strip of two via3 columns
     cx = x0 + size / 2
-    rect(MET4, cx - 0.6, 0.195, cx + 0.6, size - 0.195)
+    rect(MET4, cx - 0.6, 0.195, cx + 0.6, height - 0.195)
     for vx in (cx - 0.3, cx + 0.1):
-        for j in range(int((size - 0.8) / 0.4) + 1):
+        for j in range(int((height - 0.8) / 0.4) + 1):
             rect(VIA3, vx, 0.3 + j * 0.4, vx + 0.2, 0.5 + j * 0.4)
     # top plate lead: met4 up to a via3 on a met3 pad 1.3 um clear of the plate
-    pad = size + 1.5
-    rect(MET4, cx - 0.4, size - 0.5, cx + 0.4, pad + 0.6)
+    pad = height + 1.5
+    rect(MET4, cx - 0.4, height - 0.5, cx + 0.4, pad + 0.6)
     rect(VIA3, cx - 0.1, pad + 0.09, cx + 0.1, pad + 0.29)
     rect(MET3, cx - 0.25, pad, cx + 0.25, pad + 0.38)
     return [(cx, pad, top, "up", 3), (cx - size / 4, -0.2, bottom, "down", 3)]
@@ -126,8 +138,8 @@ def dummy(w, l, rail):
 
 # mirrors in two rows each, the branch sinks SA, SB and the folding sources
 # FA, FB interdigitated
-NMIRROR_LOWER = ["PD", "TAIL", "TAIL", "SA", "SB", "SB", "TAIL", "TAIL", "VBPC"]
-NMIRROR_UPPER = ["VBP", "TAIL", "TAIL", "SB", "SA", "VBN", "SA", "TAIL", "TAIL", "VABP"]
+NMIRROR_LOWER = ["PD", "TAIL", "TAIL", "SA", "SB", "SB", "SA", "TAIL", "TAIL", "VBPC"]
+NMIRROR_UPPER = ["VBP", "TAIL", "TAIL", "SB", "SA", "VBN", "SA", "SB", "TAIL", "TAIL", "VABP"]
 PMIRROR_LOWER = ["FA", "FB", "FB", "FA", "FA", "FB", "FB", "FA", "FA", "VBP", "VBIC"]
 PMIRROR_UPPER = ["FB", "FA", "FA", "FB", "FB", "FA", "FA", "FB", "FB", "VABN"]
 
@@ -147,8 +159,7 @@ ROW_N_CMFB_LOWER = [
     ("nfet_01v8_lvt", 1, 0.5, ["DCM", "TCM", "DCM1", "TCM", "DCM"], ["VCMI", "CMG", "CMG", "VCMI"]),
     dummy(1, 0.5, "VSS"),
     ("nfet_01v8", 0.9, 2, ["VSS", "TCM", "VSS", "TCM", "VSS"], ["VBN"] * 4),
-    ("nfet_01v8", 0.5, 1, ["VSS", "SA", "VSS", "SB", "VSS", "VCMFB", "VSS", "SB", "VSS", "SA", "VSS"],
-     ["VCMFB"] * 10),
+    ("nfet_01v8", 0.5, 1, ["VSS", "SA", "VSS", "VCMFB", "VSS", "SB", "VSS"], ["VCMFB"] * 6),
 ]
 ROW_N_CMFB_UPPER = [
     dummy(1, 0.5, "VSS"),
@@ -162,42 +173,48 @@ ROW_P_CMFB = [
     ("pfet_01v8", 0.5, 20, ["PD", "VDD"], ["VSS"]),
 ]
 ROW_N_INPUT_LOWER = [
-    dummy(8, 1, "VSS"),
-    ("nfet_01v8_lvt", 8, 1, ["DA", "TAIL", "DB", "TAIL", "DA"], ["VCMI", "INN", "INN", "VCMI"]),
-    dummy(8, 1, "VSS"),
+    dummy(16, 1, "VSS"),
+    ("nfet_01v8_lvt", 16, 1, ["DA", "TAIL", "DB", "TAIL", "DA", "TAIL", "DB", "TAIL", "DA"],
+     ["VCMI", "INN", "INN", "VCMI"] * 2),
+    dummy(16, 1, "VSS"),
 ]
 ROW_N_INPUT_UPPER = [
-    dummy(8, 1, "VSS"),
-    ("nfet_01v8_lvt", 8, 1, ["DB", "TAIL", "DA", "TAIL", "DB"], ["INN", "VCMI", "VCMI", "INN"]),
-    dummy(8, 1, "VSS"),
+    dummy(16, 1, "VSS"),
+    ("nfet_01v8_lvt", 16, 1, ["DB", "TAIL", "DA", "TAIL", "DB", "TAIL", "DA", "TAIL", "DB"],
+     ["INN", "VCMI", "VCMI", "INN"] * 2),
+    dummy(16, 1, "VSS"),
     ("nfet_01v8_lvt", 4, 0.5, ["DA", "FA", "DA"], ["VBIC", "VBIC"]),
     ("nfet_01v8_lvt", 4, 0.5, ["DB", "FB", "DB", "FB", "DB"], ["VBIC"] * 4),
     ("nfet_01v8_lvt", 4, 0.5, ["DA", "FA", "DA"], ["VBIC", "VBIC"]),
 ]
+# the class AB nodes GPP, GNP, GPN and GNN set the output pole: every pin on
+# them faces the one channel between these two rows, so their wires stay
+# a few microns long (FLIP: gates contacted above, strips leave below)
+FLIP = "flip"
 ROW_N_OUTPUT = [
-    ("nfet_01v8", 5, 0.5, ["SA", "GNP", "SA"], ["IB", "IB"]),
-    ("nfet_01v8_lvt", 5.25, 0.5, ["VSS", "OUTP", "VSS"], ["GNP", "GNP"]),
-    ("nfet_01v8_lvt", 2.5, 0.5, ["GPP", "GNP"], ["VABN"]),
     ("nfet_01v8", 0.5, 0.15, ["VSS", "GNP"], ["PD"]),
+    ("nfet_01v8", 2.5, 0.5, ["SA", "GNP", "SA"], ["IB", "IB"]),
+    ("nfet_01v8_lvt", 0.75, 0.15, ["GPP", "GNP"], ["VABN"]),
+    ("nfet_01v8_lvt", 2.1, 0.15, ["VSS", "OUTP", "VSS"], ["GNP", "GNP"], FLIP),
     ("nfet_01v8", 0.5, 0.15, ["PDB", "VSS"], ["PD"]),
-    ("nfet_01v8_lvt", 1.5, 0.5, ["VABN", "SN"], ["VABN"]),
-    ("nfet_01v8_lvt", 0.7, 0.5, ["SN", "VSS"], ["SN"]),
+    ("nfet_01v8_lvt", 0.45, 0.15, ["VABN", "SN"], ["VABN"]),
+    ("nfet_01v8_lvt", 0.42, 0.15, ["SN", "VSS"], ["SN"]),
+    ("nfet_01v8_lvt", 0.47, 0.15, ["VSS", "OUTN"], ["GNN"], FLIP),
+    ("nfet_01v8_lvt", 0.75, 0.15, ["GPN", "GNN"], ["VABN"]),
+    ("nfet_01v8", 2.5, 0.5, ["SB", "GNN", "SB"], ["IB", "IB"]),
     ("nfet_01v8", 0.5, 0.15, ["VSS", "GNN"], ["PD"]),
-    ("nfet_01v8_lvt", 2.5, 0.5, ["GPN", "GNN"], ["VABN"]),
-    ("nfet_01v8_lvt", 1.75, 0.5, ["VSS", "OUTN"], ["GNN"]),
-    ("nfet_01v8", 5, 0.5, ["SB", "GNN", "SB"], ["IB", "IB"]),
 ]
 ROW_P_LVT = [
-    ("pfet_01v8", 0.5, 0.5, ["GPP", "VDD", "GPN"], ["PDB", "PDB"]),
-    ("pfet_01v8_lvt", 0.8, 0.5, ["SP", "VDD"], ["SP"]),
-    ("pfet_01v8_lvt", 2, 0.5, ["VDD", "OUTN"], ["GPN"]),
-    ("pfet_01v8_lvt", 5, 0.75, ["FA", "GPP", "FA"], ["VBPC", "VBPC"]),
-    ("pfet_01v8_lvt", 5, 0.75, ["FB", "GPN", "FB", "GPN", "FB"], ["VBPC"] * 4),
-    ("pfet_01v8_lvt", 5, 0.75, ["FA", "GPP", "FA"], ["VBPC", "VBPC"]),
-    ("pfet_01v8_lvt", 5.5, 0.5, ["GPP", "GNP", "GPP"], ["VABP", "VABP"]),
-    ("pfet_01v8_lvt", 5.5, 0.5, ["GPN", "GNN", "GPN"], ["VABP", "VABP"]),
-    ("pfet_01v8_lvt", 6, 0.5, ["VDD", "OUTP", "VDD"], ["GPP", "GPP"]),
-    ("pfet_01v8_lvt", 6.6, 0.5, ["VABP", "SP"], ["VABP"]),
+    ("pfet_01v8", 0.5, 0.5, ["GPP", "VDD"], ["PDB"], FLIP),
+    ("pfet_01v8_lvt", 5, 0.75, ["FA", "GPP", "FA", "GPP", "FA"], ["VBPC"] * 4, FLIP),
+    ("pfet_01v8_lvt", 3.85, 0.35, ["GPP", "GNP", "GPP"], ["VABP", "VABP"], FLIP),
+    ("pfet_01v8_lvt", 2.8, 0.35, ["VDD", "OUTP", "VDD"], ["GPP", "GPP"]),
+    ("pfet_01v8_lvt", 0.56, 0.35, ["SP", "VDD"], ["SP"]),
+    ("pfet_01v8_lvt", 4.62, 0.35, ["VABP", "SP"], ["VABP"]),
+    ("pfet_01v8_lvt", 0.62, 0.35, ["VDD", "OUTN"], ["GPN"]),
+    ("pfet_01v8_lvt", 3.85, 0.35, ["GPN", "GNN", "GPN"], ["VABP", "VABP"], FLIP),
+    ("pfet_01v8_lvt", 5, 0.75, ["FB", "GPN", "FB", "GPN", "FB"], ["VBPC"] * 4, FLIP),
+    ("pfet_01v8", 0.5, 0.5, ["VDD", "GPN"], ["PDB"], FLIP),
     ("pfet_01v8_lvt", 4, 0.75, ["VBPC", "YPC"], ["VBPC"]),
     ("pfet_01v8_lvt", 4, 1, ["VSS", "VBIC"], ["VCMI"]),
 ]
@@ -212,9 +229,13 @@ RESISTORS = [
     ("XRsp", "OUTP", "VSNS", 0.35, [SENSE] * 10),
     ("XRcmg", "VSNS", "CMS", 1.0, [30.0]),
     ("XRsn", "OUTN", "VSNS", 0.35, [SENSE] * 10),
+    ("XRza", "FA", "FZA", 1.0, [12.0]),
+    ("XRzb", "FB", "FZB", 1.0, [12.0]),
 ]
-CAPS = [("XCsp", 10, "VSNS", "OUTP"), ("XCcp", 13.4, "SA", "OUTP"),
-        ("XCcn", 13.4, "SB", "OUTN"), ("XCsn", 10, "VSNS", "OUTN")]
+CAPS = [("XCsp", 10, 10, "VSNS", "OUTP"), ("XCcp", 10.6, 10.6, "SA", "OUTP"),
+        ("XCcn", 10.6, 10.6, "SB", "OUTN"), ("XCsn", 10, 10, "VSNS", "OUTN")]
+# the lag capacitors, 40 x 160 so that both fit the core's width
+LAG_CAPS = [("XCza", 40, 160, "FZA", "VSS"), ("XCzb", 40, 160, "FZB", "VSS")]
 PORTS = ["VDD", "VSS", "IB", "VCMI", "INN", "OUTP", "OUTN", "CMS", "CMG"]
 
 # track and spine order: the two signal halves at opposite ends, and each
@@ -259,26 +280,27 @@ def in_cell(name, draw):
 
 
 def mos_row(stacks):
-    x, pins, height = 1.5, [], 0
-    for model, w, l, strips, gates in stacks:
+    x, pins, height, top = 1.5, [], 0, 0
+    for model, w, l, strips, gates, *flip in stacks:
         start = x
-        x, stack_pins = mos(x, w, l, strips, gates)
+        x, stack_pins = mos(x, w, l, strips, gates, bool(flip))
         pins += stack_pins
         height = max(height, w)
+        top = max(top, w + (0.53 if flip else 0.13))
         if "lvt" in model:
             rect(LVTN, start - 0.18, -0.18, x + 0.18, w + 0.18)
         x += 1.0
     implant = NSDM if stacks[0][0].startswith("n") else PSDM
     rect(implant, 1.375, -0.125, x - 0.875, height + 0.125)
-    return pins, -0.51, height + 0.13, x
+    return pins, -0.53, top, x
 
 
-def cap_row():
+def cap_row(caps):
     x, pins = 1.5, []
-    for _, size, top, bottom in CAPS:
-        pins += mim(x, size, top, bottom)
+    for _, size, height, top, bottom in caps:
+        pins += mim(x, size, height, top, bottom)
         x += size + 3.0
-    return pins, -0.2, max(c[1] for c in CAPS) + 1.2, x
+    return pins, -0.2, max(c[2] for c in caps) + 1.2, x
 
 
 def res_row():
@@ -425,7 +447,8 @@ def main(path):
             ("p", "lvt", lambda: mos_row(ROW_P_LVT)),
             ("p", "pmirror_lower", lambda: mos_row(ROW_P_MIRROR_LOWER)),
             ("p", "pmirror_upper", lambda: mos_row(ROW_P_MIRROR_UPPER)),
-            ("c", "caps", cap_row),
+            ("c", "caps", lambda: cap_row(CAPS)),
+            ("c", "lag_caps", lambda: cap_row(LAG_CAPS)),
             ("r", "resistors", res_row)]
     built = [(kind, *in_cell(name, draw)) for kind, name, draw in rows]
     ring_left = -1.0

@@ -14,15 +14,15 @@ XMpcr    VBPC   VBPC   YPC    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.75   
 XMnbc    VBPC   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.8   l=2    nf=2   ad=0.522   as=0.522   pd=4.18    ps=4.18    $ sink for cascode reference
 * class AB bias
 XMabns   VABN   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8     w=13.8  l=2    nf=3   ad=4.002   as=4.002   pd=28.18   ps=28.18   $ 3 uA source for NMOS stack
-XMdn2    VABN   VABN   SN     VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=0.5         ad=0.435   as=0.435   pd=3.58    ps=3.58    $ replica of floating NMOS, same density
-XMdn1    SN     SN     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.7   l=0.5         ad=0.203   as=0.203   pd=1.98    ps=1.98    $ OUTP NMOS replica, 1/15: Iq 45 uA
-XMdp1    SP     SP     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.8   l=0.5         ad=0.232   as=0.232   pd=2.18    ps=2.18    $ OUTP PMOS replica, 1/15: Iq 45 uA
-XMdp2    VABP   VABP   SP     VDD  sky130_fd_pr__pfet_01v8_lvt w=6.6   l=0.5         ad=1.914   as=1.914   pd=13.78   ps=13.78   $ replica of floating PMOS, same density
+XMdn2    VABN   VABN   SN     VSS  sky130_fd_pr__nfet_01v8_lvt w=0.45   l=0.15         ad=0.1305   as=0.1305   pd=1.48    ps=1.48  $ replica of floating NMOS XMabna, same density and L
+XMdn1    SN     SN     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42   l=0.15         ad=0.1218   as=0.1218   pd=1.42    ps=1.42  $ OUTP NMOS replica at the output's L 0.15: Iq = 10 x 3 uA plus DIBL, 35 to 45 uA
+XMdp1    SP     SP     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.56   l=0.35         ad=0.1624   as=0.1624   pd=1.7    ps=1.7  $ OUTP PMOS replica at the output's L 0.35, 1/10 of XMopp
+XMdp2    VABP   VABP   SP     VDD  sky130_fd_pr__pfet_01v8_lvt w=4.62   l=0.35         ad=1.34   as=1.34   pd=9.82   ps=9.82  $ replica of floating PMOS XMabpa, same density and L
 XMabps   VABP   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2.7   l=2    nf=3   ad=0.783   as=0.783   pd=5.98    ps=5.98    $ 3 uA sink for PMOS stack
 * input pair
 XMtail   TAIL   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=14.4  l=2    nf=16  ad=4.176   as=4.176   pd=29.38   ps=29.38   $ 16 uA tail, Vdsat 0.14 V
-XMin1    DB     INN    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=32    l=1    nf=4   ad=9.28    as=9.28    pd=64.58   ps=64.58   $ gm/ID 21 at 8 uA: gm1 0.17 mS
-XMin2    DA     VCMI   TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=32    l=1    nf=4   ad=9.28    as=9.28    pd=64.58   ps=64.58   $ gm/ID 21 at 8 uA: gm1 0.17 mS
+XMin1    DB     INN    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=128    l=1    nf=8   ad=37.12    as=37.12    pd=256.6   ps=256.6  $ 8 uA at 0.06 uA/um, deep weak inversion: gm/ID 24, gm1 tracks 1/R of the bias cell
+XMin2    DA     VCMI   TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=128    l=1    nf=8   ad=37.12    as=37.12    pd=256.6   ps=256.6  $ matches XMin1
 * input cascodes
 XMica    FA     VBIC   DA     VSS  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.5  nf=4   ad=4.64    as=4.64    pd=32.58   ps=32.58   $ gm/ID 20 at 8 uA, hides input drain from FA
 XMicb    FB     VBIC   DB     VSS  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.5  nf=4   ad=4.64    as=4.64    pd=32.58   ps=32.58   $ gm/ID 20 at 8 uA, hides input drain from FB
@@ -31,30 +31,45 @@ XMsf     VSS    VCMI   VBIC   VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1      
 * folding sources
 XMtopa   FA     VBP    VDD    VDD  sky130_fd_pr__pfet_01v8     w=82.8  l=2    nf=18  ad=24.01   as=24.01   pd=166.2   ps=166.2   $ 18 uA, gm/ID 14, L 2 for output resistance
 XMtopb   FB     VBP    VDD    VDD  sky130_fd_pr__pfet_01v8     w=82.8  l=2    nf=18  ad=24.01   as=24.01   pd=166.2   ps=166.2   $ 18 uA, gm/ID 14, L 2 for output resistance
+* lag network: Rz + Cz from each folding node to VSS
+* The loop crossover is beta*wu with beta up to 1 (SNS_DRV floats above the
+* drive buffer's 3 to 6 MHz), and with 10 pF on SNS_OUT (CL to 13 pF) the
+* output pole gm2*Cc/(Cg*CL) sits near 2e8 rad/s: a 35 to 45 MHz crossover
+* leaves 5 to 20 degrees. The row wants wu >= 2e8 at 1 MHz at ss_cold, and
+* 1/(R*C) spreads 1.6x from ss_cold to ff_hot, so the gain is taken down
+* above 1 MHz instead: the signal current at FA splits between the cascode
+* (1/gmp = 7.7 k) and Rz + 1/(s*Cz). Pole at 1/(Cz*(Rz + 1/gmp)) =
+* 1/(13 pF * 12 k) = 1 MHz, zero at 1/(Rz*Cz) = 1/(4.3 k * 13 pF) = 2.9 MHz,
+* gain above the zero Rz/(Rz + 1/gmp) = 0.36: the crossover falls to 7 to
+* 17 MHz, where the doublet costs 7 degrees. No DC path: no offset.
+XRza     FA     FZA    VSS         sky130_fd_pr__res_high_po   w=1     l=12                                                           $ Rz 4.3 k: 325*(12+0.25)/1 + 346/1.16 ohm
+XCza     FZA    VSS                sky130_fd_pr__cap_mim_m3_1  w=40    l=160                                                          $ Cz 13 pF: doublet at 1 and 2.9 MHz, below a 7 MHz crossover
+XRzb     FB     FZB    VSS         sky130_fd_pr__res_high_po   w=1     l=12                                                           $ as XRza
+XCzb     FZB    VSS                sky130_fd_pr__cap_mim_m3_1  w=40    l=160                                                          $ as XCza
 * PMOS cascodes
-XMpca    GPP    VBPC   FA     VDD  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.75 nf=4   ad=5.8     as=5.8     pd=40.58   ps=40.58   $ gm/ID 13 at 10 uA, L 0.75: less FA load, gain 30
+XMpca    GPP    VBPC   FA     VDD  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.75 nf=4   ad=5.8     as=5.8     pd=40.58   ps=40.58  $ gm/ID 13 at 10 uA: 1/gmp 7.7 k, the source impedance the lag network divides against
 XMpcb    GPN    VBPC   FB     VDD  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.75 nf=4   ad=5.8     as=5.8     pd=40.58   ps=40.58   $ gm/ID 13 at 10 uA, L 0.75: less FA load, gain 30
 * floating class AB control
-XMabpa   GNP    VABP   GPP    VDD  sky130_fd_pr__pfet_01v8_lvt w=11    l=0.5  nf=2   ad=3.19    as=3.19    pd=22.58   ps=22.58   $ 5 uA, gm/ID 16, sets OUTP PMOS gate
-XMabna   GPP    VABN   GNP    VSS  sky130_fd_pr__nfet_01v8_lvt w=2.5   l=0.5         ad=0.725   as=0.725   pd=5.58    ps=5.58    $ 5 uA, gm/ID 18, sets OUTP NMOS gate
-XMabpb   GNN    VABP   GPN    VDD  sky130_fd_pr__pfet_01v8_lvt w=11    l=0.5  nf=2   ad=3.19    as=3.19    pd=22.58   ps=22.58   $ 5 uA, gm/ID 16, sets OUTN PMOS gate
-XMabnb   GPN    VABN   GNN    VSS  sky130_fd_pr__nfet_01v8_lvt w=2.5   l=0.5         ad=0.725   as=0.725   pd=5.58    ps=5.58    $ 5 uA, gm/ID 18, sets OUTN NMOS gate
+XMabpa   GNP    VABP   GPP    VDD  sky130_fd_pr__pfet_01v8_lvt w=7.7    l=0.35  nf=2   ad=2.233    as=2.233    pd=15.98   ps=15.98  $ 5 uA, L 0.35 (lvt minimum): 30 % less capacitance on GPP/GNP
+XMabna   GPP    VABN   GNP    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.75   l=0.15         ad=0.2175   as=0.2175   pd=2.08    ps=2.08  $ 5 uA, L 0.15: least capacitance on GPP/GNP
+XMabpb   GNN    VABP   GPN    VDD  sky130_fd_pr__pfet_01v8_lvt w=7.7    l=0.35  nf=2   ad=2.233    as=2.233    pd=15.98   ps=15.98  $ as XMabpa
+XMabnb   GPN    VABN   GNN    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.75   l=0.15         ad=0.2175   as=0.2175   pd=2.08    ps=2.08  $ as XMabna
 * NMOS cascodes
-XMnca    GNP    IB     SA     VSS  sky130_fd_pr__nfet_01v8     w=10    l=0.5  nf=2   ad=2.9     as=2.9     pd=20.58   ps=20.58   $ gm/ID 18 at 10 uA: low impedance SA for Cc
-XMncb    GNN    IB     SB     VSS  sky130_fd_pr__nfet_01v8     w=10    l=0.5  nf=2   ad=2.9     as=2.9     pd=20.58   ps=20.58   $ gm/ID 18 at 10 uA: low impedance SA for Cc
+XMnca    GNP    IB     SA     VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  nf=2   ad=1.45     as=1.45     pd=10.58   ps=10.58  $ gm/ID 20 at 10 uA: gmc 0.2 mS into SA, half the drain area on GNP
+XMncb    GNN    IB     SB     VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  nf=2   ad=1.45     as=1.45     pd=10.58   ps=10.58  $ as XMnca
 * branch sinks
-XMsa     SA     VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=5.4   l=2    nf=6   ad=1.566   as=1.566   pd=11.38   ps=11.38   $ 6 uA fixed part of branch current
-XMsb     SB     VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=5.4   l=2    nf=6   ad=1.566   as=1.566   pd=11.38   ps=11.38   $ 6 uA fixed part of branch current
-XMctla   SA     VCMFB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=1    nf=4   ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 4 uA CMFB-controlled part, 2 uA/um
-XMctlb   SB     VCMFB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=1    nf=4   ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 4 uA CMFB-controlled part, 2 uA/um
+XMsa     SA     VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=7.2   l=2    nf=8   ad=2.088   as=2.088   pd=14.98   ps=14.98  $ 8 uA fixed part of the 10 uA branch
+XMsb     SB     VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=7.2   l=2    nf=8   ad=2.088   as=2.088   pd=14.98   ps=14.98  $ 8 uA fixed part of the 10 uA branch
+XMctla   SA     VCMFB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=1    nf=2   ad=0.29    as=0.29    pd=2.58    ps=2.58  $ 2 uA CMFB-controlled part: half the CM loop gain, CM crossover 11 to 22 MHz
+XMctlb   SB     VCMFB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=1    nf=2   ad=0.29    as=0.29    pd=2.58    ps=2.58  $ 2 uA CMFB-controlled part
 * OUTP class AB stage
-XMopp    OUTP   GPP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=0.5  nf=2   ad=3.48    as=3.48    pd=24.58   ps=24.58   $ 15 x replica: Iq 45 uA, gm/ID 7, gm2 for phase margin
-XMonp    OUTP   GNP    VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=10.5  l=0.5  nf=2   ad=3.045   as=3.045   pd=21.58   ps=21.58   $ gm/ID 14 at 45 uA: gm 0.64 mS, L 0.5 for gain
-XCcp     SA     OUTP               sky130_fd_pr__cap_mim_m3_1  w=13.4  l=13.4                                                         $ Cc 0.37 pF into cascode source: wu = gm1/(2 Cc), sized on the extracted core
+XMopp    OUTP   GPP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=5.6    l=0.35  nf=2   ad=1.624    as=1.624    pd=11.78   ps=11.78  $ 10 x replica, L 0.35: gm2/Cg (its fT) sets the output pole with 10 pF on SNS_OUT
+XMonp    OUTP   GNP    VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=4.2  l=0.15  nf=2   ad=1.218   as=1.218   pd=8.98   ps=8.98  $ 10 x replica, L 0.15: fT 4 x that of L 0.5 at gm/ID 12, gain still 30
+XCcp     SA     OUTP               sky130_fd_pr__cap_mim_m3_1  w=10.6  l=10.6  $ Cc 0.25 pF into cascode source: wu = gm1/(2 Cc) at 1 MHz, 2.2e8 at ss_cold on the bias cell
 * OUTN class AB stage
-XMopn    OUTN   GPN    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5         ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 1/6 of OUTP stage, small load
-XMonn    OUTN   GNN    VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.75  l=0.5         ad=0.5075  as=0.5075  pd=4.08    ps=4.08    $ 1/6 of OUTP stage, small load
-XCcn     SB     OUTN               sky130_fd_pr__cap_mim_m3_1  w=13.4  l=13.4                                                         $ Cc as on OUTP side
+XMopn    OUTN   GPN    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.62     l=0.35         ad=0.1798    as=0.1798    pd=1.82    ps=1.82  $ 1/9 of OUTP stage: OUTN drives only the CMFB sense
+XMonn    OUTN   GNN    VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.47  l=0.15         ad=0.1363  as=0.1363  pd=1.52    ps=1.52  $ 1/9 of OUTP stage
+XCcn     SB     OUTN               sky130_fd_pr__cap_mim_m3_1  w=10.6  l=10.6  $ Cc as on OUTP side
 * CMFB sense
 XRsp1    OUTP   RSP1   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ 1000 k as ten contacted runs of 95.5 k: light load on OUTP
 XRsp2    RSP1   RSP2   VSS         sky130_fd_pr__res_high_po   w=0.35  l=101.82                                                       $ next run of the line

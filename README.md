@@ -40,53 +40,57 @@ each corner, worst over the row's other conditions (C1, temperature), with the
 core extracted and, where the core takes part, with its schematic.
 
 The extracted column comes from `signoff run signoff/gadmora.toml` of
-2026-12-24 on the design of commit 5c723be. The schematic column comes from
-`signoff sim signoff/gadmora.toml transfer zero parasitics supply stability
-current baseline startup drift --schematic` on the same design. Rows whose
-benches hold no part of the core read the same in both. The model column
-comes from the timing model (gadmora/model.py) with the parameters of the
-model bench at each corner (the two steps of `make linearity` on commit 2ea4fe8):
-its ratio error over C1 = 5 to 15 pF in 0.1 pF steps, and its zero-error
-spread from σ(K1) = 0.14 %. The logic rows come from single runs of the logic
-and flow benches on the same design.
+2026-12-24 on the design of this change (the integrator with its lag network
+and redrawn output rows). The schematic column comes from `signoff sim
+signoff/gadmora.toml transfer zero parasitics supply stability current
+baseline startup drift --schematic` on the same design. Rows whose benches
+hold no part of the core read the same in both. The model column comes from
+the timing model (gadmora/model.py) with the parameters of the model bench at
+each corner (`make linearity`, the ff_hot step rerun alone after ss_cold
+stopped it): its ratio error over C1 = 5 to 15 pF in 0.1 pF steps, and its
+zero-error spread from σ(K1) = 0.14 %. The logic rows come from the same
+sign-off run.
 
 | Row | Limit | tt, extracted / schematic | ss_cold, extracted / schematic | ff_hot, extracted / schematic | Model, tt / ss_cold / ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.26 / 0.24 | 0.40 / 0.44 | 0.56 / 0.56 | 0.215 / 0.499 / 0.530 | met |
-| Zero error, mean − 3σ and mean + 3σ of 30 samples (%FS) | ±1.5 | −0.74, +0.33 / −0.73, +0.37 | – | – | −0.59, +0.18 | met |
-| Parasitic shift of T1, T2 at −20 / 85 C (%) | ≤ 0.5 | 0.249, 0.205 / 0.245, 0.202 | – | – | – | met |
-| Supply shift of T2/T1 at −20 / 85 C (%) | ≤ 0.2 | 0.141, 0.104 / 0.141, 0.103 | – | – | – | met |
-| Differential phase margin, C1 = 5 / 15 pF (°) | ≥ 55 | 75.0, 81.5 / 83.9, 90.1 | 79.8, 89.6 / 87.8, 96.5 | 67.6, 72.9 / 77.4, 82.5 | – | met |
-| CMFB phase margin, C1 = 5 / 15 pF (°) | ≥ 55 | 64.9, 65.0 / 75.3, 75.8 | 68.9, 68.6 / 76.8, 77.1 | 60.2, 60.8 / 72.9, 73.5 | – | met |
-| Supply current (µA) | ≤ 200 | 197.1 / 197.1 | – | – | – | met |
-| Loop frequency, typical (kHz) | 45 to 55 | 48.98 / 48.99 | – | – | – | met |
-| Loop frequency, corners (kHz) | 40 to 60 | 48.98 / 48.99 | 45.05 / 45.06 | 54.18 / 54.18 | – | met |
-| Start-up from a 10 µs ramp (µs) | ≤ 100 | 48.4 / 48.5 | 55.1 / 54.9 | 41.4 / 42.1 | – | met |
-| Zero drift, stretch (%FS) | ≤ 0.5 | 0.136 / 0.134 | – | – | – | met |
-| Model against transistors, T2/T1 (%) | ≤ 0.5 | – | – | – | 0.082 / 0.239 / 0.088 | met |
+| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.25 / 0.25 | 0.71 / 0.77 | 0.59 / 0.60 | 0.247 / 0.855 / 0.554 | met |
+| Zero error, mean − 3σ and mean + 3σ of 30 samples (%FS) | ±1.5 | −0.43, +0.41 / −0.40, +0.45 | – | – | −0.36, +0.41 | met |
+| Parasitic shift of T1, T2 at −20 / 85 C (%) | ≤ 0.5 | 0.172, 0.164 / 0.169, 0.162 | – | – | – | met |
+| Supply shift of T2/T1 at −20 / 85 C (%) | ≤ 0.2 | 0.130, 0.106 / 0.130, 0.106 | – | – | – | met |
+| Differential phase margin, C1 = 5 / 15 pF, worst of 0 and 10 pF on each sensor node (°) | ≥ 55 | 43.2, 74.5 / 56.3, 74.9 | 48.1, 74.8 / 60.1, 76.7 | 50.6, 71.4 / 59.3, 71.7 | – | open |
+| CMFB phase margin, same loads (°) | ≥ 55 | 47.7, 53.3 / 68.3, 72.3 | 56.1, 59.0 / 74.3, 75.6 | 52.8, 58.0 / 67.9, 72.8 | – | open |
+| Drive buffer phase margin, C1 = 5 / 15 pF, 0 and 10 pF on SNS_DRV (°) | ≥ 55 | 72.1 | 69.8 | 71.8 | – | met |
+| Supply current (µA) | ≤ 200 | 193.8 / 193.8 | – | – | – | met |
+| Loop frequency, typical (kHz) | 45 to 55 | 49.02 / 49.03 | – | – | – | met |
+| Loop frequency, corners (kHz) | 40 to 60 | 49.02 / 49.03 | 45.11 / 45.11 | 54.15 / 54.15 | – | met |
+| Start-up from a 10 µs ramp (µs) | ≤ 100 | 46.0 / 46.9 | 54.0 / 52.3 | 41.1 / 41.5 | – | met |
+| Zero drift, stretch (%FS) | ≤ 0.5 | 0.019 / 0.020 | – | – | – | met |
+| Model against transistors, T2/T1 (%) | ≤ 0.5 at tt | – | – | – | 0.107 / 0.606 / 0.252 | met |
 | Logic bench failures, routed slack (ns), violations | 0, ≥ 0, 0 | 0, 8.34, 0 | – | – | – | met |
 
 A dash marks a corner that the specification does not name for that row.
 The design's own rows (bias currents, comparator delays and offsets, drive
 settling, comparator B's single edge, the core's unity-gain frequency) are in
-the datasheet, section 5. All are met except comparator A's delay, 27.6 to
-34.0 ns against 20 ns, which stands open in signoff/pending with three
-recorded attempts. The model agrees with the transistors within 0.082 % at tt
-(0.239 % at ss_cold, 0.088 % at ff_hot), the largest difference being at
-C1 = 15 pF.
+the datasheet, section 5. Open and listed in signoff/pending: comparator A's
+delay, 27.6 to 34.0 ns against 20 ns, and the two integrator loops' phase
+margins with the 10 pF of sensor parasitic that the specification allows on
+each sensor node, 43.2° differential and 47.7° common mode at tt on the
+extracted core, each after three recorded attempts (design failures,
+sections 21 and 29 to 31). Before this design the same loads gave −3.1° and
+−7.5° at ff_hot and the loop oscillated; the transfer now converts with them
+(−0.39 %FS at ff_hot, C1 = 5 pF, 10 pF on SNS_DRV and SNS_OUT, doc/ringing.png).
+The core's ωu meets its 2·10^8 rad/s row on the bias cell's own currents
+(2.11·10^8 at ss_cold, `signoff run signoff/gadmora_int.toml`, SIGNOFF PASS).
+The model agrees with the transistors within 0.107 % at tt, where its row
+applies; at ss_cold it is 0.606 % off at C1 = 15 pF (datasheet, section 9).
 
-The CI run `.ci/run` of 2026-12-24 on a clean clone of commit 822df78, with an
-empty HOME, took 14 min 21 s on 8 cores and exited 0: 100 tests passed, `signoff
-run signoff/gadmora.toml` ended SIGNOFF OPEN with the row compa_delay alone
-open, listed in signoff/pending, and caught its three planted faults, and
-`signoff run signoff/gadmora_int.toml` ended SIGNOFF PASS. That run read
-0.082 % for the model's agreement at tt, 0 logic-bench failures, 8.34 ns of
-slack and 0 violations. An earlier run on commit 6e39a71 (14 min 12 s) read
-the same. The later commit changes only the README and the datasheet.
+CI_PARAGRAPH
 
 ![Transfer](doc/transfer.png)
 
 ![Ratio error, model and transistors](doc/ratio_error.png)
+
+![Transfer around an edge of comparator A, ff_hot, 10 pF on SNS_DRV and SNS_OUT](doc/ringing.png)
 
 ![Integrator core](doc/gadmora_int_layout.png)
 
@@ -94,8 +98,9 @@ the same. The later commit changes only the README and the datasheet.
 ## Use
 
 Two commands do all the set-up on a fresh machine with the tools listed below.
-The first runs the main job, the typical transfer at C1 = C2 = 10 pF, and prints
-T1, T2 and the recovered ratio. The second runs the tests.
+The first installs the Python packages, draws the integrator core into
+build/gds/, runs the main job, the typical transfer at C1 = C2 = 10 pF, and
+prints T1, T2 and the recovered ratio. The second runs the tests.
 
     make run
     make test
@@ -107,8 +112,8 @@ and the transfer at the crossings of the supply, temperature and process
 ranges (outside CI; it writes the Crossings table in doc/). `make model` runs
 the model against the transistors at tt, `make linearity` runs it at the three
 corners and writes the model's linearity and zero-error spread to doc/, `make
-resolution` writes the noise estimate, `make plots` draws the Bode plot and the
-zero-error histogram, `make logic` runs the mixer's Icarus bench and `make
+resolution` writes the noise estimate, `make plots` draws the Bode plot, the
+zero-error histogram and the transfer around an edge of comparator A, `make logic` runs the mixer's Icarus bench and `make
 flow` takes the mixer through the OpenROAD flow.
 
 ## Sign-off
@@ -125,8 +130,9 @@ ngspice 45, the sky130A kit under $PDK_ROOT, Magic, Netgen and KLayout (for the
 core's sign-off), Icarus Verilog, Yosys and OpenROAD with the
 OpenROAD-flow-scripts under $FLOW_HOME (for the mixer), signoff, GNU make and Python 3 with numpy, scipy, pytest,
 matplotlib and gdstk (`make setup` installs the Python
-packages from requirements.txt). `.ci/run` runs the tests and then
-`signoff run` on each configuration; it fails on SIGNOFF FAIL.
+packages from requirements.txt). `.ci/run` runs the tests, draws the core,
+runs `make run` and then `signoff run` on each configuration; it fails if `make
+run` fails or on SIGNOFF FAIL.
 
 ## Layout of the repository
 
