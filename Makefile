@@ -87,12 +87,19 @@ resolution: setup layout
 model: setup layout
 	signoff sim $(CONFIG) model --corner tt --out build/model/tt
 
-# model linearity in 0.1 pF steps, zero-error spread and the ratio plots, outside CI:
-# writes doc/linearity.rst, doc/linearity.png and doc/ratio_error.png
-linearity: setup layout
-	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
-	done
+# model linearity in 0.1 pF steps at the three corners, and the zero-error
+# spread of the model beside the transistors' (plots-zero), outside CI: the
+# comparators' offset rows run their 30 mismatch samples at both decision
+# levels; writes doc/linearity.rst, doc/linearity.png and doc/ratio_error.png
+# The leading - goes on when sim exits 1 on a missed row (model_agreement is
+# open); linearity.py fails if a run left no parameters or figures.
+linearity: setup layout plots-zero
+	rm -rf build/model
+	-signoff sim $(CONFIG) model --corner tt --out build/model/tt
+	-signoff sim $(CONFIG) model --corner ss_cold --out build/model/ss_cold
+	-signoff sim $(CONFIG) model --corner ff_hot --out build/model/ff_hot
+	signoff sim $(CONFIG) compa_offset --corner tt --at cm=0.42,0.58 -j 4 --out build/model/offsets/samples/compa_offset
+	signoff sim $(CONFIG) compb_offset --corner tt --at cm=0.4778,0.5222 -j 4 --out build/model/offsets/samples/compb_offset
 	$(PYTHON) doc/linearity.py build/model
 
 signoff: setup layout

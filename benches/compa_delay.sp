@@ -2,7 +2,7 @@ comparator A delay bench
 * ============================================================================
 * compa_delay.sp           Comparator A delay, overdrive recovery, edges
 * ============================================================================
-* INN sits at {cm} of the supply behind the 168 kOhm of the AN divider. INP
+* INN sits at {cm} of the supply behind the 345 kOhm of the AN divider (RNT || RNB || R3). INP
 * ramps at 0.6 of the 43 mV/us that OUTP makes at C1 = 5 pF, scaled with the
 * supply, through R1 || R2 and CL1 + CL2: up through INN, a 5 us hold at
 * +0.3 V, down, a 5 us hold at -0.3 V, up again. Three copies run on {vdd},
@@ -11,23 +11,28 @@ comparator A delay bench
 .include $ROOT/spice/gadmora_compa.sp
 .include $ROOT/spice/gadmora_bias.sp
 .csparam vddval={vdd}
-.param span=0.03 tedge=20n tramp={2*span/(26e3*1.62/1.8)}
+* ramp_slope is INP's slope at 1.8 V (V/s), 0.6 of the 43 mV/us that OUTP makes at C1 = 5 pF; the model bench
+* sets it to the slopes of the loop at other C1
+.param ramp_slope=26e3
+.param span=0.03 tedge=20n tramp={2*span/(ramp_slope*1.62/1.8)}
 .param ta=1u tb={ta+tramp} tc={tb+tedge+5u} td={tc+tedge} te={td+tramp}
 .param tf={te+tedge+5u} tg={tf+tedge} th={tg+tramp}
 .csparam win1={ta} win2={td+0.3u} win3={tg+0.3u}
+* the run ends 1 us after the last ramp, at 21 us or later (slow ramps of the model bench)
+.csparam tstop={max(21u, th+1u)}
 
 .subckt rig vs=1.8
 Vsup   vdd   0    {vs}
 Vdut   vdd   vddut 0
 Xbias  vdd 0 vdd 0 ib 0 0 gadmora_bias
 Vinn   inns  0    {cm*vs}
-Rinn   inns  inn  168k
+Rinn   inns  inn  345k
 Vinp   inps  0    pwl(0 {-span*vs/1.62} {ta} {-span*vs/1.62} {tb} {span*vs/1.62} {tb+tedge} 0.3 {tc} 0.3
 +                     {td} {span*vs/1.62} {te} {-span*vs/1.62} {te+tedge} -0.3 {tf} -0.3 {tg} {-span*vs/1.62}
 +                     {th} {span*vs/1.62})
 Einp   src   0    vol='v(inps)+v(inns)'
 Rinp   src   inp  240k
-Cinp   src   inp  1.92p
+Cinp   src   inp  2.4p
 Xdut   vddut 0 ib inp inn out outb gadmora_compa
 * next stage: dividers to VDD/2, lead network to the source node, wiring
 Vhout  hout  0  {vs/2}
@@ -49,7 +54,7 @@ Xbias  vdd 0 vdd 0 ib 0 0 gadmora_bias
 Vinn   inn   0    {vs/2}
 Vinp   inps  0    pwl(0 {vs/2-0.45} 10.5u {vs/2-0.45} 10.52u {vs/2+0.45})
 Rinp   inps  inp  240k
-Cinp   inps  inp  1.92p
+Cinp   inps  inp  2.4p
 Xdut   vddut 0 ib inp inn out outb gadmora_compa
 Vhout  hout  0  {vs/2}
 Vhoutb houtb 0  {vs/2}
@@ -69,7 +74,7 @@ Xr  railrig vs={vdd}
 
 .control
 set num_threads=1
-tran 0.1n 21u 0 0.5n
+tran 0.1n $&tstop 0 0.5n
 let half = vddval/2
 * delays at the three crossings of each copy, each looked for after the
 * step that precedes it, where the pair's kickback can cross INN

@@ -3,21 +3,23 @@ comparator A offset bench
 * compa_offset.sp          Comparator A switching point at {cm} of VDD
 * ============================================================================
 * INP ramps at 16 mV/us from INN - 80 mV to INN + 80 mV and back, through the
-* R1/R2 source network; INN sits at {cm} of the supply behind 168 kOhm.
+* R1/R2 source network; INN sits at {cm} of the supply behind 345 kOhm (RNT || RNB || R3).
 * offset_mv is the mean of the rising and falling switching points, so the
 * ramp over the delay cancels.
 .include $ROOT/spice/gadmora_compa.sp
+.include $ROOT/spice/gadmora_bias.sp
 .csparam vddval={vdd}
 .param vinn={cm*vdd} span=0.08 tramp=10u
 
 Vsup   vdd   0    {vdd}
-Ibias  vdd   ib   1u
+* IB from the bias cell, as in the converter
+Xbias  vdd 0 vdd 0 ib 0 0 gadmora_bias
 Vinn   inns  0    {vinn}
-Rinn   inns  inn  168k
+Rinn   inns  inn  345k
 Vinp   inps  0    pwl(0 {vinn-span} 0.5u {vinn-span} {0.5u+tramp} {vinn+span} {1u+tramp} {vinn+span}
 +                     {1u+2*tramp} {vinn-span})
 Rinp   inps  inp  240k
-Cinp   inps  inp  1.92p
+Cinp   inps  inp  2.4p
 Xdut   vdd 0 ib inp inn out outb gadmora_compa
 
 * next stage

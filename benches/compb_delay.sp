@@ -11,10 +11,15 @@ comparator B delay bench
 .include $ROOT/spice/gadmora_compb.sp
 .include $ROOT/spice/gadmora_bias.sp
 .csparam vddval={vdd}
-.param span=0.03 tedge=20n tramp={2*span/(43e3*1.62/1.8)}
+* ramp_slope is INP's slope at 1.8 V (V/s), the 43 mV/us that OUTP makes at C1 = 5 pF; the model bench
+* sets it to the slopes of the loop at other C1
+.param ramp_slope=43e3
+.param span=0.03 tedge=20n tramp={2*span/(ramp_slope*1.62/1.8)}
 .param ta=1u tb={ta+tramp} tc={tb+tedge+5u} td={tc+tedge} te={td+tramp}
 .param tf={te+tedge+5u} tg={tf+tedge} th={tg+tramp}
 .csparam win1={ta} win2={td+0.3u} win3={tg+0.3u}
+* the run ends 1 us after the last ramp, at 21 us or later (slow ramps of the model bench)
+.csparam tstop={max(21u, th+1u)}
 
 .subckt rig vs=1.8
 Vsup   vdd   0    {vs}
@@ -60,7 +65,7 @@ Xr  railrig vs={vdd}
 
 .control
 set num_threads=1
-tran 0.1n 21u 0 0.5n
+tran 0.1n $&tstop 0 0.5n
 let half = vddval/2
 * delays at the three crossings of each copy, each looked for after the
 * step that precedes it, where the pair's kickback can cross INN

@@ -7,11 +7,13 @@ comparator B offset bench
 * offset_mv is the mean of the rising and falling switching points, so the
 * ramp over the delay cancels.
 .include $ROOT/spice/gadmora_compb.sp
+.include $ROOT/spice/gadmora_bias.sp
 .csparam vddval={vdd}
 .param vinn={cm*vdd} span=0.08 tramp=10u
 
 Vsup   vdd   0    {vdd}
-Ibias  vdd   ib   1u
+* IB from the bias cell, as in the converter
+Xbias  vdd 0 vdd 0 0 ib 0 gadmora_bias
 Vinn   inns  0    {vinn}
 Rinn   inns  inn  200
 Vinp   inps  0    pwl(0 {vinn-span} 0.5u {vinn-span} {0.5u+tramp} {vinn+span} {1u+tramp} {vinn+span}

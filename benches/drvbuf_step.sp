@@ -3,6 +3,12 @@ drvbuf step
 * drvbuf_step.sp           Sensor-drive settling from the reference network
 * ============================================================================
 .csparam c1val={c1}
+* cpar: sensor parasitic from SNS_DRV to ground, the specified 10 pF for
+* the row; wave = 1 also writes SNS_DRV over the run into drvstep.txt for
+* the model bench
+.param cpar=10p
+.param wave=0
+.csparam waveval={wave}
 .csparam vddval={vdd}
 .include $ROOT/spice/gadmora_refnet.sp
 .include $ROOT/spice/gadmora_drvbuf.sp
@@ -40,13 +46,20 @@ Xbuf   vddb  0      ib   dref  out  gadmora_drvbuf
 * loads: sensor C1 to the virtual ground, plate parasitic, comparator gate
 C1     out   sns    {c1}
 Rsns   sns   cm     100
-Cpar   out   0      10p
+Cpar   out   0      {cpar}
 XMcmp  0     out    0    0    sky130_fd_pr__nfet_01v8  w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8
 .control
 save v(out) v(dref) i(Vbuf) i(Vref) i(VA) i(VAB) i(VBB) v(va0) v(vab0) v(vbb0)
 tran 0.2n 6u 0 1n
+if waveval > 0.5
+  set wr_singlescale
+  set wr_vecnames
+  option numdgt=12
+  let drv = v(out)
+  wrdata drvstep.txt drv
+end
 
 * final levels of each half period
 meas tran fin_hi AVG v(out)  FROM=3.9u TO=3.99u
@@ -90,5 +103,21 @@ echo "offset_mv = $&offset_mv"
 echo "gain_error_pct = $&gain_error_pct"
 echo "idd_ua = $&idd_ua"
 echo "refnet_ua = $&refnet_ua"
+
+* SNS_DRV against OUTP at DC, in the state before the first edge: comparator
+* B's network (three 100k lines from OUTP) loads the buffer's output, whose
+* resistance passes that share of OUTP's swing to SNS_DRV
+let vo_hi = vddval/2 + 0.2
+let vo_lo = vddval/2 - 0.2
+set vo_hi = "$&vo_hi"
+set vo_lo = "$&vo_lo"
+alter Vout dc = $vo_hi
+op
+let drv_hi = v(out)
+set drv_hi = "$&drv_hi"
+alter Vout dc = $vo_lo
+op
+let drv_from_outp = ($drv_hi - v(out))/0.4
+echo "drv_from_outp = $&drv_from_outp"
 .endc
 .end

@@ -94,6 +94,20 @@ let cin = abs(imag(i(Vac))/(2*pi*frequency*abs(v(inn))))
 meas ac cin1m find cin at=1e6
 let cin_pf = cin1m*1e12
 echo "cin_pf = $&cin_pf"
+* the same drive current split in two: INN takes jw*(Cgnd + Cfb*(1 - Av))*v(inn)
+* with Av = v(outp)/v(inn), so Cfb, the capacitance from SNS_OUT to SNS_COM
+* inside the block, is the imaginary part over -Im(Av), and Cgnd, to the
+* block's quiet nodes, the rest (read at 1 MHz, where Av is mostly imaginary)
+let cw = -i(Vac)/(v(inn)*j(2*pi*frequency))
+let av = v(outp)/v(inn)
+let cfb = -imag(cw)/imag(av)
+let cgnd = real(cw) - cfb*(1 - real(av))
+meas ac cfb1m find cfb at=1e6
+meas ac cgnd1m find cgnd at=1e6
+let cfb_ff = cfb1m*1e15
+let cgnd_pf = cgnd1m*1e12
+echo "cfb_ff = $&cfb_ff"
+echo "cgnd_pf = $&cgnd_pf"
 * direct 0 dB crossing, moved by the non-dominant poles
 let gmid = db(v(outp)/v(inn))
 meas ac fu when gmid=0 fall=1

@@ -197,12 +197,12 @@ is that of the worst corner.
      - 41.1 / 41.5
      - 46.0
    * - Model against transistors (%)
-     - largest difference of T2/T1 at C1 = 5, 10, 15 pF; tt binds
+     - largest difference of T2/T1 at C1 = 5, 7.5, 10, 12.5, 15 pF; tt binds
      - ≤ 0.5
-     - 0.107 (model)
-     - 0.606 (model)
-     - 0.252 (model)
-     - 0.39
+     - 0.683 (model)
+     - 0.536 (model)
+     - 0.506 (model)
+     - open
    * - Failures of the logic bench
      - Icarus, model's T1 and T2 at C1 = 5, 10, 15 pF, EN toggled
      - 0
@@ -306,11 +306,11 @@ Currents are static currents of the block alone.
    * - comp A
      - delay on a 26 mV/us ramp at 0.42 and 0.58 VDD (compa_delay)
      - ≤ 20 ns
-     - 29.8, 29.3 / 34.0, 33.2 / 28.1, 27.6 ns, open
+     - 29.6, 29.2 / 33.8, 33.0 / 28.1, 27.6 ns, open
    * - comp A
      - offset σ of 30 samples at 0.42 and 0.58 VDD (compa_offset)
      - ≤ 1 mV
-     - 0.83, 0.83 mV
+     - 0.69, 0.69 mV
    * - comp B
      - supply current (compb_delay)
      -
@@ -322,7 +322,7 @@ Currents are static currents of the block alone.
    * - comp B
      - offset σ of 30 samples at both levels (compb_offset)
      - ≤ 1 mV
-     - 0.81, 0.81 mV
+     - 0.69, 0.69 mV
    * - comp B
      - edges in one noisy crossing at 43 mV/us (compb_single_edge)
      - 1
@@ -479,45 +479,67 @@ mixer at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate.
 9. Timing model
 ---------------
 
-gadmora/model.py computes T1 and T2 as the closed forms of section 3 plus one
-function per error term, each a time added to T1 and T2: comparator A's delay
-and the lead network at its input (A-type, adding 2t to T1 and t to T2),
-SNS_DRV's settling and level, the lead network at comparator B's inputs and
-B's delay (B-type, adding to T2), the integrator's lag 2·τ on both with
-τ = (C1 + C2 + Cin)/(C2·ωu), the share ε = 1/(Rx·C2·ωu) of the ramp and of
-the charge jump that the virtual ground's swing holds back (Rx being the
-resistance from the ramp drive's source to SNS_COM), and the finite DC gain. Comparator offsets move the two halves of the
-loop in opposite directions and cancel in the averages.
+gadmora/model.py plays the loop half period by half period. Each half starts
+at comparator A's output edge: SNS_DRV steps through the drive buffer's own
+step response, the ramp current reverses with the lag of the X node, and a
+one-pole integrator (ωu, A0 and the input capacitance of its AC bench) takes
+both the charge jump through C1 and the ramp, with SNS_DRV following 0.63 %
+of OUTP's swing through the buffer's output resistance, as comparator B's
+network loads it. Comparator B decides where OUTP crosses SNS_DRV, advanced
+by its lead network; comparator A where AP − AN reaches zero after B's edge,
+with AP's lead on the ramp and the tail of A's own edge through the poly
+lines of R1 and R2. Each edge follows its decision by the comparator's delay
+at its input slope, t0 + k/√s + m/s. T1 and T2 are read once the halves
+repeat. The decision instants are found with scipy's brentq on the exact
+solution between time steps; offsets enter as thresholds of each
+comparator in each half.
 
-The model bench (a command in signoff/gadmora.toml) takes the parameters of
-one corner from block simulations of the same netlists: ωu, A0 and the input
-capacitance from the integrator's AC bench, which runs the integrator on the
-bias cell itself, with ωu read at 100 kHz below the lag network's doublet
-(design failures, section 32), and the comparator delays and the
-lead and drive times at C1 = 5, 10 and 15 pF from a front-end bench, in which
-the comparators, the reference network and the drive buffer run the loop
-around an ideal integrator. It then runs the converter's transfer at the same
-C1 and prints the largest difference of the model's T2/T1 from the
-transistors'. At tt the parameters are IB_INT = 2.02 uA, ωu = 3.35·10^8
-rad/s at 100 kHz (2.77·10^8 at 1 MHz), A0 = 81.9 dB, Cin = 0.39 pF,
-comparator A's delay 26.4 / 25.0 / 23.1 ns and B's 17.4 / 16.3 / 14.9 ns at
-5 / 10 / 15 pF. The model agrees with the transistors within 0.107 % at tt
-and 0.252 % at ff_hot; at ss_cold it is 0.606 % off at 15 pF, where the row
-does not apply, because the loop's crossover at that C1 falls near the lag
-network's doublet, whose slow settling the model's single τ leaves out (the
-model bench at each corner, this design; design failures, section 32). The
-model built from block benches alone is the next piece of work.
+Every term comes from a block bench at the corner, run by the model bench
+(a command in signoff/gadmora.toml) with the corner's header and netlist,
+and model_parameters.json names the bench of each: int_ac for ωu (read at
+100 kHz, below the lag network), A0 and the input capacitance; model_refnet
+for A's levels, the ramp current and resistance, the X node's lag, AP's
+response to A's edge (a transient, with its slowest time constant fitted to
+the tail by scipy's curve_fit), A's lead on ramps of 40 and 120 mV/µs
+through its level, and B's lead; drvbuf_step at C1 = 5, 7.5, 10, 12.5 and
+15 pF for SNS_DRV after the edge and its share of OUTP; compa_delay and
+compb_delay at three input slopes each, at each comparator's decision level
+in each half. No term comes from the converter's T1 and T2. The model bench
+then runs the transfer at the five C1 of the ratio row, settled for eight
+loop periods, and prints the difference of the model's T2/T1 from the
+transistors' at each C1 and the model's own largest ratio error over
+C1 = 5 to 15 pF in 0.1 pF steps.
+
+At C1 = 5 to 12.5 pF the model agrees with the transistors within 0.027 to
+0.072 % at tt (0.101 % at ss_cold, 0.063 % at ff_hot). At C1 = 15 pF it is
+0.683 % off at tt, 0.536 % at ss_cold and 0.506 % at ff_hot, so
+model_agreement (0.5 % at tt) is open after three recorded attempts (design
+failures, sections 33 to 35): there T2 is 0.62 µs, and the model's comparator
+A decides about 6 ns late, from about 0.5 mV of AP's large-signal response
+and 0.2 to 0.8 mV of OUTP after the charge jump that no block bench holds
+yet. The model's largest ratio error, 0.131 / 0.701 / 0.662 %FS at tt / ss_cold / ff_hot,
+meets the design's row model_ratio_error (1 %FS at tt), at which the planted
+fault refnet_r5_digits_swapped is aimed (model bench at each corner, ``make
+linearity``, this design).
 
 .. image:: linearity.png
 
 ``make linearity`` runs the model bench at the three corners and writes the
 model's linearity over C1 = 5 to 15 pF in 0.1 pF steps and its zero-error
-spread to the Model linearity and zero-error spread record in doc/. The largest
-ratio error is 0.247 / 0.855 / 0.554 %FS at tt / ss_cold / ff_hot, and its
-distance from a straight line at most 0.247 %FS; at ss_cold the model is
-itself 0.606 % off at 15 pF. With σ(K1) = 0.14 % the model gives a zero-error
-mean of +0.023 %FS and σ of 0.128 %FS, against ZMEAN and ZSIGMA %FS of the
-transistors' 30 samples, which also hold the comparators' delay mismatch.
+spread, beside the transistors' 30 zero samples, to the Model linearity and
+zero-error spread record in doc/. The zero-error spread takes each
+comparator's offset at both of its decision levels from the same mismatch
+sample of its offset bench, so that the part that differs between the two
+levels, which moves K1, is kept, and K1 itself with σ = 0.14 %. The
+largest ratio error is 0.131 / 0.701 / 0.662 %FS at tt / ss_cold / ff_hot,
+and its distance from a straight line at most 0.214 / 0.482 / 0.082 %FS, the
+most at 15 pF, where the model is itself up to 0.683 % off in T2/T1. Over the
+30 samples the model's zero error has mean −0.055 %FS and σ 0.117 %FS
+(mean − 3σ −0.406, mean + 3σ +0.296 %FS), against −0.006 and 0.140 %FS of the
+transistors' 30 zero samples, which also hold the integrator's and the
+delays' mismatch. K1's σ of 0.14 % alone gives 0.128 %FS in the model
+(its 30 draws give less); each comparator's offset is nearly the same at
+its two levels, so offsets add little.
 
 10. Noise and resolution
 ------------------------
@@ -595,8 +617,13 @@ corners only, and the transfer there reads 0.32 and −0.17 %FS.
 
 Every bench that holds a feedback amplifier (the integrator or the drive
 buffer) takes its currents from gadmora_bias: stability, int_ac, drvbuf_ac,
-drvbuf_step, jitter_noise and the converter benches. The comparator offset
-benches still feed their comparator from an ideal 1 uA.
+drvbuf_step, jitter_noise and the converter benches. The comparator benches
+(delay, offset, noise) and the model's block benches take theirs from it too.
+Comparator A's delay and offset benches drive it through the network that
+the converter puts at its inputs: AN behind 345 kΩ (RNT ∥ RNB ∥ R3) and INP
+through R1 ∥ R2 with CL1 + CL2 = 2.4 pF; until this design they had the
+168 kΩ and 1.92 pF of the network before a = 0.4 and an ideal 1 µA bias,
+and read offset σ 0.83 mV where they now read 0.69 mV.
 
 The figures of this datasheet come from these runs, all of 2026-12-24, on
 the design of this change (the integrator with its lag network and redrawn
@@ -617,11 +644,16 @@ output rows) unless named otherwise:
 - ``signoff sim signoff/gadmora.toml transfer_vos --corner tt --at
   c1=15e-12 --at vos=-2.43e-3,0,2.43e-3``, the offset figures of section 4;
 - ``make crossings``, the Crossings table;
-- the model bench at the three corners (``signoff sim signoff/gadmora.toml
-  model --corner CORNER --out build/model/CORNER``) and doc/linearity.py, the
-  steps of ``make linearity``, which stopped after ss_cold missed the row
-  that applies at tt alone, so that ff_hot and doc/linearity.py were run by
-  hand; the model and linearity figures;
+- ``signoff run signoff/gadmora.toml`` of 2026-12-25 on the same design
+  with the block-built model (24 min, 16 min of it simulation, SIGNOFF
+  OPEN), the comparator A delay and both comparators' offset figures of
+  section 5 and the model rows; the rows of the extracted column read the
+  same figures in it as in the run above;
+- the steps of ``make linearity`` of 2026-12-25, run one by one: the model
+  bench at the three corners (``signoff sim signoff/gadmora.toml model
+  --corner CORNER --out build/model/CORNER``), the compa_offset and
+  compb_offset rows' 30 samples at both levels, ``make plots-zero`` and
+  doc/linearity.py; the model and linearity figures;
 - ``make plots-bode``, ``make plots-ringing``, ``make plots-zero`` and
   ``make resolution``, the plots, noise and resolution figures;
 - the refnet bench and power_down at tt, on commit c04197a, whose blocks this
@@ -644,4 +676,7 @@ The items below stand in signoff/pending:
   4.2·10^8 at the crossings), and the output pole by the 45 uA that the
   200 uA supply row leaves the output stage for 13 pF;
 - SNS_DRV's settling at the crossing ff, 1.62 V, 85 C with passives high
-  (section 12).
+  (section 12);
+- the timing model's agreement with the transistors at C1 = 15 pF, 0.683 %
+  at tt against 0.5 %, open after three recorded attempts (design failures,
+  sections 33 to 35; section 9).

@@ -486,3 +486,61 @@ row does not apply (signoff sim signoff/gadmora.toml model at each corner).
 There the loop's crossover at β = 0.25 falls near the doublet, whose slow
 settling the model's single τ leaves out; the model built from block
 benches alone, the next piece of work, takes it up.
+
+33. Model from block benches: AP's node as one pole
+---------------------------------------------------
+
+The first timing model built from block benches alone (gadmora/model.py
+playing the loop half by half) took AP's node as one pole, with its time
+constant and high-frequency shares read from the reference network's AC
+response at 1 kHz and 200 kHz (τ = 0.82 µs at tt). Against the transistors
+it was 12.09 % off in T2/T1 at C1 = 15 pF and 0.48 % at 12.5 pF (model
+bench at tt, this design). Two causes. R1 and R2 are poly lines whose
+distributed capacitance gives AP more than one time constant: after A's
+own edge AP settles with 0.63 µs in its tail, not 0.82 µs, and the one-pole
+fit left about 4 mV at AP where A decides at 15 pF, 3.8 µs after the edge.
+And SNS_DRV is not held at its level by the drive buffer: comparator B's
+network, three 100 kΩ lines from OUTP, loads the buffer's output
+resistance, so SNS_DRV follows 0.63 % of OUTP's swing, and that current
+through C1 slows the ramp by 0.63 %·C1/C2, 1.9 % at 15 pF. Fix: the model
+bench tables AP after A's edge from a transient of the reference network
+(model_refnet, VA stepped with OUTP at A's other level) and takes SNS_DRV's
+share of OUTP from drvbuf_step (drv_from_outp, 0.0063 at tt).
+
+34. Model from block benches: the lead from the AC response
+-----------------------------------------------------------
+
+With the tabled edge step and SNS_DRV's share of OUTP the model was 0.884 %
+off at C1 = 15 pF and under 0.09 % at 5 to 12.5 pF (model bench at tt, this
+design). At 15 pF the model's comparator A decided 9 to 17 ns later than the
+transistors': its AP near the decision was up to 1.3 mV off. Part of it was
+the lead: AC at A's level, with the pair balanced, gives 114.7 ns, but over
+the last tens of mV before the decision the pair's input capacitance
+changes, and a transient ramp of OUTP through A's level gives 117.0 ns at
+40 mV/µs and 120.2 ns at 120 mV/µs in the falling half, 112.1 and 111.9 ns in
+the rising half. Fix: model_refnet ramps OUTP through A's level at both
+slopes, steady for 5 µs before it, and the model reads the lead at each
+half's own slope. At the same time the comparator A benches (compa_delay,
+compa_offset) were given the network that the converter puts at A's
+inputs: AN behind 345 kΩ (RNT ∥ RNB ∥ R3) and INP through CL1 + CL2 = 2.4 pF,
+where they still had the 168 kΩ and 1.92 pF of the network before a = 0.4.
+
+35. Model from block benches: 15 pF still out after three attempts
+-------------------------------------------------------------------
+
+With the ramp leads the model reads 0.683 % at C1 = 15 pF and tt (0.027 to
+0.072 % at 5 to 12.5 pF), 0.536 % at ss_cold and 0.506 % at ff_hot
+(``make linearity``, model bench at each corner, this design), against the
+0.5 % of model_agreement at tt. At 15 pF T2 is 0.62 µs, so an A-type time of
+6 ns is 0.65 % of T2/T1. One extra transfer run at 15 pF and tt (the model
+bench's deck with AP, AN, OUTP, SNS_DRV and SNS_COM saved, run by hand and
+not kept as a bench), set against the model's own trajectory, shows what is
+left: AP − AN near the decision differs by 0.4 to 1.0 mV, of
+which about 0.5 mV is AP's own response (the step and the ramp measured
+apart do not add up exactly, as the pair's capacitance is not linear), and
+OUTP by 0.2 to 0.8 mV, a charge at SNS_COM after the jump that the
+integrator alone does not lose (in a hand-run deck of the extracted
+integrator with an ideal 80 mV drive step and the ramp resistor at C1 =
+15 pF, its charge balance closes within 0.2 mV). The row stays open in signoff/pending with
+0.683 % after three recorded attempts; no term is fitted to the loop to
+hold it.

@@ -216,8 +216,10 @@ the runs named in section 6.
 
 The third review read the design with its core drawn, its model and its
 logic, and ran single benches on the extracted core. U1, U2 and U4 are
-answered by this design; U3, U5 and U6 are built by later work, named in
-their rows. The figures come from the runs of section 6.
+answered by this design. U3 is built (the model from block benches) but its
+row model_agreement is still open at C1 = 15 pF; U5 and U6 are built by later
+work, named in their rows. The figures come from the runs of section 6; U3's
+from the model bench of ``make linearity``.
 
 .. list-table::
    :header-rows: 1
@@ -261,11 +263,15 @@ their rows. The figures come from the runs of section 6.
      - The model's agreement cannot fail on the comparator and drive terms,
        which are residuals solved where agreement is judged
      - serious
-     - Later work: the timing model built from block benches alone and
-       judged at the five C1 of the ratio row. This design only takes the
-       model's ωu at 100 kHz (wu_lf_radps of int_ac), below the lag network
-     - model bench
-     - not yet answered; model_agreement 0.107 % at tt
+     - The model plays the loop half by half from block benches alone
+       (int_ac, model_refnet, drvbuf_step, compa_delay and compb_delay at
+       three slopes each), with no term from T1 and T2, and is judged at the
+       five C1 of the ratio row; a new row model_ratio_error bounds its
+       linearity and the planted fault refnet_r5_digits_swapped aims at it.
+       model_agreement misses at 15 pF after three attempts (design
+       failures, sections 33 to 35) and stays in signoff/pending
+     - model bench at tt, ss_cold, ff_hot (make linearity); tests/test_model.py
+     - 0.683 % at tt at 15 pF, under 0.072 % at 5 to 12.5 pF; open
    * - U4
      - The drive buffer is a feedback amplifier with no stability row
      - serious
@@ -277,7 +283,7 @@ their rows. The figures come from the runs of section 6.
        10 pF
      - 69.8° worst (ss_cold, 5 pF, cpar 0), up to 75.9°
    * - U5
-     - Comparator A takes 27.6 to 34.0 ns against 20 ns, and the crossing
+     - Comparator A takes 27.6 to 33.8 ns against 20 ns, and the crossing
        with passives low fails the main row; SNS_DRV settles in 435 ns at
        sf, 1.62 V, −20 C
      - serious
@@ -375,5 +381,7 @@ this change (the integrator with its lag network and redrawn output rows):
 ``signoff run signoff/gadmora.toml`` (stability, drvbuf_ac and the other
 rows, core extracted), ``signoff run signoff/gadmora_int.toml`` (int_wu,
 SIGNOFF PASS) and ``signoff sim signoff/gadmora.toml model --corner tt``
-after the model took its ωu at 100 kHz. Sections 1 and 3 keep the figures
-of commit 5c723be; the datasheet holds those of this design.
+after the model took its ωu at 100 kHz. U3's row comes from the model bench
+of the block-built model at tt, ss_cold and ff_hot (``make linearity``,
+2026-12-25). Sections 1 and 3 keep the figures of commit 5c723be; the
+datasheet holds those of this design.

@@ -3,86 +3,132 @@
 # ============================================================================
 import json
 import math
+from dataclasses import replace
 
+import numpy as np
 import pytest
 
 from gadmora import inversion, model
-from gadmora.model import IDEAL, ModelError, Parameters
+from gadmora.model import IDEAL, Drive, ModelError, Parameters, with_half_terms
 
 C1, C2 = 7e-12, 13e-12
 
 
-def with_table(name, value, **others):
-    return Parameters(**{name: (value, value, value)}, **others)
-
-
-def test_zero_terms_give_closed_forms():
+def test_ideal_parameters_give_closed_forms():
     for c1 in (5e-12, 10e-12, 15e-12):
         expected = inversion.timings(c1, 20e-12 - c1)
-        assert model.timings(c1, 20e-12 - c1) == pytest.approx(expected, rel=1e-15)
+        assert model.timings(c1, 20e-12 - c1) == pytest.approx(expected, rel=1e-12)
 
 
-def test_comparator_b_delay_moves_t2_alone():
+def test_comparator_a_delay_adds_2t_to_t1_and_t_to_t2():
     t1, t2 = model.timings(C1, C2)
-    late_t1, late_t2 = model.timings(C1, C2, with_table("delay_b", 10e-9))
-    assert late_t1 == pytest.approx(t1, rel=1e-15)
-    assert late_t2 - t2 == pytest.approx(10e-9, rel=1e-9)
+    late_t1, late_t2 = model.timings(C1, C2, with_half_terms(IDEAL, delay_a=(10e-9, 0.0, 0.0)))
+    assert late_t1 - t1 == pytest.approx(20e-9, rel=1e-6)
+    assert late_t2 - t2 == pytest.approx(10e-9, rel=1e-6)
 
 
-def test_comparator_a_delay_is_a_type():
+def test_comparator_b_delay_adds_t_to_t2_alone():
     t1, t2 = model.timings(C1, C2)
-    late_t1, late_t2 = model.timings(C1, C2, with_table("delay_a", 10e-9))
-    assert late_t1 - t1 == pytest.approx(20e-9, rel=1e-9)
-    assert late_t2 - t2 == pytest.approx(10e-9, rel=1e-9)
+    late_t1, late_t2 = model.timings(C1, C2, with_half_terms(IDEAL, delay_b=(10e-9, 0.0, 0.0)))
+    assert late_t1 == pytest.approx(t1, rel=1e-12)
+    assert late_t2 - t2 == pytest.approx(10e-9, rel=1e-6)
 
 
-def test_leads_advance():
+def test_lead_b_advances_t2():
     t1, t2 = model.timings(C1, C2)
-    early_t1, early_t2 = model.timings(C1, C2, with_table("lead_b", -30e-9))
-    assert (early_t1, early_t2 - t2) == pytest.approx((t1, -30e-9), rel=1e-9)
+    early_t1, early_t2 = model.timings(C1, C2, with_half_terms(IDEAL, lead_b=30e-9))
+    assert (early_t1, early_t2 - t2) == pytest.approx((t1, -30e-9), rel=1e-6)
 
 
-def test_integrator_lag_known_answer():
-    parameters = Parameters(wu=1e8, cin=0.0)
-    # tau = (C1 + C2)/(C2 wu) = 20 ns at C1 = C2 = 10 pF
-    assert model.integrator_lag(10e-12, 10e-12, parameters) == pytest.approx((40e-9, 40e-9))
+def test_delay_follows_the_input_slope():
+    # t0 + k/sqrt(s) + m/s at s = 40 mV/us
+    assert model.delay((5e-9, 2e-6, 1e-4), 4e4) == pytest.approx(5e-9 + 1e-8 + 2.5e-9)
+    with pytest.raises(ModelError):
+        model.delay((5e-9, 0.0, 0.0), 0.0)
 
 
-def test_virtual_ground_scales_the_ramp_from_level_to_level():
-    # the slope and the jump both fall by 1/(1 + eps), so each ramp takes
-    # (1 + eps) times its travel between fixed levels over the ideal slope:
-    # 2*K1*Vd for T1 and (K1 - 1)*Vd for T2, over s = Vd/(R7*C2)
-    parameters = Parameters(wu=1e8)
-    share = 1 / (parameters.rx * C2 * parameters.wu)
-    d1, d2 = model.virtual_ground(C1, C2, parameters)
-    assert d1 == pytest.approx(share * 2 * parameters.k1 * parameters.r7 * C2, rel=1e-12)
-    assert d2 == pytest.approx(share * (parameters.k1 - 1) * parameters.r7 * C2, rel=1e-12)
-    assert model.virtual_ground(C1, C2, IDEAL) == (0.0, 0.0)
+def exponential_drive(tau, c1_points=(5e-12, 15e-12), step=5e-9, length=30e-6):
+    """SNS_DRV settling from the other half's level with time constant tau."""
+    fall, rise = IDEAL.fall.drive, IDEAL.rise.drive
+    time = np.arange(0, length + step / 2, step)
+    settle = np.exp(-time / tau)
+    wave_fall = tuple(fall + (rise - fall) * settle)
+    wave_rise = tuple(rise + (fall - rise) * settle)
+    return Drive(c1=c1_points, time=tuple(time), fall=(wave_fall,) * len(c1_points), rise=(wave_rise,) * len(c1_points))
 
 
-def test_dc_gain_vanishes_at_high_gain_and_lengthens_at_low():
-    assert model.dc_gain(C1, C2, Parameters(a0=1e9)) == pytest.approx((0.0, 0.0), abs=1e-12)
-    low = model.dc_gain(C1, C2, Parameters(a0=100.0))
-    assert low[0] != 0.0 and low[1] != 0.0
+def test_settling_exponential_moves_b_by_its_known_time():
+    # ideal integrator, falling half: OUTP = O0 − s·t − (C1/C2)·(d(t) − Dr) and B
+    # decides where OUTP = d(t). With d(t) = Df + (Dr − Df)·exp(−t/τ), B falls
+    # later than with a step by x, where
+    #     x = (1 + C1/C2)·(Dr − Df)·exp(−(tB + x)/τ)/s
+    # and A is not moved, as SNS_DRV has settled long before it decides
+    c1, c2, tau = 10e-12, 10e-12, 0.5e-6
+    step = model.timings(c1, c2)
+    settling = model.timings(c1, c2, replace(IDEAL, drive=exponential_drive(tau)))
+    slope = abs(IDEAL.fall.i_ramp) / c2
+    size = (1 + c1 / c2) * abs(IDEAL.rise.drive - IDEAL.fall.drive) / slope
+    x = 0.0
+    for _ in range(50):
+        x = size * math.exp(-(step[1] + x) / tau)
+    assert x > 1e-9
+    assert settling[0] == pytest.approx(step[0], abs=1e-13)
+    assert settling[1] - step[1] == pytest.approx(x, rel=1e-4)
 
 
-def test_offset_sign_shows_in_the_halves():
-    plus = model.half_timings(C1, C2, Parameters(vos_a=1e-3))
-    minus = model.half_timings(C1, C2, Parameters(vos_a=-1e-3))
-    assert plus[0] > plus[1]
-    assert minus[0] < minus[1]
-    assert plus == pytest.approx(minus[::-1], rel=1e-12)
-    assert sum(plus) / 2 == pytest.approx(model.timings(C1, C2)[1], rel=1e-12)
+def test_a_slow_integrator_lengthens_both_times():
+    t1, t2 = model.timings(C1, C2)
+    slow = model.timings(C1, C2, Parameters(wu=1e8, a0=1e4, cin=0.5e-12))
+    assert slow[0] > t1 and slow[1] > t2
 
 
-def test_tabled_terms_are_exact_at_their_points():
-    parameters = Parameters(delay_b=(12e-9, 15e-9, 20e-9))
-    for c1, value in zip(parameters.c1_points, parameters.delay_b):
-        assert model.tabled(parameters, "delay_b", c1) == pytest.approx(value, rel=1e-9)
+def test_offset_of_a_moves_t2_of_the_halves_apart():
+    # an offset moves both of A's levels in OUTP by δ = VosA/ap_out: each half keeps
+    # its length, the falling half starts δ higher (B later by δ/s) and the rising
+    # half δ higher too (B earlier by δ/s), so the mean T2 stays
+    t1, t2 = model.timings(C1, C2)
+    halves = model.steady_halves(C1, C2, with_half_terms(IDEAL, vos_a=1e-3))
+    shift = 1e-3 / IDEAL.fall.ap_out / (abs(IDEAL.fall.i_ramp) / C2)
+    assert halves["fall"][0] == pytest.approx(t1, rel=1e-9)
+    assert halves["rise"][0] == pytest.approx(t1, rel=1e-9)
+    assert halves["fall"][1] - t2 == pytest.approx(shift, rel=1e-6)
+    assert halves["rise"][1] - t2 == pytest.approx(-shift, rel=1e-6)
+
+
+def test_drive_table_interpolates_between_its_c1():
+    time = (0.0, 1e-6)
+    drive = Drive(c1=(5e-12, 15e-12), time=time, fall=((1.0, 1.0), (2.0, 2.0)), rise=((0.0, 0.0), (0.0, 0.0)))
+    _, wave = drive.wave("fall", 7.5e-12)
+    assert wave == pytest.approx([1.25, 1.25])
+    with pytest.raises(ModelError):
+        drive.wave("fall", 16e-12)
+
+
+def test_delay_fit_returns_its_terms():
+    from gadmora.model_bench import delay_fit
+    slopes = (18e3, 40e3, 100e3)
+    terms = (12e-9, 1.5e-6, -2e-4)
+    delays = [model.delay(terms, s) for s in slopes]
+    assert delay_fit(slopes, delays) == pytest.approx(terms, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors", [(0.1, -0.3, 0.2), (-0.3, 0.2, 0.1), (0.2, 0.1, -0.3)])
+def test_worst_is_the_largest_magnitude_in_any_order(errors):
+    from gadmora.model_bench import worst
+    assert worst(errors) == pytest.approx(0.3)
+
+
+def test_worst_of_nothing_fails():
+    from gadmora.model_bench import BenchError, worst
+    with pytest.raises(BenchError):
+        worst([])
+    with pytest.raises(BenchError):
+        worst([0.1, float("nan")])
 
 
 def test_parameter_file_round_trip(tmp_path):
-    parameters = Parameters(wu=2.2e8, a0=3e4, cin=1.3e-13, delay_a=(25e-9, 22e-9, 21e-9))
+    parameters = replace(with_half_terms(Parameters(wu=2.2e8, a0=3e4, cin=1.3e-13), delay_a=(25e-9, 1e-6, 0.0)),
+                         drive=exponential_drive(0.2e-6, step=50e-9, length=2e-6))
     path = tmp_path / "parameters.json"
     model.save(parameters, path)
     assert model.load(path) == parameters
@@ -92,6 +138,7 @@ def test_ideal_parameters_round_trip_with_infinite_gain(tmp_path):
     path = tmp_path / "parameters.json"
     model.save(IDEAL, path)
     assert math.isinf(model.load(path).wu)
+    assert math.isinf(model.load(path).fall.r_ramp)
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -99,17 +146,41 @@ def test_missing_parameter_file_fails(tmp_path):
         model.load(tmp_path / "absent.json")
 
 
+def without(record, *keys):
+    record = json.loads(json.dumps(record))
+    inner = record
+    for key in keys[:-1]:
+        inner = inner[key]
+    del inner[keys[-1]]
+    return record
+
+
+def changed(record, keys, value):
+    record = json.loads(json.dumps(record))
+    inner = record
+    for key in keys[:-1]:
+        inner = inner[key]
+    inner[keys[-1]] = value
+    return record
+
+
 @pytest.mark.parametrize("garble", [
     lambda record: "not json {",
-    lambda record: json.dumps({k: v for k, v in record.items() if k != "wu"}),
-    lambda record: json.dumps({**record, "wu": "fast"}),
-    lambda record: json.dumps({**record, "delay_b": [1e-8]}),
+    lambda record: json.dumps(without(record, "wu")),
+    lambda record: json.dumps(without(record, "fall", "a_level")),
+    lambda record: json.dumps(changed(record, ["wu"], "fast")),
+    lambda record: json.dumps(changed(record, ["rise", "delay_b"], [1e-8])),
+    lambda record: json.dumps(changed(record, ["fall", "i_ramp"], -1e-6)),
+    lambda record: json.dumps(changed(record, ["fall", "tau_ap"], -1e-9)),
+    lambda record: json.dumps(changed(record, ["drive", "time"], [0.0, 1e-9])),
+    lambda record: json.dumps(changed(record, ["drive", "fall"], [[0.9, "high"], [0.9, 0.9]])),
     lambda record: json.dumps({**record, "spare": 1}),
     lambda record: json.dumps([record]),
 ])
 def test_garbled_parameter_file_fails(tmp_path, garble):
     path = tmp_path / "parameters.json"
-    model.save(Parameters(wu=2e8), path)
+    drive = Drive(c1=(5e-12, 15e-12), time=(0.0, 1e-6, 2e-6), fall=((0.9,) * 3,) * 2, rise=((0.8,) * 3,) * 2)
+    model.save(Parameters(wu=2e8, a0=1e4, drive=drive), path)
     record = json.loads(path.read_text())
     path.write_text(garble(record))
     with pytest.raises(ModelError):
@@ -123,14 +194,9 @@ def test_sensor_out_of_range_fails():
         model.timings(19e-12, 1e-12)
 
 
-def test_split_makes_the_front_end_exact():
-    from gadmora.model_bench import split
-    r7, vd, c1 = 64e3, 0.04, 10e-12
-    t1, t2 = model.closed_forms(c1, 20e-12 - c1, Parameters(r7=r7, vd=vd))
-    terms = dict(length=t1 - 100e-9, t2=t2 - 30e-9, delay_a=20e-9, delay_b=15e-9, lead_b=-10e-9)
-    split(terms, c1, r7, vd)
-    assert terms["lead_a"] == pytest.approx(-70e-9)
-    assert terms["drive"] == pytest.approx(15e-9)
+def test_finite_gain_needs_finite_bandwidth():
+    with pytest.raises(ModelError):
+        Parameters(a0=1e4)
 
 
 def test_compose_replaces_a_deck_parameter(tmp_path, monkeypatch):

@@ -40,21 +40,22 @@ each corner, worst over the row's other conditions (C1, temperature), with the
 core extracted and, where the core takes part, with its schematic.
 
 The extracted column comes from `signoff run signoff/gadmora.toml` of
-2026-12-24 on the design of this change (the integrator with its lag network
-and redrawn output rows). The schematic column comes from `signoff sim
+2026-12-24 on the design with the integrator's lag network and redrawn output
+rows; the run of 2026-12-25 on the same circuits with the block-built model
+reads the same figures for these rows, and gives the model row. The schematic column comes from `signoff sim
 signoff/gadmora.toml transfer zero parasitics supply stability current
 baseline startup drift --schematic` on the same design. Rows whose benches
 hold no part of the core read the same in both. The model column comes from
-the timing model (gadmora/model.py) with the parameters of the model bench at
-each corner (`make linearity`, the ff_hot step rerun alone after ss_cold
-stopped it): its ratio error over C1 = 5 to 15 pF in 0.1 pF steps, and its
-zero-error spread from σ(K1) = 0.14 %. The logic rows come from the same
-sign-off run.
+the timing model (gadmora/model.py) with the parameters that the model bench
+took from its block benches at each corner (`make linearity`, 2026-12-25):
+its ratio error over C1 = 5 to 15 pF in 0.1 pF steps, and its zero-error
+spread over the comparators' 30 offset samples and σ(K1) = 0.14 %. The logic
+rows come from the same sign-off run.
 
 | Row | Limit | tt, extracted / schematic | ss_cold, extracted / schematic | ff_hot, extracted / schematic | Model, tt / ss_cold / ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.25 / 0.25 | 0.71 / 0.77 | 0.59 / 0.60 | 0.247 / 0.855 / 0.554 | met |
-| Zero error, mean − 3σ and mean + 3σ of 30 samples (%FS) | ±1.5 | −0.43, +0.41 / −0.40, +0.45 | – | – | −0.36, +0.41 | met |
+| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.25 / 0.25 | 0.71 / 0.77 | 0.59 / 0.60 | 0.131 / 0.701 / 0.662 | met |
+| Zero error, mean − 3σ and mean + 3σ of 30 samples (%FS) | ±1.5 | −0.43, +0.41 / −0.40, +0.45 | – | – | −0.41, +0.30 | met |
 | Parasitic shift of T1, T2 at −20 / 85 C (%) | ≤ 0.5 | 0.172, 0.164 / 0.169, 0.162 | – | – | – | met |
 | Supply shift of T2/T1 at −20 / 85 C (%) | ≤ 0.2 | 0.130, 0.106 / 0.130, 0.106 | – | – | – | met |
 | Differential phase margin, C1 = 5 / 15 pF, worst of 0 and 10 pF on each sensor node (°) | ≥ 55 | 43.2, 74.5 / 56.3, 74.9 | 48.1, 74.8 / 60.1, 76.7 | 50.6, 71.4 / 59.3, 71.7 | – | open |
@@ -65,14 +66,14 @@ sign-off run.
 | Loop frequency, corners (kHz) | 40 to 60 | 49.02 / 49.03 | 45.11 / 45.11 | 54.15 / 54.15 | – | met |
 | Start-up from a 10 µs ramp (µs) | ≤ 100 | 46.0 / 46.9 | 54.0 / 52.3 | 41.1 / 41.5 | – | met |
 | Zero drift, stretch (%FS) | ≤ 0.5 | 0.019 / 0.020 | – | – | – | met |
-| Model against transistors, T2/T1 (%) | ≤ 0.5 at tt | – | – | – | 0.107 / 0.606 / 0.252 | met |
+| Model against transistors, T2/T1 (%) | ≤ 0.5 at tt | – | – | – | 0.683 / 0.536 / 0.506 | open |
 | Logic bench failures, routed slack (ns), violations | 0, ≥ 0, 0 | 0, 8.34, 0 | – | – | – | met |
 
 A dash marks a corner that the specification does not name for that row.
 The design's own rows (bias currents, comparator delays and offsets, drive
 settling, comparator B's single edge, the core's unity-gain frequency) are in
 the datasheet, section 5. Open and listed in signoff/pending: comparator A's
-delay, 27.6 to 34.0 ns against 20 ns, and the two integrator loops' phase
+delay, 27.6 to 33.8 ns against 20 ns, and the two integrator loops' phase
 margins with the 10 pF of sensor parasitic that the specification allows on
 each sensor node, 43.2° differential and 47.7° common mode at tt on the
 extracted core, each after three recorded attempts (design failures,
@@ -81,8 +82,11 @@ sections 21 and 29 to 31). Before this design the same loads gave −3.1° and
 (−0.39 %FS at ff_hot, C1 = 5 pF, 10 pF on SNS_DRV and SNS_OUT, doc/ringing.png).
 The core's ωu meets its 2·10^8 rad/s row on the bias cell's own currents
 (2.11·10^8 at ss_cold, `signoff run signoff/gadmora_int.toml`, SIGNOFF PASS).
-The model agrees with the transistors within 0.107 % at tt, where its row
-applies; at ss_cold it is 0.606 % off at C1 = 15 pF (datasheet, section 9).
+The timing model is built from block benches alone (datasheet, section 9):
+it agrees with the transistors within 0.027 to 0.072 % in T2/T1 at C1 = 5 to
+12.5 pF at tt, but is 0.683 % off at 15 pF, so model_agreement (0.5 % at tt)
+stays open in signoff/pending after three recorded attempts (design
+failures, sections 33 to 35).
 
 CI_PARAGRAPH
 
