@@ -90,6 +90,12 @@ def _is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and not math.isnan(value)
 
 
+def _check_time(time, name):
+    """A table's time axis: numbers rising from 0."""
+    if len(time) < 2 or any(not _is_number(t) for t in time) or time[0] != 0 or any(b <= a for a, b in zip(time, time[1:])):
+        raise ModelError(f"{name}.time must rise from 0")
+
+
 # ----------------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------------
@@ -154,8 +160,7 @@ class Drive:
         if list(self.c1) != sorted(set(self.c1)):
             raise ModelError("drive.c1 must rise")
         time = self.time
-        if len(time) < 2 or any(not _is_number(t) for t in time) or time[0] != 0 or any(b <= a for a, b in zip(time, time[1:])):
-            raise ModelError("drive.time must rise from 0")
+        _check_time(time, "drive")
         for name in HALVES:
             waves = getattr(self, name)
             if len(waves) != len(self.c1) or any(len(w) != len(time) for w in waves):
@@ -163,17 +168,21 @@ class Drive:
             if any(not _is_number(v) or math.isinf(v) for w in waves for v in w):
                 raise ModelError(f"drive.{name} must hold finite voltages")
 
+    @cached_property
+    def _arrays(self):
+        return np.array(self.c1), np.array(self.time), {half: np.array(getattr(self, half)) for half in HALVES}
+
     def wave(self, half, c1):
         """SNS_DRV of the half at c1, interpolated linearly between the benches' C1."""
-        waves = np.array(getattr(self, half))
-        points = np.array(self.c1)
+        points, time, all_waves = self._arrays
+        waves = all_waves[half]
         if len(points) == 1:
-            return np.array(self.time), waves[0]
+            return time, waves[0]
         if not points[0] - 1e-15 <= c1 <= points[-1] + 1e-15:
             raise ModelError(f"C1 = {c1:.4g} F lies outside the drive bench's {points[0]:.4g} to {points[-1]:.4g} F")
         j = int(np.clip(np.searchsorted(points, c1) - 1, 0, len(points) - 2))
         share = (c1 - points[j]) / (points[j + 1] - points[j])
-        return np.array(self.time), (1 - share) * waves[j] + share * waves[j + 1]
+        return time, (1 - share) * waves[j] + share * waves[j + 1]
 
 
 @dataclass(frozen=True)
@@ -189,8 +198,7 @@ class EdgeStep:
 
     def check(self):
         time = self.time
-        if len(time) < 2 or any(not _is_number(t) for t in time) or time[0] != 0 or any(b <= a for a, b in zip(time, time[1:])):
-            raise ModelError("edge_step.time must rise from 0")
+        _check_time(time, "edge_step")
         for name in HALVES:
             wave = getattr(self, name)
             if len(wave) != len(time) or any(not _is_number(v) or math.isinf(v) for v in wave):
@@ -288,12 +296,12 @@ class _System:
             a[1] = (np.array([0.0, -1 / h.r_ramp, 0.0, 1.0]) + c2_seen * ox) / ct
             b[1] = (c1 + c2_seen * ow) / ct, c2_seen * o1 / ct
         # AP's mode: its area on the ramp is the lead at this half's slope
-        self.r_ap = h.ap_out * h.lead_at(abs(h.i_ramp) / c2_seen) / h.tau_ap if h.tau_ap > 0 else 0.0
+        self.r_ap = 0.0
         if h.tau_ap > 0:
-            k = self.r_ap
-            a[2] = k * ox
+            self.r_ap = h.ap_out * h.lead_at(abs(h.i_ramp) / c2_seen) / h.tau_ap
+            a[2] = self.r_ap * ox
             a[2, 2] -= 1 / h.tau_ap
-            b[2] = k * ow, k * o1
+            b[2] = self.r_ap * ow, self.r_ap * o1
         if h.tau_x > 0:
             a[3, 3] = -1 / h.tau_x
             b[3, 1] = h.i_ramp / h.tau_x
@@ -322,7 +330,7 @@ class _System:
 
 
 def _crossing(system, times, states, inputs, values, sigma, start, decision):
-    """First time from start where sigma·decision goes from below 0 to 0 or above, and its slope."""
+    """First time from start where sigma·decision goes from below 0 to 0 or above, or None."""
     signed = sigma * values
     k0 = max(int(np.searchsorted(times, start, side="right")) - 1, 0)
     for k in range(k0, len(times) - 1):
@@ -335,7 +343,7 @@ def _crossing(system, times, states, inputs, values, sigma, start, decision):
             if f(low) >= 0:
                 return None
             tau = brentq(f, low, times[k + 1] - t, xtol=1e-16, rtol=4 * np.finfo(float).eps)
-            return t + tau, k
+            return t + tau
     return None
 
 
@@ -416,7 +424,7 @@ def play_half(p, half, c1, c2, x0, drv_before, before=None, trace=None):
             found = _crossing(system, t[searched:], x_all[searched:], inputs[searched:], values, sigma,
                               start, decision)
             if found is not None:
-                return found[0]
+                return found
             searched = max(len(times) - 2, 0)
             extend(times[-1] + 2e-6)
 
