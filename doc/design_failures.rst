@@ -520,7 +520,11 @@ changes, and a transient ramp of OUTP through A's level gives 117.0 ns at
 40 mV/µs and 120.2 ns at 120 mV/µs in the falling half, 112.1 and 111.9 ns in
 the rising half. Fix: model_refnet ramps OUTP through A's level at both
 slopes, steady for 5 µs before it, and the model reads the lead at each
-half's own slope. At the same time the comparator A benches (compa_delay,
+half's own slope. A first cut of those ramps started only 0.25 V from the
+level, about 3 time constants of AP at 120 mV/µs, so the lead had not
+settled (112.3 and 105.5 ns at 120 mV/µs) and the model read 1.50 % at
+15 pF (model bench at tt); the ramps now run 5 µs before the level. At the
+same time the comparator A benches (compa_delay,
 compa_offset) were given the network that the converter puts at A's
 inputs: AN behind 345 kΩ (RNT ∥ RNB ∥ R3) and INP through CL1 + CL2 = 2.4 pF,
 where they still had the 168 kΩ and 1.92 pF of the network before a = 0.4.
