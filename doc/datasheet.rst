@@ -660,11 +660,11 @@ output rows) unless named otherwise:
   change leaves alone; the logic and flow benches, single runs on commit
   cb1b42b, whose figures the sign-off run above read again (failures 0,
   slack 8.34 ns, violations 0);
-- ``.ci/run`` on a clean clone of commit ecafbf6 with an empty HOME of
-  2026-12-25 (23 min 48 s, exit 0, 110 tests passed), whose ``signoff run
-  signoff/gadmora.toml`` ended in SIGNOFF OPEN with the four planted faults
-  caught and whose ``signoff run signoff/gadmora_int.toml`` ended in SIGNOFF
-  PASS.
+- ``.ci/run`` on clean clones of commits ecafbf6 and 80d2257 with an empty
+  HOME of 2026-12-25 (23 min 48 s and 23 min 43 s, exit 0, 110 tests
+  passed), whose ``signoff run signoff/gadmora.toml`` ended in SIGNOFF OPEN
+  with the four planted faults caught and whose ``signoff run
+  signoff/gadmora_int.toml`` ended in SIGNOFF PASS.
 
 13. Open items
 --------------

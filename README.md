@@ -88,14 +88,15 @@ it agrees with the transistors within 0.027 to 0.072 % in T2/T1 at C1 = 5 to
 stays open in signoff/pending after three recorded attempts (design
 failures, sections 33 to 35).
 
-The CI run `.ci/run` of 2026-12-25 on a clean clone of commit ecafbf6, with an
-empty HOME, took 23 min 48 s on 8 cores and exited 0: 110 tests passed, `make
+The CI run `.ci/run` of 2026-12-25 on a clean clone of commit 80d2257, with an
+empty HOME, took 23 min 43 s on 8 cores and exited 0: 110 tests passed, `make
 run` recovered ratio +0.00037 at C1 = C2 = 10 pF (T1 10.199 us, T2 3.824 us),
-`signoff run signoff/gadmora.toml` ended in SIGNOFF OPEN (22 min 15 s; spec 23
+`signoff run signoff/gadmora.toml` ended in SIGNOFF OPEN (22 min 8 s; spec 23
 of 27 with pm_differential, pm_common_mode, compa_delay and model_agreement
 open in signoff/pending; the four planted faults caught) and `signoff run
-signoff/gadmora_int.toml` in SIGNOFF PASS. The commit that names this run
-changes only the README and the datasheet.
+signoff/gadmora_int.toml` in SIGNOFF PASS. An earlier run on commit ecafbf6
+(23 min 48 s) read the same. The commit that names this run changes only the
+README and the datasheet.
 
 ![Transfer](doc/transfer.png)
 
