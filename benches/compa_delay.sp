@@ -32,8 +32,8 @@ Vinp   inps  0    pwl(0 {-span*vs/1.62} {ta} {-span*vs/1.62} {tb} {span*vs/1.62}
 +                     {th} {span*vs/1.62})
 Einp   src   0    vol='v(inps)+v(inns)'
 Rinp   src   inp  240k
-Cinp   src   inp  2.4p
-Xdut   vddut 0 ib inp inn out outb gadmora_compa
+Cinp   src   inp  2.28p
+Xdut   vddut 0 ib inp inn out outb vddut gadmora_compa
 * next stage: dividers to VDD/2, lead network to the source node, wiring
 Vhout  hout  0  {vs/2}
 Vhoutb houtb 0  {vs/2}
@@ -54,8 +54,8 @@ Xbias  vdd 0 vdd 0 ib 0 0 gadmora_bias
 Vinn   inn   0    {vs/2}
 Vinp   inps  0    pwl(0 {vs/2-0.45} 10.5u {vs/2-0.45} 10.52u {vs/2+0.45})
 Rinp   inps  inp  240k
-Cinp   inps  inp  2.4p
-Xdut   vddut 0 ib inp inn out outb gadmora_compa
+Cinp   inps  inp  2.28p
+Xdut   vddut 0 ib inp inn out outb vddut gadmora_compa
 Vhout  hout  0  {vs/2}
 Vhoutb houtb 0  {vs/2}
 XRout  out  hout  0 sky130_fd_pr__res_high_po w=1 l=683

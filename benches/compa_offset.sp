@@ -19,8 +19,8 @@ Rinn   inns  inn  345k
 Vinp   inps  0    pwl(0 {vinn-span} 0.5u {vinn-span} {0.5u+tramp} {vinn+span} {1u+tramp} {vinn+span}
 +                     {1u+2*tramp} {vinn-span})
 Rinp   inps  inp  240k
-Cinp   inps  inp  2.4p
-Xdut   vdd 0 ib inp inn out outb gadmora_compa
+Cinp   inps  inp  2.28p
+Xdut   vdd 0 ib inp inn out outb vdd gadmora_compa
 
 * next stage
 Vhout  hout  0  {vdd/2}

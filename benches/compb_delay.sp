@@ -32,7 +32,7 @@ Vinp   inps  0    pwl(0 {-span*vs/1.62} {ta} {-span*vs/1.62} {tb} {span*vs/1.62}
 +                     {th} {span*vs/1.62})
 Einp   inpe  0    vol='v(inps)+v(inns)'
 Rinp   inpe  inp  1k
-Xdut   vddut 0 ib inp inn out outb gadmora_compb
+Xdut   vddut 0 ib inp inn out outb vddut gadmora_compb
 * next stage: 500 kOhm to VDD/2 and wiring
 Vhout  hout  0  {vs/2}
 Vhoutb houtb 0  {vs/2}
@@ -49,7 +49,7 @@ Xbias  vdd 0 vdd 0 0 ib 0 gadmora_bias
 Vinn   inn   0    {vs/2}
 Vinp   inps  0    pwl(0 {vs/2-0.45} 10.5u {vs/2-0.45} 10.52u {vs/2+0.45})
 Rinp   inps  inp  1k
-Xdut   vddut 0 ib inp inn out outb gadmora_compb
+Xdut   vddut 0 ib inp inn out outb vddut gadmora_compb
 Vhout  hout  0  {vs/2}
 Vhoutb houtb 0  {vs/2}
 XRout  out  hout  0 sky130_fd_pr__res_high_po w=0.35 l=546

@@ -24,7 +24,7 @@ Vinp  ramp 0    pwl(0 {vref-span} {tstart} {vref-span} {tstart+tramp} {vref+span
 +                   {tstart+6*tramp} {vref-span})
 Vnoise inps ramp dc 0 trrandom(2 5n 0 0.5m 0)
 Rinp  inps inp  1k
-Xdut  vdd 0 ib inp inn out outb gadmora_compb
+Xdut  vdd 0 ib inp inn out outb vdd gadmora_compb
 * next stage: 500 kOhm to VDD/2 and wiring
 Vhout  hout  0  {vdd/2}
 Vhoutb houtb 0  {vdd/2}
@@ -37,7 +37,7 @@ Coutb  outb 0  20f
 Vtri   tri   0    pwl(0 {vref-span} {tstart} {vref-span} {tstart+tramp} {vref+span} {tstart+2*tramp} {vref-span})
 Rtri   tri   inpx 1k
 Xbiasx vdd 0 vdd 0 0 ibx 0 gadmora_bias
-Xdutx  vdd 0 ibx inpx inn outx outbx gadmora_compb
+Xdutx  vdd 0 ibx inpx inn outx outbx vdd gadmora_compb
 XRoutx outx  hout  0 sky130_fd_pr__res_high_po w=0.35 l=546
 XRoutbx outbx houtb 0 sky130_fd_pr__res_high_po w=0.35 l=546
 Coutx  outx  0  20f
@@ -46,7 +46,7 @@ Vlate  late  0    pwl(0 {vref-span} {tstart} {vref-span} {tstart+tramp} {vref+sp
 +                     {tstart+tramp+20u} {vref-span})
 Rlate  late  inpy 1k
 Xbiasy vdd 0 vdd 0 0 iby 0 gadmora_bias
-Xduty  vdd 0 iby inpy inn outy outby gadmora_compb
+Xduty  vdd 0 iby inpy inn outy outby vdd gadmora_compb
 XRouty outy  hout  0 sky130_fd_pr__res_high_po w=0.35 l=546
 XRoutby outby houtb 0 sky130_fd_pr__res_high_po w=0.35 l=546
 Couty  outy  0  20f

@@ -19,7 +19,7 @@ Rinn   inns  inn  200
 Vinp   inps  0    pwl(0 {vinn-span} 0.5u {vinn-span} {0.5u+tramp} {vinn+span} {1u+tramp} {vinn+span}
 +                     {1u+2*tramp} {vinn-span})
 Rinp   inps  inp  1k
-Xdut   vdd 0 ib inp inn out outb gadmora_compb
+Xdut   vdd 0 ib inp inn out outb vdd gadmora_compb
 
 * next stage
 Vhout  hout  0  {vdd/2}

@@ -28,14 +28,14 @@ XLi   ibi   ibi   0     0     sky130_fd_pr__nfet_01v8 w=1.8 l=2 nf=2 ad=0.522 as
 * loop opened at the buffer input: DREF from the reference network in series
 * with the unit AC drive
 Vin   in    dref  dc 0 ac 1
-Xbuf  vdd   0     ibd   in    drv   gadmora_drvbuf
+Xbuf  vdd   0     ibd   in    drv vdd   gadmora_drvbuf
 
 * the converter around SNS_DRV: SNS_COM and SNS_OUT held at VDD/2 (the
 * integrator's virtual ground and its low-impedance output), comparator
 * outputs VA, VAB and VBB at VDD/2, C2 between the two held nodes
-XREF  vdd   0     vmid  vmid  vmid  out   com   dref  ap    an    vcmi  drv   bp    bn    gadmora_refnet
-Xca   vdd   0     ibca  ap    an    va    vab   gadmora_compa
-Xcb   vdd   0     ibcb  bp    bn    vb    vbb   gadmora_compb
+XREF  vdd   0     vmid  vmid  vmid  out   com   dref  ap    an    vcmi  drv   bp    bn vdd    gadmora_refnet
+Xca   vdd   0     ibca  ap    an    va    vab vdd   gadmora_compa
+Xcb   vdd   0     ibcb  bp    bn    vb    vbb vdd   gadmora_compb
 Vcom  com   vmid  0
 Vout  out   vmid  0
 C1    drv   com   {c1}

@@ -40,8 +40,8 @@ Vout   outp  0      {vdd/2}
 Rcom   com   sns    100
 
 * reference network and buffer under test
-Xref   vddr  0      va   vab  vbb  outp  com  dref  ap  an  vcmi  out  bp  bn  gadmora_refnet
-Xbuf   vddb  0      ib   dref  out  gadmora_drvbuf
+Xref   vddr  0      va   vab  vbb  outp  com  dref  ap  an  vcmi  out  bp  bn vddr  gadmora_refnet
+Xbuf   vddb  0      ib   dref  out vddb  gadmora_drvbuf
 
 * loads: sensor C1 to the virtual ground, plate parasitic, comparator gate
 C1     out   sns    {c1}

@@ -35,10 +35,10 @@ Iinj     0      inn    dc 0
 * converter loads: the reference network with VA, VAB and VBB held at VDD/2,
 * both comparators, the sensor-drive buffer and the sensor, whose common
 * plate com stands for SNS_COM on the far side of the opened loop
-XREF     vdd    0      vmid   vmid   vmid   outp   com    dref   ap     an     vcmi   drv    bp     bn     gadmora_refnet
-Xca      vdd    0      ibca   ap     an     va     vab    gadmora_compa
-Xcb      vdd    0      ibcb   bp     bn     vb     vbb    gadmora_compb
-Xdrv     vdd    0      ibd    dref   drv    gadmora_drvbuf
+XREF     vdd    0      vmid   vmid   vmid   outp   com    dref   ap     an     vcmi   drv    bp     bn vdd     gadmora_refnet
+Xca      vdd    0      ibca   ap     an     va     vab vdd    gadmora_compa
+Xcb      vdd    0      ibcb   bp     bn     vb     vbb vdd    gadmora_compb
+Xdrv     vdd    0      ibd    dref   drv vdd    gadmora_drvbuf
 C2       com    outp   {20p-c1}
 C1       com    drv    {c1}
 * estimated wire loads of the converter

@@ -34,9 +34,9 @@ C2       inn    outp   {20p-c1}
 C1       inn    drv    {c1}
 * DC operating point only: OUTP follows INN below 1 Hz
 Ldc      outp   inn    1e9
-Xdrv     vdd    0      ibd    dref   drv    gadmora_drvbuf
+Xdrv     vdd    0      ibd    dref   drv vdd    gadmora_drvbuf
 * R7 and the X chain at SNS_COM, the loads on SNS_OUT
-XREF     vdd    0      vmid   vmid   vmid   outp   inn    dref   ap     an     vcmi   drv    bp     bn     gadmora_refnet
+XREF     vdd    0      vmid   vmid   vmid   outp   inn    dref   ap     an     vcmi   drv    bp     bn vdd     gadmora_refnet
 Cgap     ap     0      250f
 Cgbp     bp     0      250f
 Cgbn     bn     0      250f
@@ -47,10 +47,10 @@ Cw_com   inn    0      30f
 * both comparators behind their input networks, SNS_OUT from a source
 Voutc    outc   0      dc {vddp/2+voff} ac 1
 Vdrvc    drvc   0      {vddp/2}
-XREFC    vdd    0      vmid   vmid   vmid   outc   comc   drefc  apc    anc    vcmic  drvc   bpc    bnc    gadmora_refnet
+XREFC    vdd    0      vmid   vmid   vmid   outc   comc   drefc  apc    anc    vcmic  drvc   bpc    bnc vdd    gadmora_refnet
 Rcomc    comc   vmid   1e12
-Xca      vdd    0      ibca   apc    anc    vac    vabc   gadmora_compa
-Xcb      vdd    0      ibcb   bpc    bnc    vbc    vbbc   gadmora_compb
+Xca      vdd    0      ibca   apc    anc    vac    vabc vdd   gadmora_compa
+Xcb      vdd    0      ibcb   bpc    bnc    vbc    vbbc vdd   gadmora_compb
 
 .control
 set wr_singlescale

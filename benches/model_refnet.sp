@@ -54,9 +54,9 @@ RBB      vbb0   vbb    150
 Ecom     comx   0      vcmi   0    1
 Vcom     comx   com    0
 Edrv     drv    0      dref   0    1
-Xref     vdd    0      va     vab    vbb    outp   com    dref   ap     an     vcmi   drv    bp     bn     gadmora_refnet
-Xca      vdd    0      ibca   ap     an     ova    ovab   gadmora_compa
-Xcb      vdd    0      ibcb   bp     bn     ovb    ovbb   gadmora_compb
+Xref     vdd    0      va     vab    vbb    outp   com    dref   ap     an     vcmi   drv    bp     bn vdd     gadmora_refnet
+Xca      vdd    0      ibca   ap     an     ova    ovab vdd   gadmora_compa
+Xcb      vdd    0      ibcb   bp     bn     ovb    ovbb vdd   gadmora_compb
 * comparator outputs into their wire loads, as in the converter
 Cw_va    ova    0      35f
 Cw_vab   ovab   0      20f

@@ -1,31 +1,28 @@
-Gadmora power-down: supply current and outputs with EN low
+Gadmora power-down and restart: supply current with EN low, then EN high again
 * ============================================================================
-* power_down.sp            Supply current after EN falls
+* power_down.sp            Power-down current and restart from EN
 * ============================================================================
 .param c1 = 10p
 .param tramp = 2u
 .param cpar = 1e-18
 .include $ROOT/benches/harness.sp
-.options reltol=1e-4
+.options reltol=1e-5
 
-* EN follows the supply, then falls at 60 us; the harness's 10k pull-up
-* current is taken out of the supply current below
-VENL     enl   0     pwl(0 0 {tramp} {vdd} 60u {vdd} 60.02u 0)
+* EN follows the supply, is low from 40 to 80 us, then high again. The source
+* drives EN through 100 Ohm against the harness's 10k pull-up, whose current is
+* taken out of the supply current below.
+VENL     enl   0     pwl(0 0 {tramp} {vdd} 40u {vdd} 40.02u 0 80u 0 80.02u {vdd})
 RENL     enl   en    100
 
 .control
-save v(vmix) v(vdd) v(en) v(sns_drv) v(sns_out) i(vsup)
-tran 10n 120u 0 50n
+save v(vmix) v(vdd) v(en) i(vsup)
+tran 2n 200u 0 20n
 let iconv = -i(vsup) - (v(vdd) - v(en))/10k
-meas tran ion avg iconv from=40u to=60u
-meas tran ioff avg iconv from=100u to=120u
-meas tran vmix_off avg v(vmix) from=100u to=120u
-meas tran vmix_off_max max v(vmix) from=100u to=120u
-let idd_on_ua = 1e6*ion
-let idd_off_ua = 1e6*ioff
-echo "idd_on_ua = $&idd_on_ua"
-echo "idd_off_ua = $&idd_off_ua"
-echo "vmix_off_v = $&vmix_off"
-echo "vmix_off_max_v = $&vmix_off_max"
+let vmix = v(vmix)
+let en = v(en)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata power_down.txt vmix en iconv
 .endc
 .end

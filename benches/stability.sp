@@ -38,7 +38,7 @@ C1       inn    drv    {c1}
 Ldc      outp   inn    1e9
 
 * sensor drive: the design's buffer from DREF, or 50 ohm for the second figure
-Xdrv     vdd    0      ibd    dref   drvb   gadmora_drvbuf
+Xdrv     vdd    0      ibd    dref   drvb vdd   gadmora_drvbuf
 Rbuf     drvb   drv    1m
 Rdrv     drv    vmid   1e12
 
@@ -46,10 +46,10 @@ Rdrv     drv    vmid   1e12
 * comparator B's VBB held at VDD/2, an AC ground like the rail each sits at:
 * R7 and the X chain, comparator A's input network, the edge-cancelling
 * capacitor to VAB, DREF and the VCMI divider with its two filter sections
-XREF     vdd    0      vmid   vmid   vmid   outp   inn    dref   ap     an     vcmi   drv    bp     bn     gadmora_refnet
+XREF     vdd    0      vmid   vmid   vmid   outp   inn    dref   ap     an     vcmi   drv    bp     bn vdd     gadmora_refnet
 * both comparators on the bias cell, loading AP, AN, BP and BN
-Xca      vdd    0      ibca   ap     an     va     vab    gadmora_compa
-Xcb      vdd    0      ibcb   bp     bn     vb     vbb    gadmora_compb
+Xca      vdd    0      ibca   ap     an     va     vab vdd    gadmora_compa
+Xcb      vdd    0      ibcb   bp     bn     vb     vbb vdd    gadmora_compb
 
 * estimated wire loads of the top cell
 Cw_out   outp   0      50f

@@ -2,9 +2,9 @@
 # crossings.py             Block benches at the crossings, table for doc/
 # ============================================================================
 """Runs each block's shortest bench, the transfer bench at C1 = 5 and 15 pF, the
-stability bench at C1 = 5 pF with 10 pF sensor parasitics and the drive
-buffer's loop at every corner of benches/crossings.toml, and writes
-doc/crossings.rst.
+stability bench at C1 = 5 pF with 10 pF sensor parasitics, the drive
+buffer's loop and the power-down bench at every corner of
+benches/crossings.toml, and writes doc/crossings.rst.
 
 Outside CI: `make crossings`. Every run goes through `signoff sim`, one bench
 at one corner, in its own folder under build/crossings/. A run that fails to
@@ -48,6 +48,7 @@ RUNS = [
     ("stability", SENSOR_10PF, ["pm_dm_deg", "pm_cm_deg"]),
     ("stability", DRV_OUT_10PF, ["pm_dm_deg", "pm_cm_deg"]),
     ("drvbuf_ac", ["c1=5e-12,15e-12", "cpar=0,10e-12"], ["pm_deg"]),
+    ("power_down", [], ["idd_off_ua", "restart_us"]),
 ]
 
 
@@ -131,7 +132,8 @@ def main():
         "with the integrator core extracted and the other blocks as schematics. Each block's shortest bench,",
         "the transfer bench at C1 = 5 and 15 pF, the stability bench at C1 = 5 pF with 10 pF from every sensor",
         "node, and from SNS_DRV and SNS_OUT alone, to ground, and the drive buffer's loop at C1 = 5 and 15 pF",
-        "with 0 and 10 pF on SNS_DRV ran once at each crossing of the specification's ranges.",
+        "with 0 and 10 pF on SNS_DRV, and the power-down bench (EN low for 40 us, then high) ran once at",
+        "each crossing of the specification's ranges.",
         "A miss stands in signoff/pending unless its row is already listed there.",
         "",
         ".. list-table::",

@@ -32,7 +32,7 @@ Port     Direction Description
 ======== ========= =========================================================
 VDD      supply    1.62 to 1.98 V
 VSS      supply    ground
-EN       input     high runs the converter, low powers the bias down
+EN       input     high runs the converter, low powers every block down
 SNS_DRV  output    sensor C1 plate, driven to VDD/2 ± Vd
 SNS_COM  inout     sensor common plate, integrator virtual ground
 SNS_OUT  output    sensor C2 plate, integrator output
@@ -93,8 +93,8 @@ C1 (pF)   T1 (us)   T2 (us)   T2/T1
 ========= ========= ========= =======
 
 Two fixed lead networks cancel the loop's delays. A capacitor across R1
-(CL1 = 2.0 pF, with CL2 = 0.4 pF across R2) advances comparator A by about
-116 ns, which removes the lag of the integrator, comparator A's delay and the
+(CL1 = 1.9 pF, with CL2 = 0.38 pF across R2) advances comparator A by about
+105 ns, which removes the lag of the integrator, comparator A's delay and the
 0.45 pF of comparator A's input pair at AP. These are A-type times, a constant
 offset of the ratio. Comparator B compares SNS_OUT with SNS_DRV through a
 divider of three 100 kOhm lines with 0.37 pF across each outer leg. It still

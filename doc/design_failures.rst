@@ -548,3 +548,146 @@ integrator with an ideal 80 mV drive step and the ramp resistor at C1 =
 15 pF, its charge balance closes within 0.2 mV). The row stays open in signoff/pending with
 0.683 % after three recorded attempts; no term is fitted to the loop to
 hold it.
+
+36. Integrator power-down by switches inside the core
+-----------------------------------------------------
+
+With EN low the bias cell stops and the integrator turns its output stages
+off by itself (PD, a detector on VBN). That left 6.2 µA at ss_cold: VBP, the
+gate of every PMOS source, floated a threshold below VDD, so the class AB
+bias VABN rose to 0.7 V and the floating NMOS joined the two off-switches on
+GPP and GNP. Three more switches in the core (VBP and VABP to VDD, VABN to
+VSS) took ss_cold to 0.2 nA, but at ff_hot 2.4 µA still flowed (power-down
+diagnosis deck, pd_diag, schematic core): with either output device off, the
+other lvt device has all of VDD across it, and the output PMOS alone leaks
+1.9 µA at 85 C. Fix: the core is left as drawn, and the top cell switches its
+supply with a high-Vt PMOS header of 480/0.15 µm (9 Ω at ss_cold, 0.6 to
+1.2 mV of drop), which leaks 3 nA at ff_hot.
+
+37. SNS_DRV settling at ff, 1.62 V, 85 C with passives high
+-----------------------------------------------------------
+
+The drive buffer settled in 404.7 ns at this crossing against 400 ns
+(drvbuf_step at C1 = 15 pF, make crossings). The cause is its small-signal
+bandwidth: the high resistors give the least tail current through the
+constant-gm bias and gm/ID is lowest at 85 C, so Gm is 0.415 mS against
+0.53 mS at tt. Fed from an ideal copy of DREF the buffer alone needs 462 ns;
+the input pairs' kickback into DREF helps it. Attempts on drvbuf_step at that
+crossing: a PMOS pair of 192/0.5 µm read 353 ns, but its drain conductance
+raised the gain error to 1.2 % and ss_cold to 417 ns; smaller pairs (72/0.75
+and 48/0.5 µm) cut the kickback and read 443 and 469 ns; the PMOS pair's
+well tied to PT read 527 ns. XMpt at the same W/L with a quarter of its gate
+(110/0.75 µm) read 363.1 ns with a 30x tail (34.9 µA at tt), but 425.3 ns at
+26x and 434.4 ns at 25.5x, worse than the original 220/1.5 µm, which reads
+404.4 ns at 26x, 387.5 ns at 27x and 371.8 ns at 28x. The first figures
+taken at 26x and 25.5x (383 and 388 ns) were dref_settle_ns, read by a
+pattern that matched the last settle figure of the line; the table above is
+read by name. Fix: the original XMpt and a 27x tail (31.6 µA at tt). At
+sf, 1.62 V, −20 C the rise then ends in a slow tail that sits at the 0.1 %
+band: 333 ns at 26x without the power-down devices, 424 ns with them or at
+27x, 441 ns for this design. That crossing stands in signoff/pending.
+
+38. Drive buffer power-down through low-Vt devices
+--------------------------------------------------
+
+Pulling X and the PMOS cascode gate to VDD with EN low left 283 nA at ff_hot,
+which leaked through the lvt PMOS cascodes into the held-low output. A
+regular pfet_01v8 switch of 40/0.15 µm in series with XMpt's source left
+216 nA through the switch itself. Fix: a pfet_01v8_hvt switch of 80/0.15 µm,
+with X, the cascode gates, IB and OUT held at VSS: 3 nA at ff_hot (power-down
+deck of the block with IB from the bias cell and EN low).
+
+39. Comparator B within 22 µA
+-----------------------------
+
+Comparator B drew 29.0 µA at tt against the 22 µA that the plan's section 8
+gives it. Cuts tried on compb_delay (ss_cold unless named): halving the
+conversion tail alone read 19.41 ns, its stage being slower; a 1/1 µm mirror
+with the conversion and second tails cut read 18.16 ns, but the fall at tt
+took 17.64 ns against a 10.69 ns rise, a systematic offset of −175 µV because
+the mirror node sat 0.26 V above the inverter's threshold; longer mirrors
+(1/3 and 1.2/4 µm) kept that spread and reached 21.9 ns; a wider or longer
+conversion pair reached 19.27 and 26.8 ns; an L = 2 µm first inverter read
+20.9 ns; a tail of the input pair cut by a quarter read 19.5 ns. Fix: the
+conversion tail halved (it was counted twice when OUT is high), the second
+tail at 4.25 µA, a second pair of 2 µm width, a 2/0.5 µm conversion pair and
+a 0.42/1 µm mirror that rests at the inverter's threshold at tt: 21.94 µA at
+tt, 18.79 ns at ss_cold, 15.23 ns at tt, 15.90 ns at ff_hot, offset σ
+0.824 mV over 30 samples.
+
+For the power-down, pulling the conversion node and the first inverter's
+output high and opening the transmission gate drew 454 nA at ff_hot: an off
+PMOS with VDD across it leaks 30 to 45 nA per µm at 85 C (160 nA in each
+output PMOS). Pulling those nodes low instead drew 89 µA at tt through the
+conversion pair between a pulled-up mirror and the pulled-down node. Fix:
+NAND2 gates with EN at the first two output inverters, the mirror and the
+conversion node both held at VDD, and one 20 µm switch above both output
+PMOS: 10.7 nA at ff_hot with OUT and OUTB held low (power-down deck of the
+block, IB from the bias cell with EN low).
+
+40. Comparator A, fourth attempt: a chain of short poles
+--------------------------------------------------------
+
+The chain of design failure 21 had four to five poles of 4 to 9 ns (long
+poly loads with their own capacitance, an L = 2 µm first inverter, an
+L = 2 µm PMOS mirror), and at 20 ns the in-loop ramp gives only about 0.5 mV
+of overdrive. The new comparator A keeps the 60 µm² input quad, its cascodes
+and the 66 fF cross capacitors, and follows it with three small NMOS pairs on
+100 to 115 kΩ loads (poles of 3.3, 1.05, 0.9 and 1.9 ns at ss_cold, gain
+about 290) and a conversion stage whose NMOS pair drives PMOS diodes mirrored
+up and down into the node that feeds the inverters. Attempts on compa_delay
+(ss_cold, cm = 0.42 unless named):
+
+- A ×3 lvt mirror at L = 0.5 µm on a 1 µA tail read 27.6 / 22.4 ns (rise /
+  fall): it moved the conversion node at about 5 mV/ns. Fix: a 2 µA tail and
+  ×5 mirrors at L = 0.35 and 0.25 µm.
+- Up and down mirror ratios of ×2 with 0.5 µm devices read 8.8 / 23.6 ns, a
+  systematic offset. Fix: ×5 both ways.
+- The faster comparator answered a kick on INN: when INP steps back from its
+  −0.3 V hold, the off side's cascode source fell 0.25 V and, through the
+  cross capacitor, took INP − INN to +15 mV for 25 ns (edges 5 at cm = 0.58).
+  Fix: a 0.1 µA bleeder from each cascode source to VSS, which keeps
+  INP − INN below −19 mV.
+- Mirrors of mixed widths (0.5, 1 and 5 µm) fall in different model bins of
+  the kit and follow the corners apart: at sf, 1.62 V, −20 C the balance sat
+  at −0.49 mV at the input and the delay read 35.5 ns (rise −4.7 ns). Fix:
+  every mirror built of identical 1 µm units (five separate devices for ×5),
+  the down branch's last unit 1.1 µm wide against the short-channel gain of
+  the others: −0.03 to +0.07 mV of balance over the crossings, 13.5 ns at
+  sf, 1.62 V, −20 C.
+- With EN low and the bias cell off, the first power-down (tails off, the
+  conversion node held low, OUT and OUTB low) drew 2.31 µA at ff_hot through
+  off PMOS with VDD across them (an lvt mirror unit 1.07 µA, each output PMOS
+  0.36 µA). Fix: a 4 µm hvt header for the front end's loads and mirrors,
+  hvt output and logic PMOS at the same strength: 0.42 nA at ff_hot.
+
+With the input tail at 6.9 µA the result read 13.2 to 16.3 ns at the three
+corners and at most 16.7 ns at the crossings, with 20.3 to 20.7 µA at tt, and
+its offset over 30 samples at tt 0.857 / 0.839 mV (cm = 0.42 / 0.58). The
+same circuit with its new devices listed among the old ones, which gives
+every device after them other draws of the same seeds, read 1.05 / 1.03 mV:
+a 30-sample sigma carries about ±13 % of sampling spread. The converter then
+drew 196.1 µA at tt (current bench), over the 194 µA budget, so the input
+tail was cut to 5.8 µA (XMT1 10/2 µm). Comparator A then reads 14.0 ns at
+tt, 16.8 ns at ss_cold and 17.6 ns at ff, 1.62 V, 85 C with passives high
+(compa_delay, cm = 0.42), and its offset 0.92 / 0.90 mV (compa_offset, 30
+samples at tt). The row is met on its samples, but its margin is within the
+sampling spread. With the drive buffer of note 37 the converter draws
+196.0 µA at tt, over the plan's 194 µA and within the 200 µA row.
+
+41. A slower VCMR stalled the loop at start
+-------------------------------------------
+
+To save 0.55 µA the VCMR divider was doubled to 1.6 MΩ a leg with its 4 pF
+filter capacitor kept, which doubled the first filter section's time
+constant to 3.2 µs. In the sign-off run the transfer at ss_cold, C1 = 15 pF,
+then gave no figure: comparator A switched four times in the first 4.6 µs and
+then not for 25 µs, so the record held too few loops (T2 read longer than
+T1/2), and the start-up row read 65.9 µs at ss_cold against 54.0 µs before.
+Halving the first filter capacitor to 2 pF restored the first section's
+1.6 µs, and the same transfer read 0.39 %FS and start-up 50.7 µs at ss_cold,
+but at ff, 1.62 and 1.98 V, 85 C with passives high the transfer at 15 pF
+still stalled (make crossings): VCMI rose over 25 µs, as the filter's slow
+pole stayed near 8 µs, and SNS_OUT sat at VSS until it came. Fix: the divider
+back at 800 kΩ a leg with 4 pF. The transfer at 15 pF then reads 0.57 %FS at
+ss_cold and −0.24 and +0.06 %FS at those two crossings.

@@ -138,8 +138,14 @@ def startup():
     vdd = number("SIGNOFF_VDD")
     wave = read_wrdata(run_folder() / "startup.txt")
     rises = crossings(wave["time"], wave["vmix"], vdd / 2, rising=True)
+    end, final = first_settled_period(rises, "the loop did not start")
+    emit(time_us=end * 1e6, t1_us=final * 1e6)
+
+
+def first_settled_period(rises, unstarted):
+    """End of the first VMIX period within 1 % of the last two, and that final period."""
     if len(rises) < 4:
-        raise BenchError(f"VMIX rose {len(rises)} times; the loop did not start")
+        raise BenchError(f"VMIX rose {len(rises)} times; {unstarted}")
     periods = np.diff(rises)
     final = np.mean(periods[-2:])
     settled = np.abs(periods / final - 1) < 0.01
@@ -147,10 +153,35 @@ def startup():
     first = 0 if len(unsettled) == 0 else unsettled[-1] + 1
     if first >= len(periods) - 1:
         raise BenchError("VMIX did not settle within the record")
-    emit(time_us=rises[first + 1] * 1e6, t1_us=final * 1e6)
+    return rises[first + 1], final
 
 
-BENCHES = {function.__name__: function for function in (transfer, zero, baseline, parasitics, supply, drift, startup)}
+def power_down():
+    """Supply current and VMIX with EN low, and the time from EN rising to the first settled VMIX period."""
+    vdd = number("SIGNOFF_VDD")
+    wave = read_wrdata(run_folder() / "power_down.txt")
+    time, vmix, enable, current = wave["time"], wave["vmix"], wave["en"], wave["iconv"]
+    falls = crossings(time, enable, vdd / 2, rising=False)
+    rises = crossings(time, enable, vdd / 2, rising=True)
+    if len(falls) != 1 or len(rises) != 2:
+        raise BenchError(f"EN fell {len(falls)} and rose {len(rises)} times, where the deck makes 1 and 2")
+    off, on = falls[0], rises[1]
+
+    # current over the second half of the low time, VMIX over all of it
+    idd_on = window_mean(time, current, off - 10e-6, off)
+    idd_off = window_mean(time, current, (off + on) / 2, on - 0.1e-6)
+    low = (time > off + 0.1e-6) & (time < on) & (enable < 0.1 * vdd)
+    vmix_off_max = float(np.max(vmix[low]))
+
+    # restart: first settled period after EN rises, judged as at start-up
+    edges = crossings(time, vmix, vdd / 2, rising=True)
+    end, _ = first_settled_period(edges[edges > on], "the loop did not restart after EN rose")
+    emit(idd_on_ua=idd_on * 1e6, idd_off_ua=idd_off * 1e6, vmix_off_max_v=vmix_off_max,
+         restart_us=(end - on) * 1e6)
+
+
+BENCHES = {function.__name__: function for function in (transfer, zero, baseline, parasitics, supply, drift, startup,
+                                                        power_down)}
 
 
 def main(argv=None):

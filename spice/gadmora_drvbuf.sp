@@ -1,11 +1,21 @@
 * ============================================================================
 * gadmora_drvbuf.sp        Cascoded class-AB complementary follower for the sensor plate
 * ============================================================================
-.subckt gadmora_drvbuf VDD VSS IB IN OUT
+.subckt gadmora_drvbuf VDD VSS IB IN OUT EN
+* enable inverter
+XMpi  ENB        EN         VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58    $ minimum logic gate, no static current
+XMni  ENB        EN         VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42    $ minimum logic gate, no static current
+* power-down switches
+XMsw     PS        ENB        VDD   VDD  sky130_fd_pr__pfet_01v8_hvt w=80   l=0.15 ad=23.2  as=23.2  pd=160.58 ps=160.58  $ hvt for low leakage when off: cuts VDD from the whole PMOS side; run: VSD a few mV
+XMoff_x  X         ENB        VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42    $ EN low: X to VSS, lvt cascodes see no drain-source voltage
+XMoff_cp cascode_p ENB        VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42    $ EN low: both cascode gates low through XRdg, NMOS cascodes off
+XMoff_m  mirror    EN         VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42    $ EN low: XMmd and XMms off
+XMoff_ib IB        ENB        VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42    $ EN low: IB held at VSS, every NMOS source off
+XMoff_o  OUT       ENB        VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42    $ EN low: SNS_DRV held low; 25 pF plate discharged in about 1 us
 * bias reference
 XMb   IB         IB         VSS   VSS  sky130_fd_pr__nfet_01v8     w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 1 uA at 0.5 uA/sq: gm/ID 19, VDSsat 0.1 V
 * tail sink
-XMt   NT         IB         VSS   VSS  sky130_fd_pr__nfet_01v8     w=104  l=2   ad=30.16 as=30.16 pd=208.58 ps=208.58  $ 26x XMb: 28 uA (wide bin runs 10% high), trimmed from 30x for the supply row; drv_settle 377 ns at ff_hot
+XMt   NT         IB         VSS   VSS  sky130_fd_pr__nfet_01v8     w=108  l=2   ad=31.32 as=31.32 pd=216.58 ps=216.58  $ 27x XMb: 29 uA (wide bin runs 10% high); at 26x drv_settle read 404 ns at ff, 1.62 V, 85 C, passives high
 * NMOS input pair
 XM1   x_n        IN         NT    VSS  sky130_fd_pr__nfet_01v8     w=96  l=1   ad=27.84 as=27.84 pd=192.58 ps=192.58  $ 14 uA at 0.15 uA/sq: gm/ID 22, gm 0.31 mS; small gate so DREF sees little kickback
 XM2   out_n      OUT        NT    VSS  sky130_fd_pr__nfet_01v8     w=96  l=1   ad=27.84 as=27.84 pd=192.58 ps=192.58  $ matches XM1
@@ -18,7 +28,7 @@ XM2c  OUT        cascode_n  out_n VSS  sky130_fd_pr__nfet_01v8     w=21    l=0.5
 XM3c  X          cascode_p  x_p   PT   sky130_fd_pr__pfet_01v8_lvt w=84    l=0.5 ad=24.36 as=24.36 pd=168.58 ps=168.58   $ 0.1 uA/sq: gate NT + 0.51 to 0.57 V puts XM4 VSD 0.17 to 0.25 V
 XM4c  OUT        cascode_p  out_p PT   sky130_fd_pr__pfet_01v8_lvt w=84    l=0.5 ad=24.36 as=24.36 pd=168.58 ps=168.58   $ matches XM3c
 * self-biased tail source
-XMpt  PT         X          VDD   VDD  sky130_fd_pr__pfet_01v8     w=220 l=1.5 ad=63.8  as=63.8  pd=440.58 ps=440.58  $ 28 uA at 0.17 uA/sq: VSG near VDD/2 puts X near OUT
+XMpt  PT         X          PS    VDD  sky130_fd_pr__pfet_01v8     w=220 l=1.5 ad=63.8  as=63.8  pd=440.58 ps=440.58  $ 29 uA at 0.17 uA/sq: VSG near VDD/2 puts X near OUT
 * cascode bias mirror
 XMm   mirror     IB         VSS   VSS  sky130_fd_pr__nfet_01v8     w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 1 uA copy of XMb
 XMmd  mirror     mirror     VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 1 uA at 0.25 uA/sq: VSD headroom 0.3 V at ss_cold
@@ -30,6 +40,7 @@ XMdn  cascode_p  cascode_p  NT    VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=2   a
 Cw_X         X         VSS  10f  $ estimated wire load
 Cw_NT        NT        VSS  10f  $ estimated wire load
 Cw_PT        PT        VSS  10f  $ estimated wire load
+Cw_PS        PS        VSS  5f   $ estimated wire load
 Cw_cascode_n cascode_n VSS  5f   $ estimated wire load
 Cw_cascode_p cascode_p VSS  5f   $ estimated wire load
 .ends gadmora_drvbuf

@@ -30,7 +30,16 @@ XS10  n9    B     SUB  sky130_fd_pr__res_high_po  w={w}  l={l}
 * ----------------------------------------------------------------------------
 * Reference network
 * ----------------------------------------------------------------------------
-.subckt gadmora_refnet VDD VSS VA VAB VBB OUTP COM DREF AP AN VCMI DRV BP BN
+.subckt gadmora_refnet VDD VSS VA VAB VBB OUTP COM DREF AP AN VCMI DRV BP BN EN
+
+* rail dividers' supply, cut with EN low
+* The header carries the three dividers' 11 uA, so 14 Ohm drops 0.15 mV. The
+* drop is common to DREF, AN and VCMR and moves each by under 0.1 mV. With EN
+* low every divider and node here falls to VSS, where the comparators hold
+* their outputs, so no static path is left.
+XMeni  ENB    EN     VSS    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ logic gate, no static current
+XMenp  ENB    EN     VDD    VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ logic gate, no static current
+XMhdr  VDDR   ENB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=360 l=0.15 nf=36 ad=52.2 as=53.65 pd=428.6 ps=441.2  $ 14 Ohm at ss, 1.62 V, -20 C; high Vt leaks 2 nA at ff_hot, where pfet_01v8 leaks 3 uA
 
 * ramp drive: X = VDD/2 +- 270 mV open circuit, Thevenin 187k
 XRXA   VA     X      VSS  gadmora_poly_line  w=0.5  l=41.99   $ 288k, 2.2 uA chain
@@ -48,10 +57,10 @@ XR7    X      COM    VSS  gadmora_poly_line  w=0.5  l=35.84   $ 246k: 0.62 uA ra
 * R5, RT and RB share one width, so poly edge bias leaves c unchanged at the
 * process corners (a w = 0.5 R5 against w = 2 RT moved K1 by 1.6%).
 XR5    VA     DREF   VSS  gadmora_poly_line  w=0.5  l=159.77  $ 1.075M = 21.5*Rp; 800 um2, 0.07% match
-XRT1   VDD    DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k; four in parallel give RT = 100k
-XRT2   VDD    DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
-XRT3   VDD    DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
-XRT4   VDD    DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
+XRT1   VDDR   DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k; four in parallel give RT = 100k
+XRT2   VDDR   DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
+XRT3   VDDR   DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
+XRT4   VDDR   DREF   VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
 XRB1   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k; RB = 100k, so Rp = 50k from 1200 um2 a side
 XRB2   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
 XRB3   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
@@ -60,9 +69,9 @@ XRB4   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
 * comparator A positive input: a = R1/(R1+R2) = 0.4
 XR1    OUTP   AP     VSS  gadmora_poly_line  w=1    l=121.91  $ 400k, 0.06% match
 XR2    AP     VA     VSS  gadmora_poly_line  w=1    l=183.45  $ 600k, positive feedback
-XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=31.47  l=31.47   $ 2.0 pF, lead R1*(a*CL1-(1-a)*(CL2+Cp)) = 116 ns with comparator A's 0.45 pF at AP: set on the extracted core
-XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=13.99  l=13.99   $ 0.4 pF = CL1/5: A's edge reaches AP at once, above the charge jump
-XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=11.70  l=11.70   $ 0.28 pF = CL1*CL2/(CL1+CL2+Cp): cancels the VA edge passed to OUTP
+XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=30.67  l=30.67   $ 1.9 pF, lead R1*(a*CL1-(1-a)*(CL2+Cp)) = 105 ns with comparator A's 0.45 pF at AP: set on the extracted core
+XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=13.63  l=13.63   $ 0.38 pF = CL1/5: A's edge reaches AP at once, above the charge jump
+XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=11.35  l=11.35   $ 0.26 pF = CL1*CL2/(CL1+CL2+Cp): cancels the VA edge passed to OUTP
 
 * comparator B inputs: OUTP against DRV through a divider of three equal
 * resistors, so B still switches where OUTP crosses DRV. The capacitors across
@@ -76,11 +85,11 @@ XCBB   BN     DRV         sky130_fd_pr__cap_mim_m3_1 w=13.5  l=13.5    $ matches
 
 * comparator A reference: b = -Rp/(Rp+R3) = -0.16, from VBB, rails hold the midpoint
 XR3    VBB    AN     VSS  gadmora_poly_line  w=1    l=662.7   $ 2.16M, gate load only; w = 1 for 0.04% match
-XRNT   VDD    AN     VSS  gadmora_poly_line  w=1    l=251.67  $ 822k, 2500 um2
+XRNT   VDDR   AN     VSS  gadmora_poly_line  w=1    l=251.67  $ 822k, 2500 um2
 XRNB   AN     VSS    VSS  gadmora_poly_line  w=1    l=251.67  $ 822k, Rp = 411k, 1.1 uA
 
 * common-mode references, lumped: VCMR and VCMI stay still
-XRV1   VDD    VCMR   VSS  sky130_fd_pr__res_high_po  w=1    l=2459.2 $ 800k, 1.1 uA divider
+XRV1   VDDR   VCMR   VSS  sky130_fd_pr__res_high_po  w=1    l=2459.2 $ 800k, 1.1 uA divider
 XRV2   VCMR   VSS    VSS  sky130_fd_pr__res_high_po  w=1    l=2459.2 $ 800k
 XCV1   VCMR   VSS         sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57  $ 4 pF, pole 0.1 MHz
 XRV3   VCMR   VCMI   VSS  sky130_fd_pr__res_high_po  w=1    l=2459.2 $ 800k, second filter section

@@ -10,7 +10,8 @@ import pytest
 from gadmora import design
 
 NETLIST = Path(__file__).resolve().parents[1] / "spice" / "gadmora_refnet.sp"
-FIXED = ("VDD", "VSS", "VA", "VAB", "VBB", "OUTP", "COM")
+# VDDR is the dividers' supply behind the power-down header, held at VDD here
+FIXED = ("VDD", "VDDR", "VSS", "VA", "VAB", "VBB", "OUTP", "COM")
 
 
 RUNS_PER_LINE = 10
@@ -101,7 +102,7 @@ def test_k1_matches_the_netlist(network):
 def test_ramp_resistance_matches_the_netlist(network):
     # current into the virtual ground when VA steps by VDD, against Vd
     vdd = 1.8
-    high = dict.fromkeys(FIXED, 0.0) | {"VDD": vdd, "VA": vdd, "COM": vdd / 2}
+    high = dict.fromkeys(FIXED, 0.0) | {"VDD": vdd, "VDDR": vdd, "VA": vdd, "COM": vdd / 2}
     low = dict(high, VA=0.0, VAB=vdd)
     ramp_nodes = [(a, b, ohm) for a, b, ohm in network if "COM" in (a, b)]
     assert ramp_nodes, "no resistor reaches COM"

@@ -216,3 +216,46 @@ def test_bench_fails_without_its_input(tmp_path):
     assert "SIGNOFF_C1" in no_c1.stderr
     unknown = subprocess.run([sys.executable, "-m", "gadmora.bench", "nothing"], cwd=ROOT, capture_output=True, text=True)
     assert unknown.returncode == 2
+
+
+def write_power_down(path, periods_after, settle_at=3, vdd=VDD, vmix_low=0.0):
+    """EN high, low from 40 to 80 us, high again; VMIX a 10 us square wave whose
+    first periods after EN rises run long until the period settle_at."""
+    step = 5e-9
+    time = np.arange(0, 200e-6, step)
+    enable = np.where((time > 1e-6) & ((time < 40e-6) | (time > 80e-6)), vdd, 0.0)
+    current = np.where(enable > 0, 190e-6, 0.5e-6)
+    edges = [80e-6 + 2e-6]
+    for k in range(periods_after):
+        edges.append(edges[-1] + (10e-6 * (1.2 if k < settle_at else 1.0)))
+    vmix = np.full_like(time, vmix_low)
+    for start, end in zip(edges[:-1], edges[1:]):
+        vmix[(time >= start) & (time < start + (end - start) / 2)] = vdd
+    np.savetxt(path, np.column_stack([time, vmix, enable, current]), header="time vmix en iconv", comments=" ")
+    return edges
+
+
+def test_power_down_figures(tmp_path):
+    edges = write_power_down(tmp_path / "power_down.txt", periods_after=10)
+    result = run_bench("power_down", tmp_path)
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    assert got["idd_off_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert got["idd_on_ua"] == pytest.approx(190, rel=1e-3)
+    assert got["vmix_off_max_v"] == pytest.approx(0.0, abs=1e-9)
+    # the first settled period is the fourth, which ends at the fifth rise
+    assert got["restart_us"] == pytest.approx((edges[4] - 80e-6) * 1e6, abs=0.02)
+
+
+def test_power_down_keeps_a_high_vmix(tmp_path):
+    write_power_down(tmp_path / "power_down.txt", periods_after=10, vmix_low=0.9)
+    result = run_bench("power_down", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["vmix_off_max_v"] == pytest.approx(0.9, rel=1e-6)
+
+
+def test_power_down_fails_when_the_loop_does_not_settle(tmp_path):
+    write_power_down(tmp_path / "power_down.txt", periods_after=10, settle_at=8)
+    result = run_bench("power_down", tmp_path)
+    assert result.returncode != 0
+    assert "did not settle" in result.stderr
