@@ -13,7 +13,7 @@ wave. The sensor's C1 sits between SNS_DRV and the common plate SNS_COM, and C2
 between SNS_COM and SNS_OUT. VMIX has a period T1 and a high time T2 from which
 C1, C2 and the ratio (C1 − C2)/(C1 + C2) are recovered with the closed forms of
 section 3. The ratio depends on T2/T1 and the resistor ratio K1 only. The IP
-runs from one supply of 1.62 to 1.98 V between −20 and 85 C and draws 194 uA.
+runs from one supply of 1.62 to 1.98 V between −20 and 85 C and draws 196 uA.
 
 The integrator core gadmora_int is drawn and extracted (section 6). Every
 converter figure below comes from a simulation with that core extracted (C
@@ -128,81 +128,81 @@ is that of the worst corner.
    * - Ratio error, zero error included (%FS)
      - C1 = 5, 7.5, 10, 12.5, 15 pF, C1 + C2 = 20 pF, worst of five
      - ≤ 1
-     - 0.25 / 0.25
-     - 0.71 / 0.77
-     - 0.59 / 0.60
-     - 0.29
+     - 0.21 / 0.22
+     - 0.57 / 0.61
+     - 0.50 / 0.50
+     - 0.43
    * - Zero error with mismatch (%FS)
      - C1 = C2, 30 fixed-seed samples, mean − 3σ and mean + 3σ
      - ±1.5
-     - −0.43, +0.41 / −0.40, +0.45
+     - −0.40, +0.54 / −0.38, +0.45
      - –
      - –
-     - 1.05
+     - 0.96
    * - Shift of T1 or T2 with parasitics (%)
      - 10 pF to VSS on all three sensor nodes and on each alone, C1 = C2, −20 C and 85 C
      - ≤ 0.5
-     - 0.172, 0.164 / 0.169, 0.162
+     - 0.172, 0.164 / 0.170, 0.162
      - –
      - –
      - 0.33
    * - Shift of T2/T1 with supply (%)
      - 1.62 against 1.98 V, C1 = C2, −20 C and 85 C
      - ≤ 0.2
-     - 0.130, 0.106 / 0.130, 0.106
+     - 0.133, 0.106 / 0.133, 0.106
      - –
      - –
-     - 0.070
+     - 0.067
    * - Differential loop phase margin (°)
      - C1 = 5 and 15 pF, worst of 0 and 10 pF from each of SNS_OUT, SNS_COM
        and SNS_DRV to ground in all 8 combinations, bias cell's currents
      - ≥ 55
-     - 43.2, 74.5 / 56.3, 74.9
-     - 48.1, 74.8 / 60.1, 76.7
-     - 50.6, 71.4 / 59.3, 71.7
-     - −11.8, open
+     - 43.3, 74.5 / 56.4, 75.0
+     - 48.2, 74.8 / 60.2, 76.9
+     - 50.8, 71.3 / 59.3, 71.7
+     - −11.7, open
    * - CMFB loop phase margin (°)
      - as above
      - ≥ 55
-     - 47.7, 53.3 / 68.3, 72.3
-     - 56.1, 59.0 / 74.3, 75.6
-     - 52.8, 58.0 / 67.9, 72.8
-     - −7.3, open
+     - 47.8, 53.4 / 68.4, 72.4
+     - 56.2, 59.0 / 74.3, 75.7
+     - 52.8, 58.1 / 68.0, 72.9
+     - −7.2, open
    * - Drive buffer phase margin (°)
      - C1 = 5 and 15 pF into a held SNS_COM, 0 and 10 pF on SNS_DRV, worst
      - ≥ 55
-     - 72.1
-     - 69.8
-     - 71.8
-     - 14.8
+     - 72.0
+     - 69.7
+     - 72.0
+     - 14.7
    * - Supply current (uA)
      - C1 = C2, averaged over whole loop periods
      - ≤ 200
-     - 193.8 / 193.8
+     - 196.0 / 196.0
      - –
      - –
-     - 6.2
+     - 4.0
    * - Loop frequency (kHz)
      - C1 = C2
      - 45 to 55 at tt, 40 to 60
-     - 49.02 / 49.03
-     - 45.11 / 45.11
-     - 54.15 / 54.15
-     - 4.02
+     - 49.04 / 49.04
+     - 45.12 / 45.12
+     - 54.18 / 54.18
+     - 4.04
    * - Start-up (us)
      - 10 us supply ramp from 0 V, no initial condition
      - ≤ 100
-     - 46.0 / 46.9
-     - 54.0 / 52.3
-     - 41.1 / 41.5
-     - 46.0
+     - 46.4 / 46.8
+     - 55.0 / 54.0
+     - 41.0 / 41.8
+     - 45.0
    * - Model against transistors (%)
      - largest difference of T2/T1 at C1 = 5, 7.5, 10, 12.5, 15 pF; tt binds
      - ≤ 0.5
-     - 0.683 (model)
-     - 0.536 (model)
-     - 0.506 (model)
-     - open
+     - 0.435 (model)
+     - 0.243 (model)
+     - 0.324 (model)
+     - 0.065
    * - Failures of the logic bench
      - Icarus, model's T1 and T2 at C1 = 5, 10, 15 pF, EN toggled
      - 0
@@ -227,10 +227,10 @@ is that of the worst corner.
    * - Zero drift, stretch (%FS)
      - C1 = C2, −20 against 85 C
      - ≤ 0.5
-     - 0.019 / 0.020
+     - 0.051 / 0.052
      - –
      - –
-     - 0.48
+     - 0.45
 
 .. image:: transfer.png
 
@@ -246,13 +246,14 @@ periods rather than two (``make linearity``, drawn by doc/linearity.py).
 .. image:: zero_histogram.png
 
 The histogram holds the zero error of the 30 mismatch samples at tt
-(``make plots-zero``, drawn by doc/zero_histogram.py): mean −0.006 %FS,
-σ 0.140 %FS, mean − 3σ −0.425 %FS and mean + 3σ +0.414 %FS.
+(``make plots-zero`` on commit 3068a88, drawn by doc/zero_histogram.py): mean
++0.074 %FS, σ 0.157 %FS, mean − 3σ −0.397 %FS and mean + 3σ +0.544 %FS.
 
 With comparator B's offset held at +3σ and −3σ of its spread (±2.43 mV, a DC
 source in series with its negative input in the transfer_vos bench), the ratio
-error at C1 = 15 pF and tt reads +0.259 and +0.209 %FS, against +0.246 %FS
-without it (transfer_vos, this design).
+error at C1 = 15 pF and tt reads +0.196 and +0.142 %FS, against +0.180 %FS
+without it (transfer_vos on commit 3068a88, which settles for fewer loops
+than the transfer bench).
 
 5. Blocks
 ---------
@@ -302,27 +303,27 @@ Currents are static currents of the block alone.
    * - comp A
      - supply current (compa_delay)
      -
-     - 13.1 / 9.5 / 19.4 uA
+     - 19.2 / 14.5 / 26.9 uA
    * - comp A
      - delay on a 26 mV/us ramp at 0.42 and 0.58 VDD (compa_delay)
      - ≤ 20 ns
-     - 29.6, 29.2 / 33.8, 33.0 / 28.1, 27.6 ns, open
+     - 14.0, 13.7 / 16.8, 16.4 / 13.8, 13.6 ns
    * - comp A
      - offset σ of 30 samples at 0.42 and 0.58 VDD (compa_offset)
      - ≤ 1 mV
-     - 0.69, 0.69 mV
+     - 0.92, 0.90 mV
    * - comp B
      - supply current (compb_delay)
      -
-     - 29.0 / 21.7 / 40.3 uA
+     - 21.9 / 15.2 / 32.0 uA
    * - comp B
      - delay on a 43 mV/us ramp at VCM − Vd and VCM + Vd (compb_delay)
      - ≤ 20 ns
-     - 15.1, 15.1 / 18.3, 18.0 / 14.6, 14.4 ns
+     - 15.2, 15.1 / 18.8, 18.7 / 15.9, 15.8 ns
    * - comp B
      - offset σ of 30 samples at both levels (compb_offset)
      - ≤ 1 mV
-     - 0.69, 0.69 mV
+     - 0.82, 0.82 mV
    * - comp B
      - edges in one noisy crossing at 43 mV/us (compb_single_edge)
      - 1
@@ -331,16 +332,16 @@ Currents are static currents of the block alone.
      - supply current; SNS_DRV settling to 0.1% with C1 = 15 pF, on the
        bias cell's IB_DRV (drv_settle)
      - ≤ 400 ns
-     - 30.4 / 24.0 / 39.0 uA; 294 / 386 / 292 ns
+     - 31.6 / 24.9 / 40.5 uA; 280 / 385 / 281 ns
    * - drvbuf
      - gain error with the comparator-B network to VDD/2 on its output
        (drvbuf_step)
      -
-     - 0.73 / 0.66 / 1.00 %
+     - 0.70 / 0.77 / 0.75 %
    * - refnet
      - K1 and Vd (refnet)
      - 9, 40 mV at 1.8 V
-     - 9.000, 39.99 / 8.999, 36.00 / 9.000, 43.99 mV
+     - 8.999, 40.00 / 8.998, 36.00 / 8.999, 43.99 mV
    * - refnet
      - σ of K1, 30 samples at tt (refnet)
      -
@@ -348,23 +349,39 @@ Currents are static currents of the block alone.
    * - refnet
      - ripple of VCMI and VCMR over a 50 kHz loop period (refnet)
      -
-     - below 0.03 uV
+     - 2.3, 4.0 / 2.2, 3.9 / 2.9, 4.7 uV
    * - refnet
      - supply-equivalent current (drvbuf_step)
      -
-     - 14.7 / 12.1 / 17.9 uA
+     - 14.7 / 12.1 / 18.0 uA
 
-The converter draws 193.8 uA at tt (current bench, whole converter), within
-the 194 uA that the plan's section 8 leaves below the 200 uA row. The blocks'
-own benches read, at tt, integrator 103.7 uA (plan budget 100), comparator A
-13.1 (20), comparator B 29.0 (22), drive buffer 30.4 (25), reference network
-14.7 (14) and bias 7.3 (7); each runs alone with its own loads, so they need
-not add up to the whole. The integrator keeps 3.7 uA over its budget: its
-output stage holds 45 uA for the 13 pF that the sensor parasitics may put on
-SNS_OUT; the integrator as a whole draws 3.8 uA less than before (107.5 uA on
-the same bench), mostly from the smaller OUTN stage.
-Comparator B and the drive buffer keep their currents until comparator A is
-rebuilt, when current moves between the three (later work).
+The converter draws 196.0 uA at tt (current bench, whole converter), within
+the 200 uA row but over the 194 uA that the plan's section 8 leaves for
+wiring and spread. The table below sets the in-loop share of each block
+(a deck of the converter at tt, C1 = C2 = 10 pF, with one supply source a
+block, averaged over 40 to 120 us; not kept as a bench) against the plan's
+budget. The comparators' shares include the currents their outputs drive
+into the reference network.
+
+=========================== ============ ===========
+Block                       In the loop  Plan budget
+=========================== ============ ===========
+Integrator with CMFB        104.2 uA     100 uA
+Comparator A                21.6 uA      20 uA
+Comparator B                20.0 uA      22 uA
+Drive buffer                31.6 uA      25 uA
+Reference network (rails)   11.2 uA      14 uA
+Bias                        7.3 uA       7 uA
+=========================== ============ ===========
+
+The integrator keeps 4 uA over its budget for its output stage, which holds
+45 uA for the 13 pF that the sensor parasitics may put on SNS_OUT. The drive
+buffer keeps 6.6 uA over its budget: at 25 uA it settles in about 500 ns at
+ff, 1.62 V, 85 C with passives high, where the constant-gm bias gives the
+least current (design failures, section 37), and its 27x tail is what holds
+drv_settle at that crossing. Comparator A draws 19.2 uA at tt on its own
+bench; the split gives it the 7 uA that comparator B gave up. The shares add
+up to 196.0 uA.
 
 .. image:: int_bode.png
 
@@ -391,10 +408,11 @@ The drive buffer's gain error is measured with SNS_OUT held at VDD/2. In the
 loop, comparator B decides where SNS_OUT equals SNS_DRV, so that network
 carries no current at the decision.
 
-Comparator A's delay misses its 20 ns row at every corner. Three attempts are
-recorded in the design failures document, section 21. The delay is an A-type
-time, so it shifts the ratio by a constant that the lead at comparator A
-cancels, and the specification's rows that it protects are met.
+Comparator A meets its 20 ns row at every corner and crossing (fourth
+attempt, design failures, section 40): four small resistor-loaded pairs with
+poles of 1 to 3.3 ns and a mirror stage of identical units, whose balance
+holds when NMOS and PMOS are skewed. Its offset σ over 30 samples is within
+the 1 mV row, but the margin is within the sampling spread of 30 samples.
 
 6. Layout of the integrator core
 --------------------------------
@@ -441,16 +459,59 @@ joins, so the bench changes no device of the extracted core.
 The bias is a constant-gm beta multiplier with a start-up kick that turns off
 once the core runs. From a 10 us supply ramp, with no initial condition, the
 bias settles within 10 us and VMIX shows its first settled period within
-55 us at the worst corner. EN low turns every bias current off (below 0.01 nA
-at every corner). The power_down bench at tt measures 43.4 uA from VDD once
-EN has been low for 40 us. That current flows in the rail dividers of the
-reference network and in the comparators' output stages, whose inputs then
-drift. VMIX is held low while EN is low: the power_down bench reads at most
-4.4 uV on it at tt. The integrator alone draws 0.10 / 6.17 / 3.67 uA with EN
-low (int_ac, extracted core, tt / ss_cold / ff_hot), up from 0.45 uA at
-ss_cold for the previous integrator on the same bench; the path has not been
-traced yet. A power-down of the reference network's rail dividers, the
-comparators' output stages and the integrator is later work.
+55.0 us at the worst corner (startup bench).
+
+EN low powers the converter down. The bias cell turns every bias current
+off, and each block cuts its own static paths. The reference network opens
+a high-Vt PMOS header over its three rail dividers (14 Ohm at ss_cold, so
+0.15 mV of drop in operation, common to DREF, AN and VCMR). DREF's divider
+current follows VA, so the drop carries 2 to 3 uV of ripple at the loop rate
+into VCMI (refnet bench), where it was below 0.03 uV without the header;
+that is under 10 ppm of comparator A's threshold. Both comparators
+pull IB to VSS, hold the inputs of their output stages at a rail and drive
+OUT and OUTB low, so the ramp network between VA and VAB and the divider
+behind VBB carry no current, and every node of the reference network falls
+to VSS. The drive buffer opens a high-Vt switch over its PMOS side and holds
+SNS_DRV low. The top cell switches the integrator's supply with a high-Vt
+PMOS header of 480/0.15 um (9 Ohm at ss_cold, 0.6 to 1.2 mV of drop in
+operation), because its lvt output stages leak 2.3 uA at ff_hot with VDD
+across them. Every device left off with VDD across it is an NMOS or a
+high-Vt PMOS: at ff_hot a pfet_01v8 leaks 30 to 45 nA per um of width. VMIX
+is held low by the AND gate.
+
+The power_down bench runs the converter at C1 = C2 = 10 pF, takes EN low at
+40 us and high again at 80 us. The table below gives the supply current
+averaged over the second half of the low time (the current of the harness's
+10 kOhm EN pull-up taken out), the highest VMIX while EN is low, and the
+time from EN rising to the end of the first VMIX period within 1 % of the
+final one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - supply current, EN low (power_down_current)
+     - ≤ 1 uA
+     - 0.0012 uA
+     - 0.0011 uA
+     - 0.020 uA
+   * - VMIX, EN low (power_down_vmix)
+     - ≤ 0.1 V
+     - 4.3 uV
+     - 4.2 uV
+     - 2.7 uV
+   * - restart after 40 us of EN low (restart_time)
+     - ≤ 100 us
+     - 43.0 us
+     - 49.5 us
+     - 36.9 us
+
+At the crossings (make crossings) the current with EN low stays at or below
+0.021 uA and the restart within 53.8 us.
 
 8. Digital edge
 ---------------
@@ -510,17 +571,19 @@ loop periods, and prints the difference of the model's T2/T1 from the
 transistors' at each C1 and the model's own largest ratio error over
 C1 = 5 to 15 pF in 0.1 pF steps.
 
-At C1 = 5 to 12.5 pF the model agrees with the transistors within 0.027 to
-0.072 % at tt (0.101 % at ss_cold, 0.063 % at ff_hot). At C1 = 15 pF it is
-0.683 % off at tt, 0.536 % at ss_cold and 0.506 % at ff_hot, so
-model_agreement (0.5 % at tt) is open after three recorded attempts (design
-failures, sections 33 to 35): there T2 is 0.62 µs, and the model's comparator
-A decides about 6 ns late, from about 0.5 mV of AP's large-signal response
-and 0.2 to 0.8 mV of OUTP after the charge jump that no block bench holds
-yet. The model's largest ratio error, 0.131 / 0.701 / 0.662 %FS at tt / ss_cold / ff_hot,
-meets the design's row model_ratio_error (1 %FS at tt), at which the planted
-fault refnet_r5_digits_swapped is aimed (model bench at each corner, ``make
-linearity``, this design).
+At C1 = 5 to 12.5 pF the model agrees with the transistors within 0.023 to
+0.062 % at tt (0.085 % at ss_cold, 0.052 % at ff_hot). At C1 = 15 pF, where
+T2 is 0.62 µs, it is 0.435 % off at tt, 0.243 % at ss_cold and 0.324 % at
+ff_hot, so model_agreement (0.5 % at tt) is met. With the earlier comparator
+A it read 0.683 % at tt after three recorded attempts (design failures,
+sections 33 to 35): the model's A decided about 6 ns late, from about 0.5 mV
+of AP's large-signal response and 0.2 to 0.8 mV of OUTP after the charge
+jump that no block bench holds, and a comparator A that gains faster leaves
+less of that residue in its decision. The model's largest ratio error,
+0.107 / 0.581 / 0.577 %FS at tt / ss_cold / ff_hot, meets the design's row
+model_ratio_error (1 %FS at tt), at which the planted fault
+refnet_r5_digits_swapped is aimed (model bench at each corner, ``make
+linearity`` on commit 3068a88).
 
 .. image:: linearity.png
 
@@ -531,11 +594,11 @@ zero-error spread record in doc/. The zero-error spread takes each
 comparator's offset at both of its decision levels from the same mismatch
 sample of its offset bench, so that the part that differs between the two
 levels, which moves K1, is kept, and K1 itself with σ = 0.14 %. The
-largest ratio error is 0.131 / 0.701 / 0.662 %FS at tt / ss_cold / ff_hot,
-and its distance from a straight line at most 0.214 / 0.482 / 0.082 %FS, the
-most at 15 pF, where the model is itself up to 0.683 % off in T2/T1. Over the
-30 samples the model's zero error has mean −0.055 %FS and σ 0.117 %FS
-(mean − 3σ −0.406, mean + 3σ +0.296 %FS), against −0.006 and 0.140 %FS of the
+largest ratio error is 0.107 / 0.581 / 0.577 %FS at tt / ss_cold / ff_hot,
+and its distance from a straight line at most 0.157 / 0.372 / 0.060 %FS, the
+most at 15 pF, where the model is itself up to 0.435 % off in T2/T1. Over the
+30 samples the model's zero error has mean +0.005 %FS and σ 0.126 %FS
+(mean − 3σ −0.373, mean + 3σ +0.383 %FS), against +0.074 and 0.157 %FS of the
 transistors' 30 zero samples, which also hold the integrator's and the
 delays' mismatch. K1's σ of 0.14 % alone gives 0.128 %FS in the model
 (its 30 draws give less); each comparator's offset is nearly the same at
@@ -600,20 +663,20 @@ RTL fails the logic bench, and two swapped gates in the drawn input quad fail
 LVS.
 
 The crossings of the specification's ranges are run outside CI by ``make
-crossings``, which writes the Crossings table in doc/. Comparator A's delay
-misses there as at the corners. With 10 pF on the sensor nodes the loops miss
-55° there too, down to 28.3° differential and 33.5° common mode at ss,
-1.62 V, −20 C with passives low, where 1/(R·C) puts ωu at 4.2·10^8 rad/s;
-their rows stand open already. SNS_DRV settles in 404.7 ns at ff, 1.62 V,
-85 C with passives high, against 400 ns, now that the drive buffer's step
-bench runs on the bias cell's current; it stands in signoff/pending. The
-transfer at ss, 1.62 V, −20 C with passives low, which read −1.12 %FS
-before, reads −0.82 %FS at C1 = 5 pF and is no longer open; the largest
-transfer error at the crossings is 0.99 %FS at ss, 1.98 V, −20 C with
-passives high and C1 = 15 pF, inside the 1 %FS row by 0.01. ωu read at
-1 MHz falls to 1.08·10^8 rad/s at ff, 1.62 V, 85 C with passives high, where
-the lag network's doublet sits lowest; int_wu is a row at the three sign-off
-corners only, and the transfer there reads 0.32 and −0.17 %FS.
+crossings``, which writes the Crossings table in doc/ (run on commit 3068a88).
+Comparator A decides within 13.9 to 17.6 ns there and comparator B within
+14.7 to 18.9 ns. The transfer reads −0.85 to +0.82 %FS, worst at ss, 1.62 V,
+−20 C with passives low (C1 = 5 pF), where the lead at A, an RC, is shortest
+against times that track the transistors, and at ss, 1.98 V, −20 C with
+passives high. With EN low the converter draws at most 0.021 uA, and it
+restarts within 53.8 us. With 10 pF on the sensor nodes the loops miss 55°
+there too, down to 28.4° differential and 33.6° common mode at ss, 1.62 V,
+−20 C with passives low, where 1/(R·C) puts ωu at 4.2·10^8 rad/s; their
+rows stand open already. SNS_DRV settles in 441 ns at sf, 1.62 V, −20 C,
+against 400 ns, and within 387.5 ns at the other crossings; the miss stands
+in signoff/pending. ωu read at 1 MHz falls to 1.08·10^8 rad/s at ff, 1.62 V,
+85 C with passives high, where the lag network's doublet sits lowest;
+int_wu is a row at the three sign-off corners only.
 
 Every bench that holds a feedback amplifier (the integrator or the drive
 buffer) takes its currents from gadmora_bias: stability, int_ac, drvbuf_ac,
@@ -621,66 +684,50 @@ drvbuf_step, jitter_noise and the converter benches. The comparator benches
 (delay, offset, noise) and the model's block benches take theirs from it too.
 Comparator A's delay and offset benches drive it through the network that
 the converter puts at its inputs: AN behind 345 kΩ (RNT ∥ RNB ∥ R3) and INP
-through R1 ∥ R2 with CL1 + CL2 = 2.4 pF; until this design they had the
-168 kΩ and 1.92 pF of the network before a = 0.4 and an ideal 1 µA bias,
-and read offset σ 0.83 mV where they now read 0.69 mV.
+through R1 ∥ R2 with CL1 + CL2 = 2.28 pF.
 
-The figures of this datasheet come from these runs, all of 2026-12-24, on
-the design of this change (the integrator with its lag network and redrawn
-output rows) unless named otherwise:
+The figures of this datasheet come from these runs, all of 2026-12-25 on
+commit 3068a88 unless named otherwise:
 
-- ``signoff run signoff/gadmora.toml`` (8 min 32 s of simulation), the
-  extracted column, the block figures and the plots of the transfer; its
-  model figure was taken before the model read ωu at 100 kHz, and its drive
-  settling before drvbuf_step took the bias cell's current, so both come from
-  the runs below;
+- ``.ci/run`` on a clean clone with an empty HOME (55 min 46 s, beside make crossings, the schematic runs and make linearity on the same 8 cores, exit 0,
+  113 tests passed), whose ``signoff run signoff/gadmora.toml`` gives
+  the extracted column, the block figures, the model row at tt, the
+  power-down figures and the plot of the transfer, and whose ``signoff run
+  signoff/gadmora_int.toml`` gives the layout and int figures;
 - ``signoff sim signoff/gadmora.toml transfer zero parasitics supply
   stability current baseline startup drift --schematic``, the schematic
   column;
-- ``signoff run signoff/gadmora_int.toml`` (SIGNOFF PASS), the layout and
-  int figures;
-- ``signoff sim signoff/gadmora.toml drvbuf_step --corner CORNER --at
-  c1=15e-12`` at the three corners, the drive buffer's figures;
-- ``signoff sim signoff/gadmora.toml transfer_vos --corner tt --at
-  c1=15e-12 --at vos=-2.43e-3,0,2.43e-3``, the offset figures of section 4;
-- ``make crossings``, the Crossings table;
-- ``signoff run signoff/gadmora.toml`` of 2026-12-25 on the same design
-  with the block-built model (24 min, 16 min of it simulation, SIGNOFF
-  OPEN), the comparator A delay and both comparators' offset figures of
-  section 5 and the model rows; the rows of the extracted column read the
-  same figures in it as in the run above;
-- the steps of ``make linearity`` of 2026-12-25, run one by one: the model
-  bench at the three corners (``signoff sim signoff/gadmora.toml model
-  --corner CORNER --out build/model/CORNER``), the compa_offset and
-  compb_offset rows' 30 samples at both levels, ``make plots-zero`` and
-  doc/linearity.py; the model and linearity figures;
-- ``make plots-bode``, ``make plots-ringing``, ``make plots-zero`` and
-  ``make resolution``, the plots, noise and resolution figures;
-- the refnet bench and power_down at tt, on commit c04197a, whose blocks this
-  change leaves alone; the logic and flow benches, single runs on commit
-  cb1b42b, whose figures the sign-off run above read again (failures 0,
-  slack 8.34 ns, violations 0);
-- ``.ci/run`` on clean clones of commits ecafbf6 and 80d2257 with an empty
-  HOME of 2026-12-25 (23 min 48 s and 23 min 43 s, exit 0, 110 tests
-  passed), whose ``signoff run signoff/gadmora.toml`` ended in SIGNOFF OPEN
-  with the four planted faults caught and whose ``signoff run
-  signoff/gadmora_int.toml`` ended in SIGNOFF PASS.
+- ``make crossings``, the Crossings table and section 12's crossing figures;
+- the steps of ``make linearity`` run side by side (the model bench at the
+  three corners, the offset rows' 30 samples, ``make plots-zero`` and
+  doc/linearity.py), the model and linearity figures and the zero histogram;
+- ``signoff sim signoff/gadmora.toml refnet --corner CORNER`` at the three
+  corners, and ``transfer_vos --corner tt --at c1=15e-12 --at
+  vos=-2.43e-3,0,2.43e-3``, the reference network's and the offset figures;
+- a deck of the converter with one supply source a block at tt, run by hand
+  and not kept as a bench, the in-loop shares of section 5;
+- ``make plots-bode``, ``make plots-ringing`` and ``make resolution`` of
+  2026-12-24 on the design before this change (its integrator, drive loop
+  and sensor nodes are unchanged, but the comparators, the drive buffer's
+  power-down and the integrator's supply header are not in those runs), the
+  Bode plot, the ringing figure and the noise and resolution figures;
+- the logic and flow benches, single runs on commit cb1b42b, whose figures
+  the sign-off run above read again (failures 0, slack 8.34 ns, violations 0).
 
 13. Open items
 --------------
 
 The items below stand in signoff/pending:
 
-- comparator A's delay, open after three recorded attempts;
 - the differential and common-mode loop phase margins with 10 pF on the
-  sensor nodes (43.2° and 47.7° at tt against 55°), open after three
+  sensor nodes (43.3° and 47.8° at tt against 55°), open after three
   recorded attempts (design failures, sections 29 to 31). The crossover is
   held up by the int_wu row at ss_cold and the 1/(R·C) spread of the bias
   cell (ωu at 1 MHz from 2.11 to 2.77·10^8 rad/s over the corners, 1.1 to
   4.2·10^8 at the crossings), and the output pole by the 45 uA that the
   200 uA supply row leaves the output stage for 13 pF;
-- SNS_DRV's settling at the crossing ff, 1.62 V, 85 C with passives high
-  (section 12);
-- the timing model's agreement with the transistors at C1 = 15 pF, 0.683 %
-  at tt against 0.5 %, open after three recorded attempts (design failures,
-  sections 33 to 35; section 9).
+- SNS_DRV's settling at the crossing sf, 1.62 V, −20 C (441 ns against
+  400 ns; design failures, section 37).
+
+Not a row, but short of the plan: the converter draws 196.0 uA at tt against
+the 194 uA that the plan's section 8 leaves below the 200 uA row (section 5).

@@ -215,11 +215,12 @@ the runs named in section 6.
 ---------------------------------------------
 
 The third review read the design with its core drawn, its model and its
-logic, and ran single benches on the extracted core. U1, U2 and U4 are
-answered by this design. U3 is built (the model from block benches) but its
-row model_agreement is still open at C1 = 15 pF; U5 and U6 are built by later
-work, named in their rows. The figures come from the runs of section 6; U3's
-from the model bench of ``make linearity``.
+logic, and ran single benches on the extracted core. U2, U3, U4 and U6 are
+answered by this design. U1 is built but its two phase-margin rows stay
+open, and U5 is answered but for SNS_DRV's settling at one crossing, both
+named in their rows. The figures of U1, U2 and U4 come from the runs of
+section 6; those of U3, U5 and U6 from the sign-off run of the CI on commit
+3068a88 and from ``make crossings`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -268,10 +269,10 @@ from the model bench of ``make linearity``.
        three slopes each), with no term from T1 and T2, and is judged at the
        five C1 of the ratio row; a new row model_ratio_error bounds its
        linearity and the planted fault refnet_r5_digits_swapped aims at it.
-       model_agreement misses at 15 pF after three attempts (design
-       failures, sections 33 to 35) and stays in signoff/pending
+       model_agreement missed at 15 pF after three attempts (design
+       failures, sections 33 to 35); with the faster comparator A it is met
      - model bench at tt, ss_cold, ff_hot (make linearity); tests/test_model.py
-     - 0.683 % at tt at 15 pF, under 0.072 % at 5 to 12.5 pF; open
+     - 0.435 % at tt at 15 pF, 0.023 to 0.062 % at 5 to 12.5 pF (sign-off run of the CI on commit 3068a88); met
    * - U4
      - The drive buffer is a feedback amplifier with no stability row
      - serious
@@ -287,18 +288,25 @@ from the model bench of ``make linearity``.
        with passives low fails the main row; SNS_DRV settles in 435 ns at
        sf, 1.62 V, −20 C
      - serious
-     - Later work: a faster comparator A and the crossings mended
-     - compa_delay bench, make crossings
-     - open: compa_delay and crossing_ff_rc_high_lv_drv_settle (404.7 ns)
-       in signoff/pending; the transfer at ss, 1.62 V, −20 C, passives low
-       now reads −0.82 %FS and sf, 1.62 V, −20 C settles in 356.6 ns
+     - A new comparator A: four short-pole resistor-loaded pairs and a
+       mirror stage of identical units (design failures, section 40); the
+       lead at A set again (CL1 1.9 pF); comparator B within 22 µA; the
+       drive buffer at a 27x tail (sections 37 and 39)
+     - compa_delay and compa_offset benches, make crossings
+     - comparator A 13.6 to 16.8 ns at the corners, at most 17.6 ns at the
+       crossings; transfer at ss, 1.62 V, −20 C, passives low −0.85 %FS at
+       C1 = 5 pF; open: SNS_DRV at sf, 1.62 V, −20 C, 441 ns, in
+       signoff/pending
    * - U6
      - EN low leaves 43.4 µA flowing
      - serious for a sensor IP
-     - Later work: EN low cuts every static path, with rows for the
-       power-down current and the restart
-     - power_down bench
-     - not yet answered
+     - EN low cuts every static path: a high-Vt header over the reference
+       network's rail dividers, a switched integrator supply, comparator
+       and drive-buffer outputs held low, every off device with VDD across
+       it an NMOS or a high-Vt PMOS (design failures, sections 36 and 38)
+     - power_down bench (power_down_current, power_down_vmix,
+       restart_time), at the corners and the crossings
+     - 0.0012 / 0.0011 / 0.020 µA with EN low (tt / ss_cold / ff_hot), at most 0.021 µA at the crossings; VMIX at most 4.3 µV; restart 43.0 / 49.5 / 36.9 µs, at most 53.8 µs at the crossings
 
 5. Findings of this design
 --------------------------
@@ -376,12 +384,13 @@ table rows that were not rerun are named where they stand. The comparison
 without the hysteresis network (S1) was run once on the first comparator B,
 from a scratch copy outside the project.
 
-The figures of section 4 come from the runs of 2026-12-24 on the design of
-this change (the integrator with its lag network and redrawn output rows):
+The figures of U1, U2 and U4 in section 4 come from the runs of 2026-12-24
+on the design with the integrator's lag network and redrawn output rows:
 ``signoff run signoff/gadmora.toml`` (stability, drvbuf_ac and the other
 rows, core extracted), ``signoff run signoff/gadmora_int.toml`` (int_wu,
 SIGNOFF PASS) and ``signoff sim signoff/gadmora.toml model --corner tt``
-after the model took its ωu at 100 kHz. U3's row comes from the model bench
-of the block-built model at tt, ss_cold and ff_hot (``make linearity``,
-2026-12-25). Sections 1 and 3 keep the figures of commit 5c723be; the
-datasheet holds those of this design.
+after the model took its ωu at 100 kHz. Those of U3, U5 and U6 come from
+the ``signoff run signoff/gadmora.toml`` of the CI run of 2026-12-25 on a
+clean clone of commit 3068a88 and from ``make crossings`` on the same
+commit. Sections 1 and 3 keep the figures of commit 5c723be; the datasheet
+holds those of this design.

@@ -39,64 +39,68 @@ estimated wire loads. The table below gives each row of the specification at
 each corner, worst over the row's other conditions (C1, temperature), with the
 core extracted and, where the core takes part, with its schematic.
 
-The extracted column comes from `signoff run signoff/gadmora.toml` of
-2026-12-24 on the design with the integrator's lag network and redrawn output
-rows; the run of 2026-12-25 on the same circuits with the block-built model
-reads the same figures for these rows, and gives the model row. The schematic column comes from `signoff sim
-signoff/gadmora.toml transfer zero parasitics supply stability current
-baseline startup drift --schematic` on the same design. Rows whose benches
-hold no part of the core read the same in both. The model column comes from
-the timing model (gadmora/model.py) with the parameters that the model bench
-took from its block benches at each corner (`make linearity`, 2026-12-25):
-its ratio error over C1 = 5 to 15 pF in 0.1 pF steps, and its zero-error
-spread over the comparators' 30 offset samples and σ(K1) = 0.14 %. The logic
-rows come from the same sign-off run.
+The extracted column comes from the `signoff run signoff/gadmora.toml` of the
+CI run of 2026-12-25 on a clean clone of commit 3068a88, the design with the
+fourth comparator A and the power-down. The schematic column comes from
+`signoff sim signoff/gadmora.toml transfer zero parasitics supply stability
+current baseline startup drift --schematic` on the same design. Rows whose
+benches hold no part of the core read the same in both. The model column
+comes from the timing model (gadmora/model.py) with the parameters that the
+model bench took from its block benches at each corner (`make linearity` on
+the same design): its ratio error over C1 = 5 to 15 pF in 0.1 pF steps, and
+its zero-error spread over the comparators' 30 offset samples and σ(K1) =
+0.14 %. The logic rows come from the same sign-off run.
 
 | Row | Limit | tt, extracted / schematic | ss_cold, extracted / schematic | ff_hot, extracted / schematic | Model, tt / ss_cold / ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.25 / 0.25 | 0.71 / 0.77 | 0.59 / 0.60 | 0.131 / 0.701 / 0.662 | met |
-| Zero error, mean − 3σ and mean + 3σ of 30 samples (%FS) | ±1.5 | −0.43, +0.41 / −0.40, +0.45 | – | – | −0.41, +0.30 | met |
-| Parasitic shift of T1, T2 at −20 / 85 C (%) | ≤ 0.5 | 0.172, 0.164 / 0.169, 0.162 | – | – | – | met |
-| Supply shift of T2/T1 at −20 / 85 C (%) | ≤ 0.2 | 0.130, 0.106 / 0.130, 0.106 | – | – | – | met |
-| Differential phase margin, C1 = 5 / 15 pF, worst of 0 and 10 pF on each sensor node (°) | ≥ 55 | 43.2, 74.5 / 56.3, 74.9 | 48.1, 74.8 / 60.1, 76.7 | 50.6, 71.4 / 59.3, 71.7 | – | open |
-| CMFB phase margin, same loads (°) | ≥ 55 | 47.7, 53.3 / 68.3, 72.3 | 56.1, 59.0 / 74.3, 75.6 | 52.8, 58.0 / 67.9, 72.8 | – | open |
-| Drive buffer phase margin, C1 = 5 / 15 pF, 0 and 10 pF on SNS_DRV (°) | ≥ 55 | 72.1 | 69.8 | 71.8 | – | met |
-| Supply current (µA) | ≤ 200 | 193.8 / 193.8 | – | – | – | met |
-| Loop frequency, typical (kHz) | 45 to 55 | 49.02 / 49.03 | – | – | – | met |
-| Loop frequency, corners (kHz) | 40 to 60 | 49.02 / 49.03 | 45.11 / 45.11 | 54.15 / 54.15 | – | met |
-| Start-up from a 10 µs ramp (µs) | ≤ 100 | 46.0 / 46.9 | 54.0 / 52.3 | 41.1 / 41.5 | – | met |
-| Zero drift, stretch (%FS) | ≤ 0.5 | 0.019 / 0.020 | – | – | – | met |
-| Model against transistors, T2/T1 (%) | ≤ 0.5 at tt | – | – | – | 0.683 / 0.536 / 0.506 | open |
+| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.21 / 0.22 | 0.57 / 0.61 | 0.50 / 0.50 | 0.107 / 0.581 / 0.577 | met |
+| Zero error, mean − 3σ and mean + 3σ of 30 samples (%FS) | ±1.5 | −0.40, +0.54 / −0.38, +0.45 | – | – | −0.37, +0.38 | met |
+| Parasitic shift of T1, T2 at −20 / 85 C (%) | ≤ 0.5 | 0.172, 0.164 / 0.170, 0.162 | – | – | – | met |
+| Supply shift of T2/T1 at −20 / 85 C (%) | ≤ 0.2 | 0.133, 0.106 / 0.133, 0.106 | – | – | – | met |
+| Differential phase margin, C1 = 5 / 15 pF, worst of 0 and 10 pF on each sensor node (°) | ≥ 55 | 43.3, 74.5 / 56.4, 75.0 | 48.2, 74.8 / 60.2, 76.9 | 50.8, 71.3 / 59.3, 71.7 | – | open |
+| CMFB phase margin, same loads (°) | ≥ 55 | 47.8, 53.4 / 68.4, 72.4 | 56.2, 59.0 / 74.3, 75.7 | 52.8, 58.1 / 68.0, 72.9 | – | open |
+| Drive buffer phase margin, C1 = 5 / 15 pF, 0 and 10 pF on SNS_DRV (°) | ≥ 55 | 72.0 | 69.7 | 72.0 | – | met |
+| Supply current (µA) | ≤ 200 | 196.0 / 196.0 | – | – | – | met |
+| Loop frequency, typical (kHz) | 45 to 55 | 49.04 / 49.04 | – | – | – | met |
+| Loop frequency, corners (kHz) | 40 to 60 | 49.04 / 49.04 | 45.12 / 45.12 | 54.18 / 54.18 | – | met |
+| Start-up from a 10 µs ramp (µs) | ≤ 100 | 46.4 / 46.8 | 55.0 / 54.0 | 41.0 / 41.8 | – | met |
+| Zero drift, stretch (%FS) | ≤ 0.5 | 0.051 / 0.052 | – | – | – | met |
+| Model against transistors, T2/T1 (%) | ≤ 0.5 at tt | – | – | – | 0.435 / 0.243 / 0.324 | met |
 | Logic bench failures, routed slack (ns), violations | 0, ≥ 0, 0 | 0, 8.34, 0 | – | – | – | met |
 
 A dash marks a corner that the specification does not name for that row.
 The design's own rows (bias currents, comparator delays and offsets, drive
-settling, comparator B's single edge, the core's unity-gain frequency) are in
-the datasheet, section 5. Open and listed in signoff/pending: comparator A's
-delay, 27.6 to 33.8 ns against 20 ns, and the two integrator loops' phase
-margins with the 10 pF of sensor parasitic that the specification allows on
-each sensor node, 43.2° differential and 47.7° common mode at tt on the
-extracted core, each after three recorded attempts (design failures,
-sections 21 and 29 to 31). Before this design the same loads gave −3.1° and
-−7.5° at ff_hot and the loop oscillated; the transfer now converts with them
-(−0.39 %FS at ff_hot, C1 = 5 pF, 10 pF on SNS_DRV and SNS_OUT, doc/ringing.png).
-The core's ωu meets its 2·10^8 rad/s row on the bias cell's own currents
-(2.11·10^8 at ss_cold, `signoff run signoff/gadmora_int.toml`, SIGNOFF PASS).
-The timing model is built from block benches alone (datasheet, section 9):
-it agrees with the transistors within 0.027 to 0.072 % in T2/T1 at C1 = 5 to
-12.5 pF at tt, but is 0.683 % off at 15 pF, so model_agreement (0.5 % at tt)
-stays open in signoff/pending after three recorded attempts (design
-failures, sections 33 to 35).
+settling, comparator B's single edge, the power-down current, VMIX and
+restart, the core's unity-gain frequency) are in the datasheet, sections 5
+and 7. Comparator A now decides within 13.6 to 16.8 ns at the corners and
+17.6 ns at the worst crossing (fourth attempt, design failures, section 40).
+EN low cuts every static path: the converter draws 0.0012 / 0.0011 /
+0.020 µA (tt / ss_cold / ff_hot) with VMIX held low, and restarts within
+49.5 µs. The timing model, built from block benches alone, agrees with the
+transistors within 0.435 % in T2/T1 at tt (0.023 to 0.062 % at C1 = 5 to
+12.5 pF), so model_agreement is met.
 
-The CI run `.ci/run` of 2026-12-25 on a clean clone of commit 80d2257, with an
-empty HOME, took 23 min 43 s on 8 cores and exited 0: 110 tests passed, `make
-run` recovered ratio +0.00037 at C1 = C2 = 10 pF (T1 10.199 us, T2 3.824 us),
-`signoff run signoff/gadmora.toml` ended in SIGNOFF OPEN (22 min 8 s; spec 23
-of 27 with pm_differential, pm_common_mode, compa_delay and model_agreement
-open in signoff/pending; the four planted faults caught) and `signoff run
-signoff/gadmora_int.toml` in SIGNOFF PASS. An earlier run on commit ecafbf6
-(23 min 48 s) read the same. The commit that names this run changes only the
-README and the datasheet.
+Open and listed in signoff/pending: the two integrator loops' phase margins
+with the 10 pF of sensor parasitic that the specification allows on each
+sensor node, 43.3° differential and 47.8° common mode at tt on the extracted
+core, after three recorded attempts (design failures, sections 29 to 31),
+and SNS_DRV's settling at the crossing sf, 1.62 V, −20 C (441 ns against
+400 ns). The core's ωu meets its 2·10^8 rad/s row on the bias cell's own
+currents (`signoff run signoff/gadmora_int.toml`, SIGNOFF PASS). The supply
+current, 196.0 µA at tt, meets the 200 µA row but not the 194 µA that the
+plan's section 8 budgets; the drive buffer keeps the difference to settle at
+the crossings (datasheet, section 5).
+
+The CI run `.ci/run` of 2026-12-25 on a clean clone of commit 3068a88, with an
+empty HOME, took 55 min 46 s on 8 cores shared with `make crossings`, the
+schematic runs and `make linearity`, and exited 0: 113 tests passed, `make
+run` recovered ratio +0.00086 at C1 = C2 = 10 pF (T1 10.195 us, T2
+3.822 us), `signoff run signoff/gadmora.toml` ended in SIGNOFF OPEN (spec 28
+of 30 with pm_differential and pm_common_mode open in signoff/pending; the
+four planted faults caught) and `signoff run signoff/gadmora_int.toml` in
+SIGNOFF PASS. The run was not timed alone on the machine; on commit 80d2257
+it took 23 min 43 s alone. The commit that names this run changes only
+documents and figures.
 
 ![Transfer](doc/transfer.png)
 
