@@ -33,7 +33,7 @@ Xbuf  vdd   0     ibd   in    drv vdd   gadmora_drvbuf
 * the converter around SNS_DRV: SNS_COM and SNS_OUT held at VDD/2 (the
 * integrator's virtual ground and its low-impedance output), comparator
 * outputs VA, VAB and VBB at VDD/2, C2 between the two held nodes
-XREF  vdd   0     vmid  vmid  vmid  out   com   dref  ap    an    vcmi  drv   bp    bn vdd    gadmora_refnet
+XREF  vdd   0     vmid  vmid  vmid  out   com   dref  ap    an    vcmi  drv   bp    bn vdd vmid vmid    gadmora_refnet
 Xca   vdd   0     ibca  ap    an    va    vab vdd   gadmora_compa
 Xcb   vdd   0     ibcb  bp    bn    vb    vbb vdd   gadmora_compb
 Vcom  com   vmid  0

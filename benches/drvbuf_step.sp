@@ -40,7 +40,7 @@ Vout   outp  0      {vdd/2}
 Rcom   com   sns    100
 
 * reference network and buffer under test
-Xref   vddr  0      va   vab  vbb  outp  com  dref  ap  an  vcmi  out  bp  bn vddr  gadmora_refnet
+Xref   vddr  0      va   vab  vbb  outp  com  dref  ap  an  vcmi  out  bp  bn vddr  cm  cm  gadmora_refnet
 Xbuf   vddb  0      ib   dref  out vddb  gadmora_drvbuf
 
 * loads: sensor C1 to the virtual ground, plate parasitic, comparator gate
@@ -105,7 +105,7 @@ echo "idd_ua = $&idd_ua"
 echo "refnet_ua = $&refnet_ua"
 
 * SNS_DRV against OUTP at DC, in the state before the first edge: comparator
-* B's network (three 100k lines from OUTP) loads the buffer's output, whose
+* B's network (three 300k lines from OUTP) loads the buffer's output, whose
 * resistance passes that share of OUTP's swing to SNS_DRV
 let vo_hi = vddval/2 + 0.2
 let vo_lo = vddval/2 - 0.2

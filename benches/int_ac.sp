@@ -24,18 +24,20 @@ Xbias    vdd    0      en     ibo    ibca   ibcb   ibd    gadmora_bias
 Vmib     ibo    ib     0
 
 * device under test, CMS and CMG joined as in the converter
-Xdut     vddi   0      ib     vcmi   inn    outp   outn   cms    cms    gadmora_int
+Xdut     vddi   0      ib     vcmi   inn    outp   outn   cms    cms    ffa    ffb    gadmora_int
 
 * loop opened at the INN gate: AC drive and DC feedback only
 Rfb      outp   inn    {rfb}
 Cbig     inn    acin   1
 Vac      acin   vmid   dc 0 ac 1
 Iinj     0      inn    dc 0
+* AC current into DA and out of DB, where the ramp feedforward enters
+Iff      ffb    ffa    dc 0 ac 0
 
 * converter loads: the reference network with VA, VAB and VBB held at VDD/2,
 * both comparators, the sensor-drive buffer and the sensor, whose common
 * plate com stands for SNS_COM on the far side of the opened loop
-XREF     vdd    0      vmid   vmid   vmid   outp   com    dref   ap     an     vcmi   drv    bp     bn vdd     gadmora_refnet
+XREF     vdd    0      vmid   vmid   vmid   outp   com    dref   ap     an     vcmi   drv    bp     bn vdd ffa ffb     gadmora_refnet
 Xca      vdd    0      ibca   ap     an     va     vab vdd    gadmora_compa
 Xcb      vdd    0      ibcb   bp     bn     vb     vbb vdd    gadmora_compb
 Xdrv     vdd    0      ibd    dref   drv vdd    gadmora_drvbuf
@@ -50,6 +52,8 @@ Cw_drv   drv    0      50f
 op
 let vcm = v(vcmi)
 echo "vcmi_v = $&vcm"
+let vda = v(ffa)
+echo "da_v = $&vda"
 let ib_int_ua = 1e6*i(Vmib)
 echo "ib_int_ua = $&ib_int_ua"
 
@@ -89,6 +93,22 @@ echo "wu_radps = $&wu_radps"
 meas ac a100k find gabs at=1e5
 let wu_lf_radps = 2*pi*1e5*a100k
 echo "wu_lf_radps = $&wu_lf_radps"
+* the feedforward's equivalent swing at INN per ampere into DA and out of DB,
+* at 100 kHz: the same OUTP over the gain from INN
+let hre = real(v(outp)/v(inn))
+let him = imag(v(outp)/v(inn))
+meas ac hin_re find hre at=1e5
+meas ac hin_im find him at=1e5
+set hin_re = "$&hin_re"
+set hin_im = "$&hin_im"
+alter @Vac[acmag] = 0
+alter @Iff[acmag] = 1
+ac lin 1 1e5 1e5
+let ff_ohm = real(v(outp)/($hin_re + j($hin_im)))
+echo "ff_ohm = $&ff_ohm"
+alter @Iff[acmag] = 0
+alter @Vac[acmag] = 1
+ac dec 40 1e3 1e10
 * input capacitance at INN, read on the drive current at 1 MHz
 let cin = abs(imag(i(Vac))/(2*pi*frequency*abs(v(inn))))
 meas ac cin1m find cin at=1e6

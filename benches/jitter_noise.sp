@@ -29,14 +29,14 @@ Xbias    vdd    0      en     ib     ibca   ibcb   ibd    gadmora_bias
 Vmid     vmid   0      dc {vddp/2} ac 1
 
 * integrator closed around the sensor, CMS and CMG joined
-Xint     vdd    0      ib     vcmi   inn    outp   outn   cms    cms    gadmora_int
+Xint     vdd    0      ib     vcmi   inn    outp   outn   cms    cms    ffa    ffb    gadmora_int
 C2       inn    outp   {20p-c1}
 C1       inn    drv    {c1}
 * DC operating point only: OUTP follows INN below 1 Hz
 Ldc      outp   inn    1e9
 Xdrv     vdd    0      ibd    dref   drv vdd    gadmora_drvbuf
 * R7 and the X chain at SNS_COM, the loads on SNS_OUT
-XREF     vdd    0      vmid   vmid   vmid   outp   inn    dref   ap     an     vcmi   drv    bp     bn vdd     gadmora_refnet
+XREF     vdd    0      vmid   vmid   vmid   outp   inn    dref   ap     an     vcmi   drv    bp     bn vdd ffa ffb     gadmora_refnet
 Cgap     ap     0      250f
 Cgbp     bp     0      250f
 Cgbn     bn     0      250f
@@ -47,7 +47,7 @@ Cw_com   inn    0      30f
 * both comparators behind their input networks, SNS_OUT from a source
 Voutc    outc   0      dc {vddp/2+voff} ac 1
 Vdrvc    drvc   0      {vddp/2}
-XREFC    vdd    0      vmid   vmid   vmid   outc   comc   drefc  apc    anc    vcmic  drvc   bpc    bnc vdd    gadmora_refnet
+XREFC    vdd    0      vmid   vmid   vmid   outc   comc   drefc  apc    anc    vcmic  drvc   bpc    bnc vdd vmid vmid    gadmora_refnet
 Rcomc    comc   vmid   1e12
 Xca      vdd    0      ibca   apc    anc    vac    vabc vdd   gadmora_compa
 Xcb      vdd    0      ibcb   bpc    bnc    vbc    vbbc vdd   gadmora_compb

@@ -53,8 +53,12 @@ RBB      vbb0   vbb    150
 * the virtual ground at VCMI behind the meter Vcom, and SNS_DRV a copy of DREF
 Ecom     comx   0      vcmi   0    1
 Vcom     comx   com    0
+* the ramp feedforward into the integrator's input cascodes, whose sources
+* sit within 60 mV of VCMI, behind meters of their own
+Vffa     comx   ffa    0
+Vffb     comx   ffb    0
 Edrv     drv    0      dref   0    1
-Xref     vdd    0      va     vab    vbb    outp   com    dref   ap     an     vcmi   drv    bp     bn vdd     gadmora_refnet
+Xref     vdd    0      va     vab    vbb    outp   com    dref   ap     an     vcmi   drv    bp     bn vdd ffa ffb     gadmora_refnet
 Xca      vdd    0      ibca   ap     an     ova    ovab vdd   gadmora_compa
 Xcb      vdd    0      ibcb   bp     bn     ovb    ovbb vdd   gadmora_compb
 * comparator outputs into their wire loads, as in the converter
@@ -154,6 +158,9 @@ foreach half 0 1
   echo "an_share_{$state} = $&an_share"
   echo "dref_{$state}_v = $dref_v"
   echo "i_ramp_{$state}_ua = $i_ramp"
+  * the feedforward's differential current, into DA and out of DB
+  let i_ff = 0.5e6*(i(v.xdc.vffb) - i(v.xdc.vffa))
+  echo "i_ff_{$state}_ua = $&i_ff"
   * AP's node from OUTP at DC and its lead on a steady ramp
   ac lin 1 1e3 1e3
   let h = v(ap) - v(an)

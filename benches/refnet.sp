@@ -20,7 +20,7 @@ RBB      vbb0  vbb   40
 VOUT     outp  0     {vdd/2}
 VCOM     com   0     {vdd/2}
 
-XREF     vdd 0 va vab vbb outp com dref ap an vcmi outp bp bn vdd  gadmora_refnet
+XREF     vdd 0 va vab vbb outp com dref ap an vcmi outp bp bn vdd com com  gadmora_refnet
 
 * the same network switching at 50 kHz, for the ripple of its reference nodes
 VSA      sa0   0     pulse(0 {vdd} 2u 2n 2n 10u 20u)
@@ -31,7 +31,7 @@ RSA      sa0   sa    40
 RSAB     sab0  sab   40
 RSB      sb0   sb    40
 RSBB     sbb0  sbb   40
-XSW      vdd 0 sa sab sbb outp com sdref sap san svcmi outp sbp sbn vdd  gadmora_refnet
+XSW      vdd 0 sa sab sbb outp com sdref sap san svcmi outp sbp sbn vdd com com  gadmora_refnet
 
 .control
 * A high, B low: A's lower switching level

@@ -25,7 +25,7 @@ Vmib     ibo    ib     0
 
 * device under test, DM loop broken at OUTP (outpa is the amplifier side)
 * and CM loop broken between its CMS and CMG ports (cmg is the amplifier side)
-Xdut     vdd    0      ib     vcmi   inn    outpa  outn   cms    cmg    gadmora_int
+Xdut     vdd    0      ib     vcmi   inn    outpa  outn   cms    cmg    ffa    ffb    gadmora_int
 Vzd      outp   outpa  dc 0 ac 0
 Izd      0      outp   dc 0 ac 0
 Vzc      cmg    cms    dc 0 ac 0
@@ -46,7 +46,7 @@ Rdrv     drv    vmid   1e12
 * comparator B's VBB held at VDD/2, an AC ground like the rail each sits at:
 * R7 and the X chain, comparator A's input network, the edge-cancelling
 * capacitor to VAB, DREF and the VCMI divider with its two filter sections
-XREF     vdd    0      vmid   vmid   vmid   outp   inn    dref   ap     an     vcmi   drv    bp     bn vdd     gadmora_refnet
+XREF     vdd    0      vmid   vmid   vmid   outp   inn    dref   ap     an     vcmi   drv    bp     bn vdd ffa ffb     gadmora_refnet
 * both comparators on the bias cell, loading AP, AN, BP and BN
 Xca      vdd    0      ibca   ap     an     va     vab vdd    gadmora_compa
 Xcb      vdd    0      ibcb   bp     bn     vb     vbb vdd    gadmora_compb

@@ -6,7 +6,10 @@ Gadmora supply: T2/T1 at 0.9 and 1.1 times 1.8 V
 .param tramp = 2u
 .param cpar = 1e-18
 .include $ROOT/benches/harness.sp
-.csparam tstop = {4.5*4*62.5k*80p + 10u}
+* the two loop periods measured start after 100 us, the start-up row's limit,
+* at every C1
+.param tloop = {4*62.5k*(9*(20p - c1) - c1)}
+.csparam tstop = {100u + 2.5*tloop}
 .options reltol=1e-5
 
 .control

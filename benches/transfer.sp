@@ -6,8 +6,10 @@ Gadmora transfer: T1, T2 and the recovered ratio at one sensor value
 .param cpar = 1e-18
 .include $ROOT/benches/harness.sp
 .param tloop = {4*62.5k*(9*(20p - c1) - c1)}
+* the two loop periods measured start after 100 us, the start-up row's limit,
+* at every corner and C1; settle_loops can make the record longer
 .param settle_loops = 4.5
-.csparam tstop = {settle_loops*tloop + 10u}
+.csparam tstop = {max(settle_loops*tloop + 10u, 100u + 2.5*tloop)}
 .options reltol=1e-5
 
 * extra sensor parasitics from SNS_OUT and SNS_DRV to ground, 0 by default

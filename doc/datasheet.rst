@@ -92,18 +92,26 @@ C1 (pF)   T1 (us)   T2 (us)   T2/T1
 15        3.75      0.63      0.167
 ========= ========= ========= =======
 
-Two fixed lead networks cancel the loop's delays. A capacitor across R1
-(CL1 = 1.9 pF, with CL2 = 0.38 pF across R2) advances comparator A by about
-105 ns, which removes the lag of the integrator, comparator A's delay and the
-0.45 pF of comparator A's input pair at AP. These are A-type times, a constant
-offset of the ratio. Comparator B compares SNS_OUT with SNS_DRV through a
-divider of three 100 kOhm lines with 0.37 pF across each outer leg. It still
-switches where SNS_OUT crosses SNS_DRV, but on a ramp the capacitors advance
-the difference by a time, which cancels comparator B's delay at every ramp
-slope. B's delay is a B-type time (0.104 %FS per ns at ratio −0.5, 0.024 at
-+0.5), so without that lead it tilts the transfer by about 1.2 %FS. Both
-networks are MIM capacitors against res_high_po, set once on the extracted
-core from the transfer bench. They are design values, not trims.
+The integrator takes the Miller current of each ramp from a ramp
+feedforward, X through two 5.45 MOhm poly lines into the sources of its input
+cascodes, rather than from a swing of SNS_COM, so a parasitic on SNS_COM
+costs the timing little. The feedforward is right for the smallest C2 and too
+strong at larger ones, where it leaves SNS_COM an offset that acts on T2 as a
+lead at comparator B.
+
+Two fixed lead networks cancel the loop's remaining delays. A capacitor
+across R1 (CL1 = 1.44 pF, with CL2 = 0.29 pF across R2) advances comparator A
+by about 53 ns, which removes the lag of the integrator, comparator A's delay
+and the 0.45 pF of comparator A's input pair at AP. These are A-type times, a
+constant offset of the ratio. Comparator B compares SNS_OUT with SNS_DRV
+through a divider of three 300 kOhm lines with 0.16 pF across each outer leg.
+It still switches where SNS_OUT crosses SNS_DRV. On a ramp the capacitors
+cancel B's input capacitance and add 4 ns of lead, which with the
+feedforward's lead cancels comparator B's delay. B's delay is a B-type time
+(0.104 %FS per ns at ratio −0.5, 0.024 at +0.5), so left uncancelled it
+tilts the transfer by about 1.2 %FS. Both networks are MIM capacitors against
+res_high_po, set once on the extracted core from the transfer bench. They
+are design values, not trims.
 
 4. Electrical characteristics
 -----------------------------

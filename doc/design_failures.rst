@@ -691,3 +691,88 @@ still stalled (make crossings): VCMI rose over 25 µs, as the filter's slow
 pole stayed near 8 µs, and SNS_OUT sat at VSS until it came. Fix: the divider
 back at 800 kΩ a leg with 4 pF. The transfer at 15 pF then reads 0.57 %FS at
 ss_cold and −0.24 and +0.06 %FS at those two crossings.
+
+42. Parasitic at SNS_COM at C1 = 15 pF
+--------------------------------------
+
+Held over the sensor range, the parasitic row failed at C1 = 15 pF: 10 pF
+from SNS_COM to VSS lengthened T2 by 2.21 % at 85 C and 1.89 % at −20 C
+(parasitics bench at tt, core extracted), against 0.5 %. At C1 = C2, where
+the row had been run, the shift is 0.17 %. Each reversal of the ramp reverses
+the Miller current Cc·dOUTP/dt, and the input pair can draw it only from a
+swing of 2·s/ωu at SNS_COM (s the slope of OUTP). That swing charges Cp, and
+the charge is taken from the ramp: 2·Cp/(C2·ωu), 15 ns at C2 = 5 pF, where T2
+is 0.65 µs. More ωu is no way out, since 0.5 % needs about 1.3·10^9 rad/s and
+the phase-margin rows already miss at 2·10^8.
+
+Fix: a ramp feedforward. X drives the input cascodes' sources DA and DB (new
+ports of the drawn core) through two poly lines, so X's swing gives the
+Miller current and SNS_COM no longer swings with the ramp. The current is
+right for one C2 only and is set near the smallest. Tried on the transfer at
+C1 = 15 pF and tt with 10 pF on every sensor node: 4.94 MΩ read −0.31 % and
+7 MΩ +0.45 % at 85 C (schematic core, ideal resistors); the 5.6 MΩ line read
+−0.10 / +0.38 % at −20 / 85 C (core extracted), and 5.3 MΩ read at most
+0.39 % on the parasitics bench. The kept 5.45 MΩ reads at most 0.41 % at
+C1 = 5, 10 and 15 pF and both temperatures (``signoff sim
+signoff/gadmora.toml parasitics --corner tt --at c1=5e-12,10e-12,15e-12
+--at temp=-20,85`` on the design with its leads set again, below). The
+residue still moves with temperature (−0.39 % at −20 C and +0.07 % at
+85 C with SNS_COM alone at 15 pF), which the line's value can only centre.
+
+The feedforward took 37 ns of lag out of every half and, being too strong at
+larger C2, acted on T2 as about 14 ns of lead at comparator B: the ratio
+error read +1.97, +1.27 and +0.76 %FS at C1 = 5, 10 and 15 pF at tt. The
+timing model, given the feedforward as ff·i at SNS_COM from int_ac and
+model_refnet, read +1.85, +1.20 and +0.73 %FS and model_agreement 0.35 %.
+The leads were set again, with the drive path of section 44: CL1 1.44 pF
+(53 ns of lead at A, was 105 ns) and B's lead 4 ns (was 15 ns). The transfer
+then reads at most 0.21, 0.50 and
+0.52 %FS at tt, ss_cold and ff_hot at C1 = 5, 10 and 15 pF, against 0.21,
+0.57 and 0.50 %FS before.
+
+43. Parasitic and supply benches recorded the start-up at C1 = 5 pF
+-------------------------------------------------------------------
+
+Both benches ran a fixed 100 µs, set for C1 = C2. At C1 = 5 pF, where a loop
+period is 32.5 µs, their last two loop periods began at 27 µs, inside the
+start-up, and the parasitics bench read a 4.31 % shift at 85 C. Fix: both
+record until 2.5 loop periods after 100 µs, the start-up row's limit, at
+every C1 (the same case then read 0.13 %). The transfer bench takes the same
+rule, as its 4.5 loop periods at C1 = 15 pF ended at 43.75 µs, before the
+loop had settled at ss_cold.
+
+44. Supply shift of T2/T1 at C1 = 15 pF: three attempts
+-------------------------------------------------------
+
+Held over the sensor range, T2/T1 moved by 1.34 % (−20 C) and 1.25 % (85 C)
+from 1.62 to 1.98 V at C1 = 15 pF (supply bench at tt), against 0.2 %. At
+C1 = 15 pF T2 is 0.62 µs, so 1 ns of comparator B's delay is 0.17 % of
+T2/T1. With the drive buffer replaced by an ideal follower (a diagnosis deck,
+not kept) the bench read 0.72 %. Comparator A's mean delay moves by −0.9 to
+−1.8 ns and comparator B's by −1.7 to −2.3 ns from 1.62 to 1.98 V (a probe
+of every node's crossing on the delay benches, tt, at the in-loop slopes of
+C1 = 5 and 15 pF): the preamplifiers, on the bias cell's currents, add under
+0.3 ns; A's conversion stage with its ×5 mirrors and B's clamped inverter,
+whose clamp window narrows from 0.20 to 0.135 V as stage_a's swing grows
+with VDD, add 0.3 to 1.7 ns; the output inverters 0.4 to 0.7 ns. Attempts:
+
+- Comparator A: its mirrors at L = 0.7 and 0.5 µm read −1.79 ns (was −1.81)
+  and 17 to 18 ns of delay at tt; its output chain doubled read −1.75 ns.
+  Not kept.
+- Comparator B: the clamped inverter replaced by a PMOS stage on a 3 µA
+  sink from IB, with diode clamps and a restorer, read −1.35 / −0.85 ns at
+  −20 / 85 C (was −2.16 / −1.71) and 19.8 ns of delay at ss_cold against
+  20 ns. Short of the 0.3 ns that the row needs, so not kept.
+- The drive path (kept): comparator B's network at three 300 kΩ lines (was
+  100 kΩ), so SNS_DRV follows OUTP a third as much (drv_from_outp 0.0065 to
+  0.0021), and the drive buffer's tail copied at equal VDS, with its
+  cascodes given more headroom (gain error 0.70 to 0.27 % at tt, and its
+  change from 1.62 to 1.98 V 0.106 to 0.033 %). The row then read 0.98 /
+  1.04 %. With the ramp feedforward of section 42 as well it reads 0.60 /
+  0.71 % at C1 = 15 pF and at most 0.078 % at 5 and 10 pF (``signoff sim
+  signoff/gadmora.toml supply --corner tt --at c1=5e-12,10e-12,15e-12 --at
+  temp=-20,85`` on this design).
+
+The row stays in signoff/pending with 0.71 %. What is left is the
+comparators' delays, in stages that run from VDD, and the bias cell, whose
+currents rise 4.2 % from 1.62 to 1.98 V.

@@ -17,11 +17,12 @@ half (VA low) up. Within a half:
   Cin at SNS_COM besides the sensor (vc is SNS_COM less its quiet level).
   Charge at SNS_COM gives
 
-      dOUTP/dt = −ωu·(vc + (OUTP − VCM)/A0)
+      dOUTP/dt = −ωu·(vc + ff·i + (OUTP − VCM)/A0)
       Ct·dvc/dt = i_in + C1·dDRV/dt + C2·dOUTP/dt,    Ct = C1 + C2 + Cin
 
   so the charge jump of SNS_DRV's step and the ramp both pass through the
-  closed loop. SNS_DRV is the drive buffer's own step response d(t), with
+  closed loop. The ramp feedforward from X into the integrator's input
+  cascodes follows the ramp current and acts as ff·i more at SNS_COM. SNS_DRV is the drive buffer's own step response d(t), with
   OUTP held at VCM, plus the share κ of OUTP's swing that comparator B's
   network passes through the buffer's output resistance:
 
@@ -115,10 +116,11 @@ class Half:
     delay_b: tuple = (0.0, 0.0, 0.0)   # B's delay, the same form
     vos_a: float = 0.0              # A's offset beyond the delay bench's own (V)
     vos_b: float = 0.0              # B's offset beyond the delay bench's own (V)
+    ff: float = 0.0                 # feedforward: SNS_COM's equivalent swing per ampere of ramp current (ohm)
 
     def check(self, name):
         for key in ("a_level", "drive", "i_ramp", "ap_out", "lead_b",
-                    "vos_a", "vos_b"):
+                    "vos_a", "vos_b", "ff"):
             value = getattr(self, key)
             if not _is_number(value) or math.isinf(value):
                 raise ModelError(f"{name}.{key} must be a finite number, got {value!r}")
@@ -288,7 +290,8 @@ class _System:
             ox, ow, o1 = np.array([0.0, 0.0, 0.0, -1 / c2_seen]), -c1 / c2_seen, 0.0
         else:
             gain = 0.0 if math.isinf(p.a0) else p.wu / p.a0
-            ox, ow, o1 = np.array([-gain, -p.wu, 0.0, 0.0]), 0.0, gain * p.vdd / 2
+            # the ramp feedforward acts as h.ff·i more at SNS_COM
+            ox, ow, o1 = np.array([-gain, -p.wu, 0.0, -p.wu * h.ff]), 0.0, gain * p.vdd / 2
         a = np.zeros((4, 4))
         b = np.zeros((4, 2))
         a[0], b[0] = ox, (ow, o1)

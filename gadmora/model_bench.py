@@ -215,7 +215,7 @@ def main():
         refnet = {}
         for half in model.HALVES:
             names = [f"{term}_{half}{unit}" for term, unit in (
-                ("a_level", "_v"), ("an_share", ""), ("dref", "_v"), ("i_ramp", "_ua"), ("r_ramp", "_kohm"),
+                ("a_level", "_v"), ("an_share", ""), ("dref", "_v"), ("i_ramp", "_ua"), ("i_ff", "_ua"), ("r_ramp", "_kohm"),
                 ("tau_x", "_ns"), ("ap_out", ""), ("ap_va", ""), ("lead_a", "_ns"), ("lead_ramp", "_slow_ns"),
                 ("lead_ramp", "_fast_ns"), ("lead_b", "_ns"))]
             refnet[half] = dict(zip([n.replace(f"_{half}", "") for n in names], need(network, names, "model_refnet")))
@@ -234,8 +234,8 @@ def main():
     edge_step = model.EdgeStep(time=tuple(float(t) for t in EDGE_TIME),
                                **{half: tuple(float(v) for v in steps[half]) for half in model.HALVES})
     integrator = results["int_ac"]
-    ib_int, wu_lf, a0_low, a0_high, cin = need(
-        integrator, ("ib_int_ua", "wu_lf_radps", "a0_low_db", "a0_high_db", "cin_pf"), "int_ac")
+    ib_int, wu_lf, a0_low, a0_high, cin, ff_ohm = need(
+        integrator, ("ib_int_ua", "wu_lf_radps", "a0_low_db", "a0_high_db", "cin_pf", "ff_ohm"), "int_ac")
     a0_db = min(a0_low, a0_high)
 
     kappa = float(np.mean([need(results[f"drive_{pf_name(c1)}"], ["drv_from_outp"], "drvbuf_step")[0]
@@ -252,7 +252,7 @@ def main():
 
     # the fall half: A's and B's inputs fall (delay_fall); the rise half: they rise after a hold
     bench_edge = {"fall": "delay_fall_ns", "rise": "delay_rise_after_hold_ns"}
-    figures = dict(ib_int_ua=ib_int, wu_lf_radps=wu_lf, a0_db=a0_db, cin_pf=cin, drv_from_outp=kappa)
+    figures = dict(ib_int_ua=ib_int, wu_lf_radps=wu_lf, a0_db=a0_db, cin_pf=cin, ff_ohm=ff_ohm, drv_from_outp=kappa)
     halves = {}
     for half in model.HALVES:
         fits = {}
@@ -268,9 +268,10 @@ def main():
             a_level=r["a_level_v"], drive=drive.wave(half, C1_POINTS[0])[1][-1], i_ramp=r["i_ramp_ua"] * 1e-6,
             r_ramp=r["r_ramp_kohm"] * 1e3, tau_x=r["tau_x_ns"] * 1e-9, ap_out=r["ap_out"],
             lead_a=(r["lead_ramp_slow_ns"] * 1e-9, r["lead_ramp_fast_ns"] * 1e-9), tau_ap=tau_ap[half],
-            lead_b=r["lead_b_ns"] * 1e-9, delay_a=fits["compa"], delay_b=fits["compb"])
+            lead_b=r["lead_b_ns"] * 1e-9, delay_a=fits["compa"], delay_b=fits["compb"],
+            ff=ff_ohm * r["i_ff_ua"] / r["i_ramp_ua"])
         figures[f"tau_ap_{half}_ns"] = tau_ap[half] * 1e9
-        for term, unit in (("a_level", "_v"), ("i_ramp", "_ua"), ("tau_x", "_ns"), ("lead_a", "_ns"),
+        for term, unit in (("a_level", "_v"), ("i_ramp", "_ua"), ("i_ff", "_ua"), ("tau_x", "_ns"), ("lead_a", "_ns"),
                            ("lead_ramp", "_slow_ns"), ("lead_ramp", "_fast_ns"), ("lead_b", "_ns")):
             figures[f"{term}_{half}{unit}"] = r[f"{term}{unit}"]
     parameters = model.Parameters(
@@ -288,6 +289,8 @@ def main():
         source={
             "corner": corner,
             "wu, a0, cin": "benches/int_ac.sp (bias cell inside); cin adds 30 fF of SNS_COM wiring",
+            "ff": "ff_ohm of benches/int_ac.sp (INN's equivalent of a current into DA, out of DB, at 100 kHz) "
+                  "times i_ff over i_ramp of benches/model_refnet.sp (DC)",
             "a_level, i_ramp, r_ramp, tau_x, ap_out, lead_b":
                 "benches/model_refnet.sp (reference network loaded by both comparators on the bias cell): DC and AC",
             "lead_a": "benches/model_refnet.sp: ramps of OUTP through A's level at 40 and 120 mV/us (tran)",

@@ -236,7 +236,7 @@ CAPS = [("XCsp", 10, 10, "VSNS", "OUTP"), ("XCcp", 10.6, 10.6, "SA", "OUTP"),
         ("XCcn", 10.6, 10.6, "SB", "OUTN"), ("XCsn", 10, 10, "VSNS", "OUTN")]
 # the lag capacitors, 40 x 160 so that both fit the core's width
 LAG_CAPS = [("XCza", 40, 160, "FZA", "VSS"), ("XCzb", 40, 160, "FZB", "VSS")]
-PORTS = ["VDD", "VSS", "IB", "VCMI", "INN", "OUTP", "OUTN", "CMS", "CMG"]
+PORTS = ["VDD", "VSS", "IB", "VCMI", "INN", "OUTP", "OUTN", "CMS", "CMG", "DA", "DB"]
 
 # track and spine order: the two signal halves at opposite ends, and each
 # output and INN between quiet nets, since any capacitance from an output

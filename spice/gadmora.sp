@@ -16,14 +16,14 @@ XMenp    ENB  EN   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  
 XMhint   VDDI ENB  VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=480  l=0.15 nf=48 ad=69.6 as=71.05 pd=571.4 ps=584.0  $ 9 Ohm at ss, 1.62 V, -20 C; high Vt leaks 3 nA at ff_hot
 
 * integrator, SNS_COM is its virtual ground
-Xint     VDDI VSS IB_INT VCMI SNS_COM SNS_OUT OUTN CMS CMS  gadmora_int
+Xint     VDDI VSS IB_INT VCMI SNS_COM SNS_OUT OUTN CMS CMS FFA FFB  gadmora_int
 
 * comparators
 Xcompa   VDD VSS IB_CA AP AN VA VAB EN                 gadmora_compa
 Xcompb   VDD VSS IB_CB BP BN VB VBB EN                 gadmora_compb
 
 * ratio network and sensor drive
-Xref     VDD VSS VA VAB VBB SNS_OUT SNS_COM DREF AP AN VCMI SNS_DRV BP BN EN  gadmora_refnet
+Xref     VDD VSS VA VAB VBB SNS_OUT SNS_COM DREF AP AN VCMI SNS_DRV BP BN EN FFA FFB  gadmora_refnet
 Xdrv     VDD VSS IB_DRV DREF SNS_DRV EN                gadmora_drvbuf
 
 * mixer, held low while EN is low
@@ -40,6 +40,8 @@ Cw_com     SNS_COM  VSS  30f   $ estimated wire load
 Cw_drv     SNS_DRV  VSS  50f   $ estimated wire load
 Cw_outn    OUTN     VSS  20f   $ estimated wire load
 Cw_vcmi    VCMI     VSS  20f   $ estimated wire load
+Cw_ffa     FFA      VSS  20f   $ estimated wire load
+Cw_ffb     FFB      VSS  20f   $ estimated wire load
 Cw_vddi    VDDI     VSS  50f   $ estimated wire load
 Cw_ib_int  IB_INT   VSS  20f   $ estimated wire load
 Cw_ib_ca   IB_CA    VSS  20f   $ estimated wire load

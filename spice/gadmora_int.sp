@@ -1,7 +1,7 @@
 * ============================================================================
 * gadmora_int.sp           Fully differential integrator with CMFB
 * ============================================================================
-.subckt gadmora_int VDD VSS IB VCMI INN OUTP OUTN CMS CMG
+.subckt gadmora_int VDD VSS IB VCMI INN OUTP OUTN CMS CMG DA DB
 * bias core
 XRbn1    IB     RBN    VSS         sky130_fd_pr__res_high_po   w=0.35  l=79.51                                                        $ 2 uA x 155 k in two runs: NMOS cascode gate 0.3 V above VBN
 XRbn2    RBN    VBN    VSS         sky130_fd_pr__res_high_po   w=0.35  l=79.51                                                        $ second run; l keeps the total with two heads
@@ -24,6 +24,8 @@ XMtail   TAIL   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=14.4  l=2    nf
 XMin1    DB     INN    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=128    l=1    nf=8   ad=37.12    as=37.12    pd=256.6   ps=256.6  $ 8 uA at 0.06 uA/um, deep weak inversion: gm/ID 24, gm1 tracks 1/R of the bias cell
 XMin2    DA     VCMI   TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=128    l=1    nf=8   ad=37.12    as=37.12    pd=256.6   ps=256.6  $ matches XMin1
 * input cascodes
+* DA and DB are ports: the ramp feedforward of the reference network enters
+* here, so the Miller current of each ramp needs no swing at INN.
 XMica    FA     VBIC   DA     VSS  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.5  nf=4   ad=4.64    as=4.64    pd=32.58   ps=32.58   $ gm/ID 20 at 8 uA, hides input drain from FA
 XMicb    FB     VBIC   DB     VSS  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.5  nf=4   ad=4.64    as=4.64    pd=32.58   ps=32.58   $ gm/ID 20 at 8 uA, hides input drain from FB
 XMsfs    VBIC   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8     w=9.2   l=2    nf=2   ad=2.668   as=2.668   pd=18.98   ps=18.98   $ 2 uA follower bias

@@ -30,7 +30,7 @@ XS10  n9    B     SUB  sky130_fd_pr__res_high_po  w={w}  l={l}
 * ----------------------------------------------------------------------------
 * Reference network
 * ----------------------------------------------------------------------------
-.subckt gadmora_refnet VDD VSS VA VAB VBB OUTP COM DREF AP AN VCMI DRV BP BN EN
+.subckt gadmora_refnet VDD VSS VA VAB VBB OUTP COM DREF AP AN VCMI DRV BP BN EN FFA FFB
 
 * rail dividers' supply, cut with EN low
 * The header carries the three dividers' 11 uA, so 14 Ohm drops 0.15 mV. The
@@ -47,6 +47,16 @@ XRXB   X      MIDX   VSS  gadmora_poly_line  w=0.5  l=17.37   $ 124k
 XRXC   MIDX   XB     VSS  gadmora_poly_line  w=0.5  l=17.37   $ 124k, complement cancels the switched current
 XRXD   XB     VAB    VSS  gadmora_poly_line  w=0.5  l=41.99   $ 288k
 XR7    X      COM    VSS  gadmora_poly_line  w=0.5  l=35.84   $ 246k: 0.62 uA ramp from X at 153 mV, so integrator offsets stay small against it
+
+* ramp feedforward into the integrator's input cascodes (FFA on DA, FFB on DB)
+* Each reversal of the ramp must reverse the Miller current Cc*dOUTP/dt. Left
+* to the input pair, that takes a swing of 2*slope/wu at SNS_COM, which charges
+* any parasitic there: 10 pF on SNS_COM added 15 ns to T2 at C1 = 15 pF. X's
+* swing through Rff gives the current instead. It is right for one C2 only,
+* set near the smallest, 5 pF, where T2 is shortest. Narrow runs keep the
+* line's own delay (R*C/pi^2) near 0.1 us.
+XRFA   X      FFA    VSS  gadmora_poly_line  w=0.35 l=547.4   $ 5.45M: set on the parasitics bench, worst shifts at C1 = 15 pF balanced between -20 and 85 C
+XRFB   XB     FFB    VSS  gadmora_poly_line  w=0.35 l=547.4   $ matches XRFA on the other side
 
 * sensor drive level: c = Rp/(Rp+R5) = 2/45, Vd = 40 mV at 1.8 V
 * DREF must settle to 0.1% before comparator B decides, 0.5 us after A's
@@ -69,19 +79,21 @@ XRB4   DREF   VSS    VSS  gadmora_poly_line  w=0.5  l=58.79   $ 400k
 * comparator A positive input: a = R1/(R1+R2) = 0.4
 XR1    OUTP   AP     VSS  gadmora_poly_line  w=1    l=121.91  $ 400k, 0.06% match
 XR2    AP     VA     VSS  gadmora_poly_line  w=1    l=183.45  $ 600k, positive feedback
-XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=30.67  l=30.67   $ 1.9 pF, lead R1*(a*CL1-(1-a)*(CL2+Cp)) = 105 ns with comparator A's 0.45 pF at AP: set on the extracted core
-XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=13.63  l=13.63   $ 0.38 pF = CL1/5: A's edge reaches AP at once, above the charge jump
-XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=11.35  l=11.35   $ 0.26 pF = CL1*CL2/(CL1+CL2+Cp): cancels the VA edge passed to OUTP
+XCL1   AP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=26.68  l=26.68   $ 1.44 pF, lead R1*(a*CL1-(1-a)*(CL2+Cp)) = 53 ns with comparator A's 0.45 pF at AP: set with the ramp feedforward
+XCL2   AP     VA          sky130_fd_pr__cap_mim_m3_1 w=11.85  l=11.85   $ 0.29 pF = CL1/5: A's edge reaches AP at once, above the charge jump
+XCK    OUTP   VAB         sky130_fd_pr__cap_mim_m3_1 w=9.61   l=9.61    $ 0.19 pF = CL1*CL2/(CL1+CL2+Cp): cancels the VA edge passed to OUTP
 
 * comparator B inputs: OUTP against DRV through a divider of three equal
-* resistors, so B still switches where OUTP crosses DRV. The capacitors across
-* the outer legs advance the difference on a ramp by a time, which cancels
-* comparator B's delay at every ramp slope and so the tilt it puts across C1.
-XRBA   OUTP   BP     VSS  gadmora_poly_line  w=0.5  l=13.92   $ 100k, gate load and 1.3 uA at the swing ends
-XCBA   BP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=13.5  l=13.5    $ 0.37 pF: lead for B's delay, set on the extracted core
-XRBM   BP     BN     VSS  gadmora_poly_line  w=0.5  l=13.92   $ 100k, B sees a third of OUTP - DRV at DC
-XRBB   BN     DRV    VSS  gadmora_poly_line  w=0.5  l=13.92   $ 100k, matches XRBA
-XCBB   BN     DRV         sky130_fd_pr__cap_mim_m3_1 w=13.5  l=13.5    $ matches XCBA: DRV's step reaches BN at once
+* resistors, so B still switches where OUTP crosses DRV. B's delay would tilt
+* the transfer across C1. The ramp feedforward, set for the smallest C2,
+* leaves SNS_COM an offset that grows with C2, which acts on T2 as about 14 ns
+* of lead at B, so the capacitors across the outer legs keep only 4 ns of lead
+* and pass the steps of OUTP and DRV to B's inputs.
+XRBA   OUTP   BP     VSS  gadmora_poly_line  w=0.35 l=29.24   $ 300k: the drive buffer (1/Gm near 1.8k) sees 900k, so SNS_DRV follows OUTP a third as much; w = 0.35 for the least poly C, 41 fF a line
+XCBA   BP     OUTP        sky130_fd_pr__cap_mim_m3_1 w=8.85  l=8.85    $ 0.16 pF: lead R*(2*CBA-Cg-2*Cd)/3 = 4 ns with B's 164 fF a side and 60 fF across, set with the ramp feedforward
+XRBM   BP     BN     VSS  gadmora_poly_line  w=0.35 l=29.24   $ 300k, B sees a third of OUTP - DRV at DC
+XRBB   BN     DRV    VSS  gadmora_poly_line  w=0.35 l=29.24   $ 300k, matches XRBA
+XCBB   BN     DRV         sky130_fd_pr__cap_mim_m3_1 w=8.85  l=8.85    $ matches XCBA: DRV's step reaches BN at once
 
 * comparator A reference: b = -Rp/(Rp+R3) = -0.16, from VBB, rails hold the midpoint
 XR3    VBB    AN     VSS  gadmora_poly_line  w=1    l=662.7   $ 2.16M, gate load only; w = 1 for 0.04% match

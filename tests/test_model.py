@@ -82,6 +82,18 @@ def test_a_slow_integrator_lengthens_both_times():
     assert slow[0] > t1 and slow[1] > t2
 
 
+def test_parasitic_at_sns_com_costs_its_swing_unless_fed_forward():
+    # each reversal of the ramp moves SNS_COM by 2·s/ωu, s = i/C2, and Cp
+    # takes Cp·2·s/ωu of charge: T1 and T2 grow by 2·Cp/(C2·ωu). A feedforward
+    # of ff = 1/(ωu·C2) drives the ramp with no swing, so Cp costs nothing
+    c1, c2, wu, cp = 15e-12, 5e-12, 3e8, 10e-12
+    for ff, expected in ((0.0, 2 * cp / (c2 * wu)), (1 / (wu * c2), 0.0)):
+        bare = model.timings(c1, c2, with_half_terms(Parameters(wu=wu, a0=1e6), ff=ff))
+        loaded = model.timings(c1, c2, with_half_terms(Parameters(wu=wu, a0=1e6, cin=cp), ff=ff))
+        assert loaded[0] - bare[0] == pytest.approx(expected, abs=0.2e-9)
+        assert loaded[1] - bare[1] == pytest.approx(expected, abs=0.2e-9)
+
+
 def test_offset_of_a_moves_t2_of_the_halves_apart():
     # an offset moves both of A's levels in OUTP by δ = VosA/ap_out: each half keeps
     # its length, the falling half starts δ higher (B later by δ/s) and the rising
