@@ -776,3 +776,21 @@ with VDD, add 0.3 to 1.7 ns; the output inverters 0.4 to 0.7 ns. Attempts:
 The row stays in signoff/pending with 0.71 %. What is left is the
 comparators' delays, in stages that run from VDD, and the bias cell, whose
 currents rise 4.2 % from 1.62 to 1.98 V.
+
+45. Start-up never settled at ff_hot: halves of unequal length
+-------------------------------------------------------------
+
+With the ramp feedforward the start-up and power_down benches gave no figure
+at ff_hot (sign-off run of the CI on commit 3322ae8), nor the power_down
+bench at five of the seven crossings: "VMIX did not settle within the
+record". The loop had settled, but its VMIX periods alternated between 9.335
+and 9.068 µs at ff_hot (0.8 % apart at tt). The feedforward's lines draw a DC
+current from X and XB into DA and DB, whose level lies 85 mV below VDD/2 at
+ff_hot (int_ac), which moves X's centre by about 3 mV against SNS_COM
+(estimated from the lines' and X's resistances), so one half's ramp runs
+faster than the other's. Over a loop period the difference cancels to first
+order, as comparator and integrator offsets do. The benches held each VMIX
+period to 1 % of the mean of the last two, which a loop with halves more than
+2 % apart never meets. Fix: each VMIX period is held to 1 % of the last period
+of its own half. On the same waveforms the start-up then reads 46.1, 54.8 and
+40.6 µs at tt, ss_cold and ff_hot.

@@ -143,17 +143,21 @@ def startup():
 
 
 def first_settled_period(rises, unstarted):
-    """End of the first VMIX period within 1 % of the last two, and that final period."""
-    if len(rises) < 4:
+    """End of the first VMIX period within 1 % of the last one of its own half, and the final
+    VMIX period, the mean of the last two.
+
+    The two halves of a loop period differ by the offsets of the comparators and of the
+    integrator, so each VMIX period is held to the final period of the same half."""
+    if len(rises) < 5:
         raise BenchError(f"VMIX rose {len(rises)} times; {unstarted}")
     periods = np.diff(rises)
-    final = np.mean(periods[-2:])
-    settled = np.abs(periods / final - 1) < 0.01
+    last = np.where((len(periods) - 1 - np.arange(len(periods))) % 2 == 0, periods[-1], periods[-2])
+    settled = np.abs(periods / last - 1) < 0.01
     unsettled = np.nonzero(~settled)[0]
     first = 0 if len(unsettled) == 0 else unsettled[-1] + 1
-    if first >= len(periods) - 1:
+    if first >= len(periods) - 2:
         raise BenchError("VMIX did not settle within the record")
-    return rises[first + 1], final
+    return rises[first + 1], float(np.mean(periods[-2:]))
 
 
 def power_down():

@@ -218,16 +218,17 @@ def test_bench_fails_without_its_input(tmp_path):
     assert unknown.returncode == 2
 
 
-def write_power_down(path, periods_after, settle_at=3, vdd=VDD, vmix_low=0.0):
+def write_power_down(path, periods_after, settle_at=3, vdd=VDD, vmix_low=0.0, halves=(1.0, 1.0)):
     """EN high, low from 40 to 80 us, high again; VMIX a 10 us square wave whose
-    first periods after EN rises run long until the period settle_at."""
+    first periods after EN rises run long until the period settle_at, its
+    periods scaled by halves in turn."""
     step = 5e-9
     time = np.arange(0, 200e-6, step)
     enable = np.where((time > 1e-6) & ((time < 40e-6) | (time > 80e-6)), vdd, 0.0)
     current = np.where(enable > 0, 190e-6, 0.5e-6)
     edges = [80e-6 + 2e-6]
     for k in range(periods_after):
-        edges.append(edges[-1] + (10e-6 * (1.2 if k < settle_at else 1.0)))
+        edges.append(edges[-1] + (10e-6 * halves[k % 2] * (1.2 if k < settle_at else 1.0)))
     vmix = np.full_like(time, vmix_low)
     for start, end in zip(edges[:-1], edges[1:]):
         vmix[(time >= start) & (time < start + (end - start) / 2)] = vdd
@@ -245,6 +246,16 @@ def test_power_down_figures(tmp_path):
     assert got["vmix_off_max_v"] == pytest.approx(0.0, abs=1e-9)
     # the first settled period is the fourth, which ends at the fifth rise
     assert got["restart_us"] == pytest.approx((edges[4] - 80e-6) * 1e6, abs=0.02)
+
+
+@pytest.mark.parametrize("halves", [(1.015, 0.985), (0.985, 1.015)])
+def test_restart_of_a_loop_with_unequal_halves(tmp_path, halves):
+    # the halves differ by 3 %, more than the 1 % band about their mean: each
+    # period is held to the last one of its own half, so the fourth still ends it
+    edges = write_power_down(tmp_path / "power_down.txt", periods_after=10, halves=halves)
+    result = run_bench("power_down", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["restart_us"] == pytest.approx((edges[4] - 80e-6) * 1e6, abs=0.02)
 
 
 def test_power_down_keeps_a_high_vmix(tmp_path):
