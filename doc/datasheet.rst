@@ -72,10 +72,10 @@ c = 2/45. The inverse, implemented in gadmora/inversion.py, is
     C1 + C2 = (T1/2 − T2)/R7        C1 = (K1·(C1 + C2) − T1/(2·R7))/(K1 + 1)
 
 As a worked example, the transfer bench of the model run at tt (C1 = C2 =
-10 pF, section 12) measures T1 = 10.2073 us and T2 = 3.8312 us. With
-R7 = 64.16 kOhm and K1 = 9.0011 the inverse gives C1 + C2 = (5.1037 − 3.8312)
-us / 64.16 kOhm = 19.83 pF, C1 = 9.897 pF, C2 = 9.937 pF and a ratio of
-−0.0021, a zero error of −0.21 %FS. The sum is 0.8 % low because the
+10 pF, section 12) measures T1 = 10.1719 us and T2 = 3.8123 us. With
+R7 = 64.16 kOhm and K1 = 9.0011 the inverse gives C1 + C2 = (5.0860 − 3.8123)
+us / 64.16 kOhm = 19.85 pF, C1 = 9.942 pF, C2 = 9.912 pF and a ratio of
++0.0015, a zero error of +0.15 %FS. The sum is 0.7 % low because the
 transistors' ramp resistance is not exactly R7; the ratio does not depend on
 it.
 
@@ -117,10 +117,10 @@ are design values, not trims.
 -----------------------------
 
 The rows below are the specification's, each with its conditions, its limit
-and its figure at each corner, extracted core first and schematic core after
-the slash. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C,
-resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The margin
-is that of the worst corner.
+and its figure at each corner, with the integrator core extracted (the
+schematic core was not run again on this design). Corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, −20 C, resistors and capacitors high) and ff_hot
+(ff, 1.98 V, 85 C, low). The margin is that of the worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -136,81 +136,82 @@ is that of the worst corner.
    * - Ratio error, zero error included (%FS)
      - C1 = 5, 7.5, 10, 12.5, 15 pF, C1 + C2 = 20 pF, worst of five
      - ≤ 1
-     - 0.21 / 0.22
-     - 0.57 / 0.61
-     - 0.50 / 0.50
-     - 0.43
+     - 0.21
+     - 0.50
+     - 0.52
+     - 0.48
    * - Zero error with mismatch (%FS)
      - C1 = C2, 30 fixed-seed samples, mean − 3σ and mean + 3σ
      - ±1.5
-     - −0.40, +0.54 / −0.38, +0.45
+     - −0.22, +0.53
      - –
      - –
-     - 0.96
+     - 0.97
    * - Shift of T1 or T2 with parasitics (%)
-     - 10 pF to VSS on all three sensor nodes and on each alone, C1 = C2, −20 C and 85 C
+     - 10 pF to VSS on all three sensor nodes and on each alone, C1 = 5, 10
+       and 15 pF, −20 C / 85 C
      - ≤ 0.5
-     - 0.172, 0.164 / 0.170, 0.162
+     - 0.150, 0.229, 0.410 / 0.126, 0.179, 0.219
      - –
      - –
-     - 0.33
+     - 0.090
    * - Shift of T2/T1 with supply (%)
-     - 1.62 against 1.98 V, C1 = C2, −20 C and 85 C
+     - 1.62 against 1.98 V, C1 = 5, 10 and 15 pF, −20 C / 85 C
      - ≤ 0.2
-     - 0.133, 0.106 / 0.133, 0.106
+     - 0.043, 0.078, 0.599 / 0.031, 0.066, 0.705
      - –
      - –
-     - 0.067
+     - fails at C1 = 15 pF
    * - Differential loop phase margin (°)
      - C1 = 5 and 15 pF, worst of 0 and 10 pF from each of SNS_OUT, SNS_COM
        and SNS_DRV to ground in all 8 combinations, bias cell's currents
      - ≥ 55
-     - 43.3, 74.5 / 56.4, 75.0
-     - 48.2, 74.8 / 60.2, 76.9
-     - 50.8, 71.3 / 59.3, 71.7
-     - −11.7, open
+     - 43.5, 74.2
+     - 48.6, 74.0
+     - 50.7, 71.3
+     - −11.5, open
    * - CMFB loop phase margin (°)
      - as above
      - ≥ 55
-     - 47.8, 53.4 / 68.4, 72.4
-     - 56.2, 59.0 / 74.3, 75.7
-     - 52.8, 58.1 / 68.0, 72.9
+     - 47.8, 53.5
+     - 56.3, 59.2
+     - 52.9, 58.1
      - −7.2, open
    * - Drive buffer phase margin (°)
      - C1 = 5 and 15 pF into a held SNS_COM, 0 and 10 pF on SNS_DRV, worst
      - ≥ 55
-     - 72.0
-     - 69.7
-     - 72.0
-     - 14.7
+     - 73.3
+     - 72.4
+     - 73.6
+     - 17.4
    * - Supply current (uA)
      - C1 = C2, averaged over whole loop periods
      - ≤ 200
-     - 196.0 / 196.0
+     - 195.8
      - –
      - –
-     - 4.0
+     - 4.2
    * - Loop frequency (kHz)
      - C1 = C2
      - 45 to 55 at tt, 40 to 60
-     - 49.04 / 49.04
-     - 45.12 / 45.12
-     - 54.18 / 54.18
-     - 4.04
+     - 49.16
+     - 45.20
+     - 54.34
+     - 4.16
    * - Start-up (us)
      - 10 us supply ramp from 0 V, no initial condition
      - ≤ 100
-     - 46.4 / 46.8
-     - 55.0 / 54.0
-     - 41.0 / 41.8
-     - 45.0
+     - 46.1
+     - 54.8
+     - 40.6
+     - 45.2
    * - Model against transistors (%)
      - largest difference of T2/T1 at C1 = 5, 7.5, 10, 12.5, 15 pF; tt binds
      - ≤ 0.5
-     - 0.435 (model)
-     - 0.243 (model)
-     - 0.324 (model)
-     - 0.065
+     - 0.254 (model)
+     - 0.069 (model)
+     - 0.279 (model)
+     - 0.246
    * - Failures of the logic bench
      - Icarus, model's T1 and T2 at C1 = 5, 10, 15 pF, EN toggled
      - 0
@@ -235,10 +236,13 @@ is that of the worst corner.
    * - Zero drift, stretch (%FS)
      - C1 = C2, −20 against 85 C
      - ≤ 0.5
-     - 0.051 / 0.052
+     - 0.012
      - –
      - –
-     - 0.45
+     - 0.49
+
+Each transfer, parasitics and supply run measures two whole loop periods that
+start after 100 us, the start-up row's limit, at every corner and C1.
 
 .. image:: transfer.png
 
@@ -248,20 +252,20 @@ The figure shows T1 and T2 at tt against the closed forms, and the signed
 ratio error at the three corners with the core extracted (transfer bench of the
 sign-off run, drawn by doc/plots.py). The second figure sets the model's
 ratio error from 5 to 15 pF against the transistors' at 5, 10 and 15 pF, both
-from the model bench at each corner, whose transfer settles for eight loop
-periods rather than two (``make linearity``, drawn by doc/linearity.py).
+from the model bench at each corner, whose transfer runs for at least eight
+loop periods (``make linearity`` on commit 6ec7077, drawn by
+doc/linearity.py).
 
 .. image:: zero_histogram.png
 
 The histogram holds the zero error of the 30 mismatch samples at tt
-(``make plots-zero`` on commit 3068a88, drawn by doc/zero_histogram.py): mean
-+0.074 %FS, σ 0.157 %FS, mean − 3σ −0.397 %FS and mean + 3σ +0.544 %FS.
+(``make plots-zero`` on commit 6ec7077, drawn by doc/zero_histogram.py): mean
++0.152 %FS, σ 0.125 %FS, mean − 3σ −0.223 %FS and mean + 3σ +0.527 %FS.
 
 With comparator B's offset held at +3σ and −3σ of its spread (±2.43 mV, a DC
 source in series with its negative input in the transfer_vos bench), the ratio
-error at C1 = 15 pF and tt reads +0.196 and +0.142 %FS, against +0.180 %FS
-without it (transfer_vos on commit 3068a88, which settles for fewer loops
-than the transfer bench).
+error at C1 = 15 pF and tt reads +0.066 and +0.085 %FS, against +0.088 %FS
+without it (transfer_vos on commit 6ec7077).
 
 5. Blocks
 ---------
@@ -299,15 +303,20 @@ Currents are static currents of the block alone.
      - ωu from SNS_COM to OUTP in the converter's loads, read at 1 MHz, on
        the bias cell's IB_INT (int_wu, extracted)
      - ≥ 2·10^8 rad/s
-     - 2.77 / 2.11 / 2.64 ·10^8 rad/s
+     - 2.79 / 2.12 / 2.65 ·10^8 rad/s
    * - int
      - the same read at 100 kHz, below the lag network (int_ac, extracted)
      -
-     - 3.35 / 2.79 / 2.91 ·10^8 rad/s (model bench)
+     - 3.33 / 2.78 / 2.87 ·10^8 rad/s
    * - int
      - DC gain, OUTP at VCM − 0.4 V and + 0.4 V (int_ac, extracted)
      -
-     - 83.1, 81.9 / 86.2, 86.0 / 71.0, 73.4 dB
+     - 83.2, 82.1 / 86.3, 86.3 / 71.1, 73.4 dB
+   * - int
+     - swing at INN equal to 1 A into DA and out of DB, at 100 kHz: the
+       ramp feedforward's gain (int_ac, extracted)
+     -
+     - 10.4 / 12.1 / 9.0 kOhm
    * - comp A
      - supply current (compa_delay)
      -
@@ -340,12 +349,12 @@ Currents are static currents of the block alone.
      - supply current; SNS_DRV settling to 0.1% with C1 = 15 pF, on the
        bias cell's IB_DRV (drv_settle)
      - ≤ 400 ns
-     - 31.6 / 24.9 / 40.5 uA; 280 / 385 / 281 ns
+     - 31.4 / 25.7 / 39.4 uA; 304 / 307 / 302 ns
    * - drvbuf
      - gain error with the comparator-B network to VDD/2 on its output
        (drvbuf_step)
      -
-     - 0.70 / 0.77 / 0.75 %
+     - 0.27 / 0.29 / 0.43 %
    * - refnet
      - K1 and Vd (refnet)
      - 9, 40 mV at 1.8 V
@@ -353,7 +362,7 @@ Currents are static currents of the block alone.
    * - refnet
      - σ of K1, 30 samples at tt (refnet)
      -
-     - 0.14 %
+     - 0.12 %
    * - refnet
      - ripple of VCMI and VCMR over a 50 kHz loop period (refnet)
      -
@@ -363,12 +372,13 @@ Currents are static currents of the block alone.
      -
      - 14.7 / 12.1 / 18.0 uA
 
-The converter draws 196.0 uA at tt (current bench, whole converter), within
+The converter draws 195.8 uA at tt (current bench, whole converter), within
 the 200 uA row but over the 194 uA that the plan's section 8 leaves for
 wiring and spread. The table below sets the in-loop share of each block
 (a deck of the converter at tt, C1 = C2 = 10 pF, with one supply source a
-block, averaged over 40 to 120 us; not kept as a bench) against the plan's
-budget. The comparators' shares include the currents their outputs drive
+block, averaged over 40 to 120 us, on commit 3068a88, before the ramp
+feedforward and the 300 kOhm network of comparator B; not kept as a bench
+and not run again) against the plan's budget. The comparators' shares include the currents their outputs drive
 into the reference network.
 
 =========================== ============ ===========
@@ -386,10 +396,12 @@ The integrator keeps 4 uA over its budget for its output stage, which holds
 45 uA for the 13 pF that the sensor parasitics may put on SNS_OUT. The drive
 buffer keeps 6.6 uA over its budget: at 25 uA it settles in about 500 ns at
 ff, 1.62 V, 85 C with passives high, where the constant-gm bias gives the
-least current (design failures, section 37), and its 27x tail is what holds
-drv_settle at that crossing. Comparator A draws 19.2 uA at tt on its own
-bench; the split gives it the 7 uA that comparator B gave up. The shares add
-up to 196.0 uA.
+least current (design failures, section 37). With its tail now copied at
+equal VDS (design failures, section 44) it settles there in 413 ns, over the
+400 ns of drv_settle, a miss listed in signoff/pending. Comparator A draws
+19.2 uA at tt on its own bench; the split gives it the 7 uA that comparator
+B gave up. The shares added up to 196.0 uA; the converter of this design
+draws 195.8 uA.
 
 .. image:: int_bode.png
 
@@ -439,8 +451,8 @@ above their diffusion where needed, so GPP carries 16.9 fF of wiring and GNP
 9.7 fF (22.4 and 16.7 fF when the nodes crossed two channels; design
 failures, section 31). Every row sits in its own tap ring inside an
 outer substrate ring. Each net has one metal 2 track in the channel between
-rows, and OUTP, OUTN and INN run between VSS shield tracks. The nine ports are
-labelled on metal 3. The sense and compensation capacitors' top plates are thin
+rows, and OUTP, OUTN and INN run between VSS shield tracks. The eleven ports,
+among them DA and DB where the ramp feedforward enters, are labelled on metal 3. The sense and compensation capacitors' top plates are thin
 metal 4 strips, so that little metal 4 lies over metal 3.
 
 The table below gives the core's sign-off figures.
@@ -450,7 +462,7 @@ Figure                          Value
 =============================== =========================================
 Size                            118.0 × 533.2 um (63,079 um² as signed off)
 DRC, Magic full rules, KLayout  no violation
-LVS                             84 devices and 9 ports match
+LVS                             84 devices and 11 ports match
 Extracted wiring capacitance    1734 fF
 Layout fault                    two gates of the input quad swapped, caught by LVS
 =============================== =========================================
@@ -467,7 +479,7 @@ joins, so the bench changes no device of the extracted core.
 The bias is a constant-gm beta multiplier with a start-up kick that turns off
 once the core runs. From a 10 us supply ramp, with no initial condition, the
 bias settles within 10 us and VMIX shows its first settled period within
-55.0 us at the worst corner (startup bench).
+54.8 us at the worst corner (startup bench).
 
 EN low powers the converter down. The bias cell turns every bias current
 off, and each block cuts its own static paths. The reference network opens
@@ -492,7 +504,9 @@ The power_down bench runs the converter at C1 = C2 = 10 pF, takes EN low at
 averaged over the second half of the low time (the current of the harness's
 10 kOhm EN pull-up taken out), the highest VMIX while EN is low, and the
 time from EN rising to the end of the first VMIX period within 1 % of the
-final one.
+final period of its own half (the two halves of a loop period differ by the
+offsets and, at ff_hot, by up to 2.9 % through the ramp feedforward's DC
+current; design failures, section 45).
 
 .. list-table::
    :header-rows: 1
@@ -504,22 +518,22 @@ final one.
      - ff_hot
    * - supply current, EN low (power_down_current)
      - ≤ 1 uA
+     - 0.0013 uA
      - 0.0012 uA
-     - 0.0011 uA
      - 0.020 uA
    * - VMIX, EN low (power_down_vmix)
      - ≤ 0.1 V
-     - 4.3 uV
-     - 4.2 uV
-     - 2.7 uV
+     - 3.6 uV
+     - 4.0 uV
+     - 2.5 uV
    * - restart after 40 us of EN low (restart_time)
      - ≤ 100 us
-     - 43.0 us
-     - 49.5 us
-     - 36.9 us
+     - 42.6 us
+     - 49.4 us
+     - 36.3 us
 
 At the crossings (make crossings) the current with EN low stays at or below
-0.021 uA and the restart within 53.8 us.
+0.021 uA and the restart within 52.8 us.
 
 8. Digital edge
 ---------------
@@ -552,9 +566,10 @@ gadmora/model.py plays the loop half period by half period. Each half starts
 at comparator A's output edge: SNS_DRV steps through the drive buffer's own
 step response, the ramp current reverses with the lag of the X node, and a
 one-pole integrator (ωu, A0 and the input capacitance of its AC bench) takes
-both the charge jump through C1 and the ramp, with SNS_DRV following 0.63 %
+both the charge jump through C1 and the ramp, with SNS_DRV following 0.21 %
 of OUTP's swing through the buffer's output resistance, as comparator B's
-network loads it. Comparator B decides where OUTP crosses SNS_DRV, advanced
+network loads it. The ramp feedforward enters as ff·i at SNS_COM, i being the
+ramp current. Comparator B decides where OUTP crosses SNS_DRV, advanced
 by its lead network; comparator A where AP − AN reaches zero after B's edge,
 with AP's lead on the ramp and the tail of A's own edge through the poly
 lines of R1 and R2. Each edge follows its decision by the comparator's delay
@@ -566,32 +581,32 @@ comparator in each half.
 Every term comes from a block bench at the corner, run by the model bench
 (a command in signoff/gadmora.toml) with the corner's header and netlist,
 and model_parameters.json names the bench of each: int_ac for ωu (read at
-100 kHz, below the lag network), A0 and the input capacitance; model_refnet
-for A's levels, the ramp current and resistance, the X node's lag, AP's
-response to A's edge (a transient, with its slowest time constant fitted to
-the tail by scipy's curve_fit), A's lead on ramps of 40 and 120 mV/µs
-through its level, and B's lead; drvbuf_step at C1 = 5, 7.5, 10, 12.5 and
-15 pF for SNS_DRV after the edge and its share of OUTP; compa_delay and
-compb_delay at three input slopes each, at each comparator's decision level
-in each half. No term comes from the converter's T1 and T2. The model bench
-then runs the transfer at the five C1 of the ratio row, settled for eight
-loop periods, and prints the difference of the model's T2/T1 from the
+100 kHz, below the lag network), A0, the input capacitance and the
+feedforward's equivalent at INN of a current into DA; model_refnet for A's
+levels, the ramp current and resistance, the feedforward's current, the X
+node's lag, AP's response to A's edge (a transient, with its slowest time
+constant fitted to the tail by scipy's curve_fit), A's lead on ramps of 40
+and 120 mV/µs through its level, and B's lead; drvbuf_step at C1 = 5, 7.5,
+10, 12.5 and 15 pF for SNS_DRV after the edge and its share of OUTP;
+compa_delay and compb_delay at three input slopes each, at each comparator's
+decision level in each half. No term comes from the converter's T1 and T2.
+The model bench then runs the transfer at the five C1 of the ratio row, for
+at least eight loop periods, and prints the difference of the model's T2/T1 from the
 transistors' at each C1 and the model's own largest ratio error over
 C1 = 5 to 15 pF in 0.1 pF steps.
 
-At C1 = 5 to 12.5 pF the model agrees with the transistors within 0.023 to
-0.062 % at tt (0.085 % at ss_cold, 0.052 % at ff_hot). At C1 = 15 pF, where
-T2 is 0.62 µs, it is 0.435 % off at tt, 0.243 % at ss_cold and 0.324 % at
-ff_hot, so model_agreement (0.5 % at tt) is met. With the earlier comparator
+At C1 = 5 to 12.5 pF the model agrees with the transistors within 0.020 to
+0.055 % at tt (0.069 % at ss_cold, 0.049 % at ff_hot). At C1 = 15 pF, where
+T2 is 0.62 µs, it is 0.254 % off at tt, 0.048 % at ss_cold and 0.279 % at
+ff_hot, so model_agreement (0.5 % at tt) is met. With an earlier comparator
 A it read 0.683 % at tt after three recorded attempts (design failures,
 sections 33 to 35): the model's A decided about 6 ns late, from about 0.5 mV
 of AP's large-signal response and 0.2 to 0.8 mV of OUTP after the charge
-jump that no block bench holds, and a comparator A that gains faster leaves
-less of that residue in its decision. The model's largest ratio error,
-0.107 / 0.581 / 0.577 %FS at tt / ss_cold / ff_hot, meets the design's row
+jump that no block bench holds. The model's largest ratio error, 0.081 /
+0.326 / 0.612 %FS at tt / ss_cold / ff_hot, meets the design's row
 model_ratio_error (1 %FS at tt), at which the planted fault
 refnet_r5_digits_swapped is aimed (model bench at each corner, ``make
-linearity`` on commit 3068a88).
+linearity`` on commit 6ec7077).
 
 .. image:: linearity.png
 
@@ -601,16 +616,15 @@ spread, beside the transistors' 30 zero samples, to the Model linearity and
 zero-error spread record in doc/. The zero-error spread takes each
 comparator's offset at both of its decision levels from the same mismatch
 sample of its offset bench, so that the part that differs between the two
-levels, which moves K1, is kept, and K1 itself with σ = 0.14 %. The
-largest ratio error is 0.107 / 0.581 / 0.577 %FS at tt / ss_cold / ff_hot,
-and its distance from a straight line at most 0.157 / 0.372 / 0.060 %FS, the
-most at 15 pF, where the model is itself up to 0.435 % off in T2/T1. Over the
-30 samples the model's zero error has mean +0.005 %FS and σ 0.126 %FS
-(mean − 3σ −0.373, mean + 3σ +0.383 %FS), against +0.074 and 0.157 %FS of the
-transistors' 30 zero samples, which also hold the integrator's and the
-delays' mismatch. K1's σ of 0.14 % alone gives 0.128 %FS in the model
-(its 30 draws give less); each comparator's offset is nearly the same at
-its two levels, so offsets add little.
+levels, which moves K1, is kept, and K1 itself with σ = 0.12 %. The
+largest ratio error is 0.081 / 0.326 / 0.612 %FS at tt / ss_cold / ff_hot,
+and its distance from a straight line at most 0.021 / 0.058 / 0.007 %FS.
+Over the 30 samples the model's zero error has mean +0.084 %FS and σ
+0.109 %FS (mean − 3σ −0.242, mean + 3σ +0.410 %FS), against +0.152 and
+0.125 %FS of the transistors' 30 zero samples, which also hold the
+integrator's and the delays' mismatch. K1's σ of 0.12 % alone gives
+0.105 %FS in the model; each comparator's offset is nearly the same at its
+two levels, so offsets add little.
 
 10. Noise and resolution
 ------------------------
@@ -636,12 +650,16 @@ separated.
 --------------------------
 
 Every level is a res_high_po ratio of VDD, so T2/T1 follows the supply only
-through the comparators' delays and the drivers of the dividers: from 1.62 to
-1.98 V it moves by 0.130 % at −20 C and 0.106 % at 85 C (supply row). The loop
-frequency moves with the passives and the corner, from 45.11 kHz at ss_cold to
-54.15 kHz at ff_hot. The zero error changes by 0.019 %FS from −20 to 85 C
-(drift bench), and the ratio error stays within 0.25 / 0.71 / 0.59 %FS at the
-three corners.
+through the comparators' delays and the drivers of the dividers. From 1.62 to
+1.98 V it moves by at most 0.078 % at C1 = 5 and 10 pF, but by 0.60 %
+at −20 C and 0.71 % at 85 C at C1 = 15 pF, so the supply row fails at
+C1 = 15 pF. There T2 is 0.62 µs, and the comparators' delays, whose output
+stages run from VDD, move by 1 to 2 ns across the supply (design failures,
+section 44). With 10 pF on the sensor nodes T1 and T2 move by at most
+0.41 % (parasitic row, C1 = 5, 10 and 15 pF at −20 and 85 C). The loop
+frequency moves with the passives and the corner, from 45.20 kHz at ss_cold
+to 54.34 kHz at ff_hot. The zero error changes by 0.012 %FS from −20 to 85 C
+(drift bench).
 
 12. Verification
 ----------------
@@ -652,9 +670,9 @@ gadmora_int taken as Magic's C-only extraction of the drawn core (the
 cells.spice of each run holds it). The converter is simulated whole, every
 block as transistors and the mixer as the kit's sky130_fd_sc_hd__xnor2_1 and
 sky130_fd_sc_hd__and2_1 netlists. The sensor, its parasitics, the supply source resistance and the VMIX
-load (a kit buffer) are bench parts. Each loop bench ramps the supply in 2 us,
-lets the loop settle for two loop periods and averages T1 and T2 over two
-more, at reltol = 1e-5. Python post-processing (gadmora/bench.py) reads the
+load (a kit buffer) are bench parts. Each loop bench ramps the supply in 2 us
+and averages T1 and T2 over two whole loop periods that start after 100 us,
+the start-up row's limit, at reltol = 1e-5. Python post-processing (gadmora/bench.py) reads the
 waveforms and prints each figure. The transfer, parasitics, supply and drift
 benches print magnitudes, and the zero bench prints the signed error, because
 its row has both bounds.
@@ -665,26 +683,26 @@ resistor's poly capacitance at its two ends. The stability bench feeds SNS_DRV
 from the drive buffer and measures loop gain by voltage and current injection.
 Planted faults are caught by sign-off: the bias start-up kick wired to the
 wrong node fails the row bias_ib_int, comparator B's lead capacitors drawn at a
-tenth of their area fail the row ratio_error (2.37 %FS at 5 pF and tt, a
-figure that the model's lead term also computes), XOR in place of XNOR in the
+tenth of their area fail the row ratio_error 2.83 %FS at C1 = 5 pF and tt, 3.22 %FS at ff_hot, the drive level's
+resistor R5 with two digits swapped fails the model's row model_ratio_error,
+XOR in place of XNOR in the
 RTL fails the logic bench, and two swapped gates in the drawn input quad fail
 LVS.
 
 The crossings of the specification's ranges are run outside CI by ``make
-crossings``, which writes the Crossings table in doc/ (run on commit 3068a88).
-Comparator A decides within 13.9 to 17.6 ns there and comparator B within
-14.7 to 18.9 ns. The transfer reads −0.85 to +0.82 %FS, worst at ss, 1.62 V,
-−20 C with passives low (C1 = 5 pF), where the lead at A, an RC, is shortest
-against times that track the transistors, and at ss, 1.98 V, −20 C with
-passives high. With EN low the converter draws at most 0.021 uA, and it
-restarts within 53.8 us. With 10 pF on the sensor nodes the loops miss 55°
-there too, down to 28.4° differential and 33.6° common mode at ss, 1.62 V,
-−20 C with passives low, where 1/(R·C) puts ωu at 4.2·10^8 rad/s; their
-rows stand open already. SNS_DRV settles in 441 ns at sf, 1.62 V, −20 C,
-against 400 ns, and within 387.5 ns at the other crossings; the miss stands
-in signoff/pending. ωu read at 1 MHz falls to 1.08·10^8 rad/s at ff, 1.62 V,
-85 C with passives high, where the lag network's doublet sits lowest;
-int_wu is a row at the three sign-off corners only.
+crossings``, which writes the Crossings table in doc/ (run on commit
+6ec7077). Comparator A decides within 13.9 to 17.6 ns there and comparator B
+within 14.7 to 18.9 ns. The transfer reads −0.90 to +0.85 %FS, worst at fs,
+1.98 V, 85 C (C1 = 5 pF) and at ss, 1.98 V, −20 C with passives high
+(C1 = 5 pF). With EN low the converter draws at most 0.021 uA, and it
+restarts within 52.8 us. With 10 pF on the sensor nodes the loops miss 55°
+there too, down to 28.8° differential and 33.7° common mode at ss, 1.62 V,
+−20 C with passives low, where 1/(R·C) puts ωu at 4.3·10^8 rad/s; their
+rows stand open already. SNS_DRV settles in 413 ns at ff, 1.62 V, 85 C with
+passives high, against 400 ns, and within 391 ns at the other crossings; the
+miss stands in signoff/pending. ωu read at 1 MHz falls to 1.08·10^8 rad/s
+at ff, 1.62 V, 85 C with passives high, where the lag network's doublet sits
+lowest; int_wu is a row at the three sign-off corners only.
 
 Every bench that holds a feedback amplifier (the integrator or the drive
 buffer) takes its currents from gadmora_bias: stability, int_ac, drvbuf_ac,
@@ -692,33 +710,35 @@ drvbuf_step, jitter_noise and the converter benches. The comparator benches
 (delay, offset, noise) and the model's block benches take theirs from it too.
 Comparator A's delay and offset benches drive it through the network that
 the converter puts at its inputs: AN behind 345 kΩ (RNT ∥ RNB ∥ R3) and INP
-through R1 ∥ R2 with CL1 + CL2 = 2.28 pF.
+through R1 ∥ R2 with CL1 + CL2 = 2.28 pF, the network before the ramp
+feedforward (now 1.73 pF).
 
 The figures of this datasheet come from these runs, all of 2026-12-25 on
-commit 3068a88 unless named otherwise:
+commit 6ec7077 unless named otherwise:
 
-- ``.ci/run`` on a clean clone with an empty HOME (55 min 46 s, beside make crossings, the schematic runs and make linearity on the same 8 cores, exit 0,
-  113 tests passed), whose ``signoff run signoff/gadmora.toml`` gives
-  the extracted column, the block figures, the model row at tt, the
-  power-down figures and the plot of the transfer, and whose ``signoff run
+- ``.ci/run`` on a clean clone with an empty HOME (74 min 36 s, beside make
+  crossings and make linearity on the same 8 cores, exit 0, 116 tests
+  passed), whose ``signoff run signoff/gadmora.toml`` gives the table of
+  section 4, the block figures, the model row at tt, the power-down figures
+  and the plot of the transfer, and whose ``signoff run
   signoff/gadmora_int.toml`` gives the layout and int figures;
-- ``signoff sim signoff/gadmora.toml transfer zero parasitics supply
-  stability current baseline startup drift --schematic``, the schematic
-  column;
-- ``make crossings``, the Crossings table and section 12's crossing figures;
-- the steps of ``make linearity`` run side by side (the model bench at the
-  three corners, the offset rows' 30 samples, ``make plots-zero`` and
-  doc/linearity.py), the model and linearity figures and the zero histogram;
+- ``make crossings`` on commit 6ec7077, the Crossings table and section 12's
+  crossing figures;
+- ``make linearity`` (the model bench at the three corners, the offset rows'
+  30 samples, ``make plots-zero`` and doc/linearity.py), the model and
+  linearity figures and the zero histogram;
 - ``signoff sim signoff/gadmora.toml refnet --corner CORNER`` at the three
-  corners, and ``transfer_vos --corner tt --at c1=15e-12 --at
+  corners and with ``--samples 30`` at tt, and ``transfer_vos --corner tt --at c1=15e-12 --at
   vos=-2.43e-3,0,2.43e-3``, the reference network's and the offset figures;
-- a deck of the converter with one supply source a block at tt, run by hand
-  and not kept as a bench, the in-loop shares of section 5;
+- a deck of the converter with one supply source a block at tt on commit
+  3068a88, run by hand and not kept as a bench, the in-loop shares of
+  section 5;
 - ``make plots-bode``, ``make plots-ringing`` and ``make resolution`` of
-  2026-12-24 on the design before this change (its integrator, drive loop
-  and sensor nodes are unchanged, but the comparators, the drive buffer's
-  power-down and the integrator's supply header are not in those runs), the
-  Bode plot, the ringing figure and the noise and resolution figures;
+  2026-12-24 on an earlier design (its integrator core and sensor nodes are
+  as now, but the comparators, the drive buffer, comparator B's network, the
+  lead capacitors, the ramp feedforward, the power-down and the integrator's
+  supply header are not in those runs), the Bode plot, the ringing figure and
+  the noise and resolution figures;
 - the logic and flow benches, single runs on commit cb1b42b, whose figures
   the sign-off run above read again (failures 0, slack 8.34 ns, violations 0).
 
@@ -727,15 +747,21 @@ commit 3068a88 unless named otherwise:
 
 The items below stand in signoff/pending:
 
+- the supply row at C1 = 15 pF: T2/T1 moves by 0.60 % at −20 C and 0.71 %
+  at 85 C from 1.62 to 1.98 V, against 0.2 %, after three recorded attempts
+  (design failures, section 44). The comparators' delays, whose conversion
+  and output stages run from VDD, move by 1 to 2 ns across the supply, which
+  is 0.2 to 0.3 % of T2/T1 a nanosecond where T2 is 0.62 us. The row holds at
+  C1 = 5 and 10 pF (at most 0.078 %);
 - the differential and common-mode loop phase margins with 10 pF on the
-  sensor nodes (43.3° and 47.8° at tt against 55°), open after three
+  sensor nodes (43.5° and 47.8° at tt against 55°), open after three
   recorded attempts (design failures, sections 29 to 31). The crossover is
   held up by the int_wu row at ss_cold and the 1/(R·C) spread of the bias
-  cell (ωu at 1 MHz from 2.11 to 2.77·10^8 rad/s over the corners, 1.1 to
-  4.2·10^8 at the crossings), and the output pole by the 45 uA that the
-  200 uA supply row leaves the output stage for 13 pF;
-- SNS_DRV's settling at the crossing sf, 1.62 V, −20 C (441 ns against
-  400 ns; design failures, section 37).
+  cell (ωu at 1 MHz from 2.12 to 2.79·10^8 rad/s over the corners, 1.1 to 4.3·10^8 at the
+  crossings), and the output pole by the 45 uA that the 200 uA supply row
+  leaves the output stage for 13 pF;
+- SNS_DRV's settling at the crossing ff, 1.62 V, 85 C with passives high
+  (413 ns against 400 ns; design failures, sections 37 and 44).
 
-Not a row, but short of the plan: the converter draws 196.0 uA at tt against
+Not a row, but short of the plan: the converter draws 195.8 uA at tt against
 the 194 uA that the plan's section 8 leaves below the 200 uA row (section 5).

@@ -781,8 +781,9 @@ currents rise 4.2 % from 1.62 to 1.98 V.
 -------------------------------------------------------------
 
 With the ramp feedforward the start-up and power_down benches gave no figure
-at ff_hot (sign-off run of the CI on commit 3322ae8), nor the power_down
-bench at five of the seven crossings: "VMIX did not settle within the
+at ff_hot (sign-off run of a CI run on commit 3322ae8, stopped after these
+runs), nor the power_down bench at five of the seven crossings (make
+crossings on the same commit): "VMIX did not settle within the
 record". The loop had settled, but its VMIX periods alternated between 9.335
 and 9.068 µs at ff_hot (0.8 % apart at tt). The feedforward's lines draw a DC
 current from X and XB into DA and DB, whose level lies 85 mV below VDD/2 at

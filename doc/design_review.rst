@@ -40,9 +40,12 @@ sign-off run named in section 6.
    * - R3
      - Parasitic row fails at C1 = 15 pF (3.2% against 0.5%)
      - blocking at the range end
-     - Row held at the 10 pF baseline, as the specification states it
-     - parasitics bench, −20 and 85 C
-     - 0.249 % (−20 C), 0.205 % (85 C)
+     - The specification names no sensor value, so the row holds at C1 = 5,
+       10 and 15 pF. A ramp feedforward from X into the integrator's input
+       cascodes gives the Miller current, so SNS_COM no longer swings with
+       each ramp
+     - parasitics bench, −20 and 85 C, C1 = 5, 10, 15 pF
+     - 0.410 % worst (−20 C, C1 = 15 pF); 0.219 % at 85 C
    * - R4
      - Comparator B compared OUTP with the loaded X node, −3.6 %FS
      - blocking
@@ -392,5 +395,6 @@ SIGNOFF PASS) and ``signoff sim signoff/gadmora.toml model --corner tt``
 after the model took its ωu at 100 kHz. Those of U3, U5 and U6 come from
 the ``signoff run signoff/gadmora.toml`` of the CI run of 2026-12-25 on a
 clean clone of commit 3068a88 and from ``make crossings`` on the same
-commit. Sections 1 and 3 keep the figures of commit 5c723be; the datasheet
-holds those of this design.
+commit. Sections 1 and 3 keep the figures of commit 5c723be but for R3,
+whose figure, over C1 = 5, 10 and 15 pF, comes from the sign-off run of the
+CI on commit 6ec7077; the datasheet holds those of this design.

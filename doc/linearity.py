@@ -40,7 +40,7 @@ from zero_histogram import OUT as ZERO_OUT, SampleError, collect  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STEPS = np.round(np.arange(5.0, 15.0001, 0.1), 1) * 1e-12
-SIGMA_K1 = 0.0014         # relative, refnet bench, 30 samples at tt
+SIGMA_K1 = 0.00116        # relative, refnet bench, 30 samples at tt
 SAMPLES = 30
 SEED = 1
 # the comparators' decision levels (share of VDD) in each half: A at AN's

@@ -51,7 +51,7 @@ XR7    X      COM    VSS  gadmora_poly_line  w=0.5  l=35.84   $ 246k: 0.62 uA ra
 * ramp feedforward into the integrator's input cascodes (FFA on DA, FFB on DB)
 * Each reversal of the ramp must reverse the Miller current Cc*dOUTP/dt. Left
 * to the input pair, that takes a swing of 2*slope/wu at SNS_COM, which charges
-* any parasitic there: 10 pF on SNS_COM added 15 ns to T2 at C1 = 15 pF. X's
+* any parasitic there: 10 pF on SNS_COM would add 15 ns to T2 at C1 = 15 pF. X's
 * swing through Rff gives the current instead. It is right for one C2 only,
 * set near the smallest, 5 pF, where T2 is shortest. Narrow runs keep the
 * line's own delay (R*C/pi^2) near 0.1 us.

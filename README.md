@@ -20,8 +20,9 @@ netlist on the kit's devices.
    VA, VAB ->| X chain -> R7 -> SNS_COM     DREF = VDD/2 +- Vd       AP = R1/R2 + lead    |
    VBB ----->| AN = VDD/2 + b*VBB           VCMI (two RC sections)   CK edge cancelling   |
    SNS_DRV ->| BP, BN = SNS_OUT against SNS_DRV, with the lead of comparator B            |
+             | X -> Rff -> FFA, FFB: the ramp feedforward into DA, DB of gadmora_int      |
              +------+-------------------------+-----------------+--------------+----------+
-                    | SNS_COM (virtual ground) | DREF            | VCMI         | AP, AN
+                    | SNS_COM (virtual ground) | DREF, FFA, FFB  | VCMI         | AP, AN
       C1 (SNS_DRV to SNS_COM)   C2 (SNS_COM to SNS_OUT)           |              |
                     v                          v                  v              v
              gadmora_int (FD, CMFB) --SNS_OUT--+--> BP, BN -> gadmora_compb ------> VB, VBB
@@ -37,70 +38,75 @@ Magic's and KLayout's DRC and an LVS match; its C-only extraction replaces the
 schematic in every converter bench. The other blocks are schematics with
 estimated wire loads. The table below gives each row of the specification at
 each corner, worst over the row's other conditions (C1, temperature), with the
-core extracted and, where the core takes part, with its schematic.
+core extracted.
 
-The extracted column comes from the `signoff run signoff/gadmora.toml` of the
-CI run of 2026-12-25 on a clean clone of commit 3068a88, the design with the
-fourth comparator A and the power-down. The schematic column comes from
-`signoff sim signoff/gadmora.toml transfer zero parasitics supply stability
-current baseline startup drift --schematic` on the same design. Rows whose
-benches hold no part of the core read the same in both. The model column
-comes from the timing model (gadmora/model.py) with the parameters that the
-model bench took from its block benches at each corner (`make linearity` on
-the same design): its ratio error over C1 = 5 to 15 pF in 0.1 pF steps, and
-its zero-error spread over the comparators' 30 offset samples and σ(K1) =
-0.14 %. The logic rows come from the same sign-off run.
+The transistor columns come from the `signoff run signoff/gadmora.toml` of the
+CI run of 2026-12-25 on a clean clone of commit 6ec7077, the design with the
+ramp feedforward into the integrator and the 300 kΩ network of comparator B.
+The schematic core was not run again on this design. The model column comes
+from the timing model (gadmora/model.py) with the parameters that the model
+bench took from its block benches at each corner (`make linearity` on the
+same design): its ratio error over C1 = 5 to 15 pF in 0.1 pF steps, and its
+zero-error spread over the comparators' 30 offset samples and σ(K1) =
+0.12 %. The logic rows come from the same sign-off run.
 
-| Row | Limit | tt, extracted / schematic | ss_cold, extracted / schematic | ff_hot, extracted / schematic | Model, tt / ss_cold / ff_hot | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Model, tt / ss_cold / ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.21 / 0.22 | 0.57 / 0.61 | 0.50 / 0.50 | 0.107 / 0.581 / 0.577 | met |
-| Zero error, mean − 3σ and mean + 3σ of 30 samples (%FS) | ±1.5 | −0.40, +0.54 / −0.38, +0.45 | – | – | −0.37, +0.38 | met |
-| Parasitic shift of T1, T2 at −20 / 85 C (%) | ≤ 0.5 | 0.172, 0.164 / 0.170, 0.162 | – | – | – | met |
-| Supply shift of T2/T1 at −20 / 85 C (%) | ≤ 0.2 | 0.133, 0.106 / 0.133, 0.106 | – | – | – | met |
-| Differential phase margin, C1 = 5 / 15 pF, worst of 0 and 10 pF on each sensor node (°) | ≥ 55 | 43.3, 74.5 / 56.4, 75.0 | 48.2, 74.8 / 60.2, 76.9 | 50.8, 71.3 / 59.3, 71.7 | – | open |
-| CMFB phase margin, same loads (°) | ≥ 55 | 47.8, 53.4 / 68.4, 72.4 | 56.2, 59.0 / 74.3, 75.7 | 52.8, 58.1 / 68.0, 72.9 | – | open |
-| Drive buffer phase margin, C1 = 5 / 15 pF, 0 and 10 pF on SNS_DRV (°) | ≥ 55 | 72.0 | 69.7 | 72.0 | – | met |
-| Supply current (µA) | ≤ 200 | 196.0 / 196.0 | – | – | – | met |
-| Loop frequency, typical (kHz) | 45 to 55 | 49.04 / 49.04 | – | – | – | met |
-| Loop frequency, corners (kHz) | 40 to 60 | 49.04 / 49.04 | 45.12 / 45.12 | 54.18 / 54.18 | – | met |
-| Start-up from a 10 µs ramp (µs) | ≤ 100 | 46.4 / 46.8 | 55.0 / 54.0 | 41.0 / 41.8 | – | met |
-| Zero drift, stretch (%FS) | ≤ 0.5 | 0.051 / 0.052 | – | – | – | met |
-| Model against transistors, T2/T1 (%) | ≤ 0.5 at tt | – | – | – | 0.435 / 0.243 / 0.324 | met |
+| Ratio error, worst of C1 = 5 to 15 pF (%FS) | ≤ 1 | 0.21 | 0.50 | 0.52 | 0.081 / 0.326 / 0.612 | met |
+| Zero error, mean − 3σ and mean + 3σ of 30 samples (%FS) | ±1.5 | −0.22, +0.53 | – | – | −0.24, +0.41 | met |
+| Parasitic shift of T1, T2 at −20 / 85 C, C1 = 5, 10, 15 pF (%) | ≤ 0.5 | 0.150, 0.229, 0.410 / 0.126, 0.179, 0.219 | – | – | – | met |
+| Supply shift of T2/T1 at −20 / 85 C, C1 = 5, 10, 15 pF (%) | ≤ 0.2 | 0.043, 0.078, 0.599 / 0.031, 0.066, 0.705 | – | – | – | fails at C1 = 15 pF |
+| Differential phase margin, C1 = 5 / 15 pF, worst of 0 and 10 pF on each sensor node (°) | ≥ 55 | 43.5, 74.2 | 48.6, 74.0 | 50.7, 71.3 | – | open |
+| CMFB phase margin, same loads (°) | ≥ 55 | 47.8, 53.5 | 56.3, 59.2 | 52.9, 58.1 | – | open |
+| Drive buffer phase margin, C1 = 5 / 15 pF, 0 and 10 pF on SNS_DRV (°) | ≥ 55 | 73.3 | 72.4 | 73.6 | – | met |
+| Supply current (µA) | ≤ 200 | 195.8 | – | – | – | met |
+| Loop frequency, typical (kHz) | 45 to 55 | 49.16 | – | – | – | met |
+| Loop frequency, corners (kHz) | 40 to 60 | 49.16 | 45.20 | 54.34 | – | met |
+| Start-up from a 10 µs ramp (µs) | ≤ 100 | 46.1 | 54.8 | 40.6 | – | met |
+| Zero drift, stretch (%FS) | ≤ 0.5 | 0.012 | – | – | – | met |
+| Model against transistors, T2/T1 (%) | ≤ 0.5 at tt | – | – | – | 0.254 / 0.069 / 0.279 | met |
 | Logic bench failures, routed slack (ns), violations | 0, ≥ 0, 0 | 0, 8.34, 0 | – | – | – | met |
 
 A dash marks a corner that the specification does not name for that row.
 The design's own rows (bias currents, comparator delays and offsets, drive
 settling, comparator B's single edge, the power-down current, VMIX and
 restart, the core's unity-gain frequency) are in the datasheet, sections 5
-and 7. Comparator A now decides within 13.6 to 16.8 ns at the corners and
-17.6 ns at the worst crossing (fourth attempt, design failures, section 40).
-EN low cuts every static path: the converter draws 0.0012 / 0.0011 /
-0.020 µA (tt / ss_cold / ff_hot) with VMIX held low, and restarts within
-49.5 µs. The timing model, built from block benches alone, agrees with the
-transistors within 0.435 % in T2/T1 at tt (0.023 to 0.062 % at C1 = 5 to
-12.5 pF), so model_agreement is met.
+and 7. The integrator takes the Miller current of each ramp from a ramp
+feedforward (X through two 5.45 MΩ lines into the sources of its input
+cascodes) rather than from a swing of SNS_COM, so 10 pF on SNS_COM moves T2
+by at most 0.41 % over the sensor range (design failures, section 42). EN low cuts every static path: the converter
+draws 0.0013 / 0.0012 / 0.020 µA (tt / ss_cold / ff_hot) with VMIX held low,
+and restarts within 49.4 µs. The timing model, built from block benches
+alone, agrees with the transistors within 0.254 % in T2/T1 at tt (0.020 to
+0.055 % at C1 = 5 to 12.5 pF), so model_agreement is met.
 
-Open and listed in signoff/pending: the two integrator loops' phase margins
-with the 10 pF of sensor parasitic that the specification allows on each
-sensor node, 43.3° differential and 47.8° common mode at tt on the extracted
-core, after three recorded attempts (design failures, sections 29 to 31),
-and SNS_DRV's settling at the crossing sf, 1.62 V, −20 C (441 ns against
+The supply row fails at C1 = 15 pF: T2/T1 moves by 0.60 % at −20 C and
+0.71 % at 85 C from 1.62 to 1.98 V, against 0.2 %, after three recorded
+attempts (design failures, section 44). T2 is 0.62 µs there, and the
+comparators' delays, whose output stages run from VDD, move by 1 to 2 ns
+across the supply. The row holds at C1 = 5 and 10 pF. It stands in
+signoff/pending, with the two integrator loops' phase margins with the 10 pF
+of sensor parasitic that the specification allows on each sensor node
+(43.5° differential and 47.8° common mode at tt on the extracted core, after
+three recorded attempts, design failures, sections 29 to 31) and SNS_DRV's
+settling at the crossing ff, 1.62 V, 85 C, passives high (413 ns against
 400 ns). The core's ωu meets its 2·10^8 rad/s row on the bias cell's own
 currents (`signoff run signoff/gadmora_int.toml`, SIGNOFF PASS). The supply
-current, 196.0 µA at tt, meets the 200 µA row but not the 194 µA that the
-plan's section 8 budgets; the drive buffer keeps the difference to settle at
-the crossings (datasheet, section 5).
+current, 195.8 µA at tt, meets the 200 µA row but not the 194 µA that the
+plan's section 8 budgets; the drive buffer keeps the difference to settle
+within 400 ns at the other crossings (datasheet, section 5).
 
-The CI run `.ci/run` of 2026-12-25 on a clean clone of commit 3068a88, with an
-empty HOME, took 55 min 46 s on 8 cores shared with `make crossings`, the
-schematic runs and `make linearity`, and exited 0: 113 tests passed, `make
-run` recovered ratio +0.00086 at C1 = C2 = 10 pF (T1 10.195 us, T2
-3.822 us), `signoff run signoff/gadmora.toml` ended in SIGNOFF OPEN (spec 28
-of 30 with pm_differential and pm_common_mode open in signoff/pending; the
+The CI run `.ci/run` of 2026-12-25 on a clean clone of commit 6ec7077, with an
+empty HOME, took 74 min 36 s on 8 cores shared with `make crossings` and
+`make linearity`, and exited 0: 116 tests passed, `make run` recovered ratio
++0.00151 at C1 = C2 = 10 pF (T1 10.172 us, T2 3.812 us), `signoff run
+signoff/gadmora.toml` ended in SIGNOFF OPEN (spec 27 of 30 with
+supply_shift, pm_differential and pm_common_mode open in signoff/pending; the
 four planted faults caught) and `signoff run signoff/gadmora_int.toml` in
 SIGNOFF PASS. The run was not timed alone on the machine; on commit 80d2257
 it took 23 min 43 s alone. The commit that names this run changes only
-documents and figures.
+documents and figures, the K1 spread that doc/linearity.py takes from the
+refnet bench, and one netlist comment.
 
 ![Transfer](doc/transfer.png)
 
