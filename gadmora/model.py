@@ -22,9 +22,10 @@ half (VA low) up. Within a half:
 
   so the charge jump of SNS_DRV's step and the ramp both pass through the
   closed loop. The ramp feedforward from X into the integrator's input
-  cascodes follows the ramp current and acts as ff·i more at SNS_COM. SNS_DRV is the drive buffer's own step response d(t), with
-  OUTP held at VCM, plus the share κ of OUTP's swing that comparator B's
-  network passes through the buffer's output resistance:
+  cascodes follows the ramp current and acts as ff·i more at SNS_COM.
+  SNS_DRV is the drive buffer's own step response d(t), with OUTP held at
+  VCM, plus the share κ of OUTP's swing that comparator B's network passes
+  through the buffer's output resistance:
 
       DRV = d(t) + κ·(OUTP − VCM)
 
