@@ -54,7 +54,7 @@ RBB      vbb0   vbb    150
 Ecom     comx   0      vcmi   0    1
 Vcom     comx   com    0
 * the ramp feedforward into the integrator's input cascodes, whose sources
-* sit within 60 mV of VCMI, behind meters of their own
+* sit within 90 mV of VCMI (int_ac), behind meters of their own
 Vffa     comx   ffa    0
 Vffb     comx   ffb    0
 Edrv     drv    0      dref   0    1
